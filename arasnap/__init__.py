@@ -1,0 +1,1 @@
+"""Arasnap margin extraction, pattern vectors and error budget."""

@@ -1,0 +1,66 @@
+* Arasnap sense amplifier, double-tail latch with output latch and Q driver
+.subckt arasnap_senseamp DL DLB SAE PCH_N RST_N Q VDD VSS
+
+* data-line precharge and equaliser
+* 0.4 um restores the data lines in about 0.35 ns at ss and adds little junction to DL
+XPDL DL PCH_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPDLB DLB PCH_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPDEQ DL PCH_N DLB VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* local SAE buffers, sized for the 2 um second tail
+XPSB SAEB SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNSB SAEB SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPSD SAED SAEB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNSD SAED SAEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* The first tail is deliberately weak. It lets the common source rise, so the input pair
+* runs at low overdrive and high gm/I although its gates sit near VDD. It is fired from
+* SAED, two gates after SAE has turned the reset devices off, because mismatched reset
+* currents during the SAE edge otherwise dominate the offset.
+XNT1 TAIL SAED VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* input pair, 0.8 um2 each for offset, W/L of 20 for gm/I, DN falls first when DL is above DLB
+XNIN DN DL TAIL VSS sg13_lv_nmos w=4u l=0.2u
+XNINB DP DLB TAIL VSS sg13_lv_nmos w=4u l=0.2u
+
+* first-stage reset, small to keep DN and DP light
+XPRN DN SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPRP DP SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* second tail, 2 um so the latch resolves before DN and DP have fully discharged
+XPT2 TOP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* latch, held low while DN and DP are high, OA rises when DL is above DLB
+* l=0.2u on the latch and release devices, for matching at little cost in speed
+XPLA OA OB TOP VDD sg13_lv_pmos w=1u l=0.2u
+XPLB OB OA TOP VDD sg13_lv_pmos w=1u l=0.2u
+XNLA OA OB VSS VSS sg13_lv_nmos w=0.6u l=0.2u
+XNLB OB OA VSS VSS sg13_lv_nmos w=0.6u l=0.2u
+XNRA OA DN VSS VSS sg13_lv_nmos w=1u l=0.2u
+XNRB OB DP VSS VSS sg13_lv_nmos w=1u l=0.2u
+
+* High-threshold inverters read the latch. Both latch nodes rise together before the
+* latch regenerates, and a mid-rail threshold would glitch the output latch.
+* PMOS 4x the NMOS puts the threshold well above the common-mode rise
+XPSA SETN OA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNSA SETN OA VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPSB2 CLRN OB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNSB2 CLRN OB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* NAND output latch, RST_N forces LQB high and so Q low
+* small gates, stacks widened to match the single pull-ups
+XPQ1 LQ SETN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPQ2 LQ LQB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNQ1 LQ SETN NQ VSS sg13_lv_nmos w=0.4u l=0.13u
+XNQ2 NQ LQB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XPB1 LQB CLRN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPB2 LQB LQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPB3 LQB RST_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNB1 LQB CLRN NB1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNB2 NB1 LQ NB2 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNB3 NB2 RST_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* Q driver for one flip-flop input and 10 fF of wire, about 0.1 ns edges at ss
+XPO Q LQB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNO Q LQB VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends

@@ -1,0 +1,104 @@
+* arasnap_timing: delay line from CLK and the phase gates of the array periphery
+.subckt arasnap_timing CLK RD WR CA PCH_N WLEN SAE WEN SEL0 SELB0 SEL1 SELB1 VDD VSS
+
+* delay line, wordline tap
+* One long-channel inverter sets the delay and a short-channel one restores the edge.
+* The NMOS length sets CLK rising to TAPW, the PMOS length CLK falling to TAPW,
+* which holds the precharge off until the wordline is down.
+XPD1 D1 CLK VDD VDD sg13_lv_pmos w=0.3u l=1.5u
+XND1 D1 CLK VSS VSS sg13_lv_nmos w=0.15u l=2u
+XPD2 TAPW D1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XND2 TAPW D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* delay line, sense tap
+* The NMOS length of XND3 sets SAE after WLEN, about 0.35 ns per um at tt (3.3u gives 0.89 ns).
+* XPD3 only sets the late fall of TAPS, so it stays at minimum width. For much more delay
+* add a second long and short pair rather than stretching XND3 further.
+XPD3 D3 TAPW VDD VDD sg13_lv_pmos w=0.15u l=3.3u
+XND3 D3 TAPW VSS VSS sg13_lv_nmos w=0.15u l=3.3u
+XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* access decode
+* minimum-ratio gates, each output drives only a few gate inputs
+XPAC1 ACCM RD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPAC2 ACC_N WR ACCM VDD sg13_lv_pmos w=0.6u l=0.13u
+XNAC1 ACC_N RD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNAC2 ACC_N WR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPAC ACC ACC_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNAC ACC ACC_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPCA CA_N CA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNCA CA_N CA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* leg selects
+* SEL drives the NMOS of eight mux legs (about 25 fF with wire), so the NOR2 has 2u series PMOS
+* SELB drives their PMOS, 9.6 um of gate, from a 1.6u/0.8u inverter
+XPS1A SEL1M ACC_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPS1B SEL1 CA_N SEL1M VDD sg13_lv_pmos w=2u l=0.13u
+XNS1A SEL1 ACC_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNS1B SEL1 CA_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPSB1 SELB1 SEL1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XNSB1 SELB1 SEL1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XPS0A SEL0M ACC_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPS0B SEL0 CA SEL0M VDD sg13_lv_pmos w=2u l=0.13u
+XNS0A SEL0 ACC_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNS0B SEL0 CA VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPSB0 SELB0 SEL0 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XNSB0 SELB0 SEL0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+
+* precharge release, PCH_N = (RD | WR) & (CLK | TAPW)
+* OAI22 of 2u series PMOS and 1u NMOS into the 6 um driver input
+* TAPW holds the precharge off for one tap delay after CLK falls, so the wordline
+* and the write drivers are off before the bitlines are pulled up. RD and WR go
+* straight in, not through ACC, to release the precharge one gate sooner.
+XPP1 PCHM CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPP2 PCH_I TAPW PCHM VDD sg13_lv_pmos w=2u l=0.13u
+XPP3 PCHA RD VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPP4 PCH_I WR PCHA VDD sg13_lv_pmos w=2u l=0.13u
+XNP1 PCH_I CLK PCHN VSS sg13_lv_nmos w=1u l=0.13u
+XNP2 PCH_I TAPW PCHN VSS sg13_lv_nmos w=1u l=0.13u
+XNP3 PCHN RD VSS VSS sg13_lv_nmos w=1u l=0.13u
+XNP4 PCHN WR VSS VSS sg13_lv_nmos w=1u l=0.13u
+* driver: about 50 um of precharge PMOS gate plus wire, near 80 fF
+XPPD PCH_N PCH_I VDD VDD sg13_lv_pmos w=4u l=0.13u
+XNPD PCH_N PCH_I VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* wordline enable, WLEN = ACC & CLK & TAPW & !SAE
+* TAPW is at the top of the stack since it arrives last on the rising edge.
+* The 1.2u stack of four pulls the 3 um driver input down in about one inverter delay.
+XPW1 WLEN_N ACC VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPW2 WLEN_N CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPW3 WLEN_N TAPW VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPW4 WLEN_N SAE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNW3 WLEN_N TAPW NW3 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNW4 NW3 SAE_N NW4 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNW2 NW4 CLK NW2 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNW1 NW2 ACC VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* driver: 16 final NAND3 inputs of the row decoder plus wire, about 35 fF
+XPWD WLEN WLEN_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNWD WLEN WLEN_N VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* sense enable, SAE = RD & CLK & TAPS
+* 1u NAND3 stack into a 4.5 um driver input
+XPE1 SAE_N RD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPE2 SAE_N CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPE3 SAE_N TAPS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNE3 SAE_N TAPS NE3 VSS sg13_lv_nmos w=1u l=0.13u
+XNE2 NE3 CLK NE2 VSS sg13_lv_nmos w=1u l=0.13u
+XNE1 NE2 RD VSS VSS sg13_lv_nmos w=1u l=0.13u
+* driver: eight tails and their reset devices, about 45 fF
+XPED SAE SAE_N VDD VDD sg13_lv_pmos w=3u l=0.13u
+XNED SAE SAE_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+
+* write enable, WEN = WR & CLK & TAPW
+* 1u NAND3 stack into a 3 um driver input
+XPR1 WEN_N WR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPR2 WEN_N CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPR3 WEN_N TAPW VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNR3 WEN_N TAPW NR3 VSS sg13_lv_nmos w=1u l=0.13u
+XNR2 NR3 CLK NR2 VSS sg13_lv_nmos w=1u l=0.13u
+XNR1 NR2 WR VSS VSS sg13_lv_nmos w=1u l=0.13u
+* driver: eight write drivers, 24 um of NMOS gate, about 35 fF
+XPRD WEN WEN_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNRD WEN WEN_N VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends

@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each entry is a failure met while the macro was built, with its cause and the fix. Runs are named
+by configuration, bench and corner.
+
+Pattern run at 17 CPU minutes
+-----------------------------
+
+The first typical run of the pattern bench (``signoff sim signoff/arasnap.toml pattern --corner
+tt_1p20V_27C``) took 17 CPU minutes against the plan's 6. Two causes were found. A ``.tran`` print
+step of 20 ps without a maximum step made ngspice cap its internal step at 20 ps for the whole run,
+and the sign-off's reltol of 1e-4 doubled the Newton work on 1,386 PSP devices. The deck now sets a
+50 ps print step with a 500 ps maximum and ngspice's default reltol of 1e-3, which gave 7.9 CPU
+minutes with zero errors and an access time 2 % longer (1.956 ns against 1.922 ns). A 2 ns maximum
+step gave no further gain. The run is still above the plan's 6 minutes, as recorded in the README.
+
+Leakage state check that always passed
+--------------------------------------
+
+The leakage bench's check that every cell sits at a full rail passed even with a cell set to the
+wrong data. Inside ngspice's ``.control``, ``>`` and ``<`` are file redirections, so the
+comparison wrote a file instead of testing. The check now uses ``gt`` and ``lt`` and was seen to
+fail with a deliberately swapped initial state.
+
+Sense amplifier offset of 17 to 30 mV
+-------------------------------------
+
+The first sense amplifier was a StrongARM latch with its inputs on DL and DLB. With the data lines
+near VDD its input pair leaves saturation as soon as the tail fires, so the pair's gain does not
+shield the latch's mismatch. Scratch runs of 8 to 12 mismatch samples at typical gave 17 to 30 mV
+of offset sigma whatever the tail and latch sizes. It was replaced by a double-tail latch whose
+first tail is weak, which lets the common source rise so the input pair works at low overdrive.
+
+Reset devices setting the offset
+--------------------------------
+
+The double-tail latch still showed 13.9 mV of sigma (8 samples at typical). The first-stage reset
+PMOS were still conducting while the tail turned on during the SAE edge, and their mismatched
+currents dominated. The first tail now fires from SAE delayed by two local inverters, after the
+reset devices are off. That gave 6.9 mV on the same 8 samples, and 9.06 mV over 30 samples
+(``signoff sim signoff/arasnap.toml offset --corner tt_1p20V_27C --samples 30``).
+
+Delay line too slow
+-------------------
+
+The first timing block put four inverters of L = 1 um in the delay line. The WLEN tap came at
+1.48 ns at typical, and its slow edge cost another 0.3 ns in the four-high NAND of the wordline
+enable. Each tap is now one long-channel inverter that sets the delay and one minimum-length
+inverter that restores the edge, which put WLEN at 0.81 ns at typical.
+
+Yosys script without the kit path
+---------------------------------
+
+Yosys scripts do not expand environment variables, so the Liberty path under ``$PDK_ROOT`` was not
+found. synth/ctrl_spice.py substitutes the kit path before it runs Yosys.
+
+Slow iterations at ss and -40 C
+-------------------------------
+
+A pattern run at ss, 1.08 V and -40 C took 28 CPU minutes, against 8 at typical. The number of
+Newton iterations was the same as at ss and 27 C, but each took three times as long. The sparse
+solver was reordering the matrix on the tiny pivots that the cold slow devices leave. A lower
+pivot tolerance and, separately, a 1 TOhm shunt on every node each brought a 400 ns run from 132 s
+back to 43 s.
+
+Timestep failure at fs and 85 C
+-------------------------------
+
+With the lower pivot tolerance, and also with ngspice's defaults, the pattern run at fs, 1.08 V and
+85 C stopped with "timestep too small" at the clock edge of cycle 88 (2.06 us), on the node clk. The
+pattern and power decks now put a 1 TOhm shunt on every node (``.option rshunt=1e12``) in place of
+the pivot tolerance. The same run then finished with zero errors and 2.71 ns of access, and the
+shunt also kept the cold slow corner fast (8.7 CPU minutes with four runs sharing the machine).
