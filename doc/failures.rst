@@ -72,3 +72,12 @@ With the lower pivot tolerance, and also with ngspice's defaults, the pattern ru
 pattern and power decks now put a 1 TOhm shunt on every node (``.option rshunt=1e12``) in place of
 the pivot tolerance. The same run then finished with zero errors and 2.71 ns of access, and the
 shunt also kept the cold slow corner fast (8.7 CPU minutes with four runs sharing the machine).
+
+Standby leakage above the plan's budget
+---------------------------------------
+
+The leakage bench gives 1.72 nA a bit at ff, 1.32 V and 85 C, inside the specification's 5 nA but
+above the plan's 1 nA budget. The cell's two NMOS that are off in standby leak about 1.1 nA between
+them at that corner. Longer NMOS leak more on this kit (reverse short-channel effect), and narrower
+ones gain almost nothing, so only the pull-up PMOS were lengthened (0.18 um), which took the cell
+from 1.91 to 1.71 nA. No further fix was made.

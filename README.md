@@ -42,10 +42,37 @@ both its bitlines and its wordline.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated on transistors in
-ngspice with the kit's corner models.
+Every figure below comes from the schematic (no layout is drawn yet), simulated on transistors in
+ngspice with the kit's corner models, in the CI run of `make check` on a clean clone
+(`signoff run signoff/arasnap.toml`, and signoff/arasnap_slice.toml for the slice). Both ended
+SIGNOFF OPEN, with every failing item on the pending list.
 
-The table of results is filled from the CI run of `signoff run` on both configurations.
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| pattern errors, typical | 0 bits | 0 | tt, 1.2 V, 27 C |
+| pattern errors, 1.08 V | 0 bits | 0 | all five corners at -40 and 85 C |
+| pattern errors, 1.32 V | 0 bits | 0 | ff at -40 and 85 C |
+| read access, clock to Q | at most 5 ns | 3.31 ns | ss, 1.08 V, 85 C |
+| read noise margin, mean minus 3 sigma (30 samples) | at least 50 mV | 142.3 mV | ff, 1.08 V, 85 C |
+| write margin, smaller lobe | at least 200 mV | 431.6 mV | ff, 1.08 V, 85 C |
+| sense offset sigma (30 samples) | at most 12 mV | 9.06 mV | tt, 1.2 V, 27 C |
+| standby leakage a bit | at most 5 nA | 1.72 nA | ff, 1.32 V, 85 C |
+| read power at 50 MHz | at most 0.3 mW | 0.089 mW | tt, 1.2 V, 27 C |
+| model against transistors | at most 15 % | not built | |
+| logic bench, reset test, flow | 0 and no negative slack | not built | |
+| pattern errors at 0.9 V (stretch) | 0 bits | 0 | tt, 0.9 V, 27 C |
+
+The write margin is taken with the cell's bitlines driven to the rails, so the drop across the
+mux leg and the write driver is not in it yet. At typical without mismatch the rnm bench gives a
+hold margin of 477 mV and a read margin of 240 mV, and the wm bench 491 mV
+(`signoff sim signoff/arasnap.toml rnm --corner tt_1p20V_27C`, and wm likewise).
+
+The macro as simulated holds 1,386 PSP devices, 492 of them in the synthesised control logic.
+One pattern run (98 cycles of 20 ns after a reset ramp) took 8.8 CPU minutes at typical, timed with
+ngspice on the deck that `signoff sim signoff/arasnap.toml pattern --corner tt_1p20V_27C` writes,
+with four runs sharing the machine. That is above the plan's 6 minutes and stands in
+signoff/pending. The bench's limit is set to 30 minutes from it. The whole sign-off of
+signoff/arasnap.toml took 27 minutes on 8 cores in the CI run.
 
 ## Use
 
