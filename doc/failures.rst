@@ -76,8 +76,10 @@ shunt also kept the cold slow corner fast (8.7 CPU minutes with four runs sharin
 Standby leakage above the plan's budget
 ---------------------------------------
 
-The leakage bench gives 1.72 nA a bit at ff, 1.32 V and 85 C, inside the specification's 5 nA but
-above the plan's 1 nA budget. The cell's two NMOS that are off in standby leak about 1.1 nA between
-them at that corner. Longer NMOS leak more on this kit (reverse short-channel effect), and narrower
-ones gain almost nothing, so only the pull-up PMOS were lengthened (0.18 um), which took the cell
-from 1.91 to 1.71 nA. No further fix was made.
+The leakage bench gives 1.72 nA a bit at ff, 1.32 V and 85 C in the CI run (``signoff run
+signoff/arasnap.toml``, bench leakage, corner ff_1p32V_85C), inside the specification's 5 nA but
+above the plan's 1 nA budget. A scratch DC run at that corner, not kept in the project, put about
+1.1 nA of it in the cell's two NMOS that are off in standby. Longer NMOS leak more on this kit
+(reverse short-channel effect), and narrower ones gain almost nothing, so only the pull-up PMOS
+were lengthened (0.18 um). The size sets in the bitcell file, each run with the leakage bench at
+ff_1p32V_85C, show that this took the cell from 1.91 to 1.71 nA. No further fix was made.
