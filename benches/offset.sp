@@ -11,8 +11,10 @@
 VDD VDD 0 PWL(0 0 0.5n {vdd})
 VRST RSTs 0 PWL(0 0 1n 0 1.1n {vdd})
 VPCH PCHs 0 PWL(0 0 2n 0 2.1n {vdd})
-VSEL1 SEL1s 0 PWL(0 0 2n 0 2.1n {vdd})
-VSELB1 SELB1s 0 PWL(0 0 0.5n {vdd} 2n {vdd} 2.1n 0)
+* leg 15 opens as SAE rises, as the timing block does, so the data lines float
+* from there on and the latch's kickback lands on them as in a read
+VSEL1 SEL1s 0 PWL(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0)
+VSELB1 SELB1s 0 PWL(0 0 0.5n {vdd} 2n {vdd} 2.1n 0 3.05n 0 3.15n {vdd})
 VSAE SAEs 0 PWL(0 0 3n 0 3.1n {vdd})
 RRST RSTs RST_N 100
 RPCH PCHs PCH_N 100

@@ -37,10 +37,19 @@ def macro():
         f".subckt arasnap CLK RST_N CE WE {address}",
         f"+ {data}",
         f"+ {outputs} VDD VSS",
-        "",
-        "* control, timing and decode",
         f"XCTRL CLK RST_N CE WE {address} {data}",
         f"+ RD WR CA {row_address} {write_data} VDD VSS arasnap_ctrl",
+        f"XCORE CLK RST_N RD WR CA {row_address}",
+        f"+ {write_data}",
+        f"+ {outputs} VDD VSS arasnap_core",
+        ".ends arasnap",
+        "",
+        "* everything behind the control registers, so a bench can drive them directly",
+        f".subckt arasnap_core CLK RST_N RD WR CA {row_address}",
+        f"+ {write_data}",
+        f"+ {outputs} VDD VSS",
+        "",
+        "* timing and decode",
         f"XTIMING CLK RD WR CA {strobes} VDD VSS arasnap_timing",
         f"XROWDEC {row_address} WLEN {wordlines} VDD VSS arasnap_rowdec",
         "",
@@ -69,7 +78,7 @@ def macro():
     lines += [f"CWL{r} WL{r} VSS {WORDLINE_WIRE_FF:g}f" for r in range(ROWS)]
     for c in range(COLUMNS):
         lines += [f"CBL{c} BL{c} VSS {BITLINE_WIRE_FF:g}f", f"CBLB{c} BLB{c} VSS {BITLINE_WIRE_FF:g}f"]
-    lines += [".ends arasnap", ""]
+    lines += [".ends arasnap_core", ""]
     return "\n".join(lines)
 
 

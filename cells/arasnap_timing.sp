@@ -10,12 +10,34 @@ XND1 D1 CLK VSS VSS sg13_lv_nmos w=0.15u l=2u
 XPD2 TAPW D1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XND2 TAPW D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* delay line, sense tap
-* The NMOS length of XND3 sets SAE after WLEN, about 0.35 ns per um at tt (3.3u gives 0.89 ns).
-* XPD3 only sets the late fall of TAPS, so it stays at minimum width. For much more delay
-* add a second long and short pair rather than stretching XND3 further.
-XPD3 D3 TAPW VDD VDD sg13_lv_pmos w=0.15u l=3.3u
-XND3 D3 TAPW VSS VSS sg13_lv_nmos w=0.15u l=3.3u
+* sense tap, a replica row
+* SAE has to track the cell, not the gates: a plain long-channel stage gave 23 mV at ss and
+* 290 mV at ff. So the tap drives a replica wordline, sized and loaded like a row, and a
+* replica of the cell's read stack discharges D3. The replica is gated by RD, not by WLEN,
+* so it stays up while SAE shuts the real wordline off.
+XPQ1 WLR_N RD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPQ2 WLR_N CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPQ3 WLR_N TAPW VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XNQ3 WLR_N TAPW NQ3 VSS sg13_lv_nmos w=0.8u l=0.13u
+XNQ2 NQ3 CLK NQ2 VSS sg13_lv_nmos w=0.8u l=0.13u
+XNQ1 NQ2 RD VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+
+* replica wordline driver and row load, as in the row decoder
+XPRWL RWL WLR_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNRWL RWL WLR_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XRWLOAD RWL VDD VSS arasnap_wl_load
+* estimated wire of a row, as on the real wordlines
+CRWL RWL VSS 8f
+
+* replica read stacks, access and pull-down devices of the cell's sizes
+* Two stacks average the mismatch of one. The MOS load on D3 sets SAE against the wordline,
+* 0.5 x 0.5 um for 173 to 200 mV at the data lines over the corners at 1.08 V (schematic).
+XPD3 D3 RWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XND3A0 D3 RWL N30 VSS sg13_lv_nmos w=0.2u l=0.13u
+XND3B0 N30 VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XND3A1 D3 RWL N31 VSS sg13_lv_nmos w=0.2u l=0.13u
+XND3B1 N31 VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XCD3 VSS D3 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -30,20 +52,26 @@ XNAC ACC ACC_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPCA CA_N CA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNCA CA_N CA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* leg selects
-* SEL drives the NMOS of eight mux legs (about 25 fF with wire), so the NOR2 has 2u series PMOS
+* leg selects, SEL = ACC & leg & !SAE
+* The selected leg opens when SAE rises, so the latch's kickback stays on the data lines
+* and never reaches the bitline or the cell while the wordline is still up.
+* SEL drives the NMOS of eight mux legs (about 25 fF with wire), so the NOR3 has 2.5u series PMOS
 * SELB drives their PMOS, 9.6 um of gate, from a 1.6u/0.8u inverter
-XPS1A SEL1M ACC_N VDD VDD sg13_lv_pmos w=2u l=0.13u
-XPS1B SEL1 CA_N SEL1M VDD sg13_lv_pmos w=2u l=0.13u
+XPS1A SEL1M ACC_N VDD VDD sg13_lv_pmos w=2.5u l=0.13u
+XPS1B SEL1K CA_N SEL1M VDD sg13_lv_pmos w=2.5u l=0.13u
+XPS1C SEL1 SAE SEL1K VDD sg13_lv_pmos w=2.5u l=0.13u
 XNS1A SEL1 ACC_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XNS1B SEL1 CA_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPSB1 SELB1 SEL1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XNS1C SEL1 SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XPSB1 SELB1 SEL1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XNSB1 SELB1 SEL1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XPS0A SEL0M ACC_N VDD VDD sg13_lv_pmos w=2u l=0.13u
-XPS0B SEL0 CA SEL0M VDD sg13_lv_pmos w=2u l=0.13u
+XPS0A SEL0M ACC_N VDD VDD sg13_lv_pmos w=2.5u l=0.13u
+XPS0B SEL0K CA SEL0M VDD sg13_lv_pmos w=2.5u l=0.13u
+XPS0C SEL0 SAE SEL0K VDD sg13_lv_pmos w=2.5u l=0.13u
 XNS0A SEL0 ACC_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XNS0B SEL0 CA VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPSB0 SELB0 SEL0 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XNS0C SEL0 SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XPSB0 SELB0 SEL0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XNSB0 SELB0 SEL0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * precharge release, PCH_N = (RD | WR) & (CLK | TAPW)

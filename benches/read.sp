@@ -1,0 +1,108 @@
+Arasnap short read: cell (15, 15) against 15 cells holding the opposing data
+.include ../cells/arasnap.sp
+
+* The core is driven behind its control registers: RD, WR, CA, RA and WD switch 0.25 ns
+* after each clock edge, about a kit flip-flop's clock-to-output, through 200 ohm.
+* Cycle 1 writes 1 into bit 7 of address 31, cycle 2 reads it back. Column 15's other
+* cells start at Q = 0, so their access devices leak BL down against the read.
+VDD vdd 0 {vdd}
+VRST rst_src 0 PWL(0 0 2n 0 2.1n {vdd})
+VCLK clk_src 0 PWL(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+VWR wr_src 0 PWL(0 0 5.25n 0 5.35n {vdd} 25.25n {vdd} 25.35n 0)
+VRD rd_src 0 PWL(0 0 25.25n 0 25.35n {vdd})
+VADR adr_src 0 PWL(0 0 5.25n 0 5.35n {vdd})
+VDATA data_src 0 PWL(0 0 5.25n 0 5.35n {vdd})
+RRST rst_src rst_n 200
+RCLK clk_src clk 200
+RWR wr_src wr 200
+RRD rd_src rd 200
+RCA adr_src ca 200
+RRA0 adr_src ra0 200
+RRA1 adr_src ra1 200
+RRA2 adr_src ra2 200
+RRA3 adr_src ra3 200
+
+* write word 0x95: bit 7 set, the rest of row 15 mixed
+RWD0 data_src wd0 200
+RWD1 wd1 0 200
+RWD2 data_src wd2 200
+RWD3 wd3 0 200
+RWD4 data_src wd4 200
+RWD5 wd5 0 200
+RWD6 wd6 0 200
+RWD7 data_src wd7 200
+
+XCORE clk rst_n rd wr ca ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7
++ q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 arasnap_core
+
+* Q load: a kit flip-flop D pin and 10 fF of wire
+CQ0 q0 0 11.6f
+CQ1 q1 0 11.6f
+CQ2 q2 0 11.6f
+CQ3 q3 0 11.6f
+CQ4 q4 0 11.6f
+CQ5 q5 0 11.6f
+CQ6 q6 0 11.6f
+CQ7 q7 0 11.6f
+
+* opposing data in column 15, and cell 15 holding the old value
+.ic v(xcore.xslice.xcell0.q)=0 v(xcore.xslice.xcell0.qb)={vdd}
+.ic v(xcore.xslice.xcell1.q)=0 v(xcore.xslice.xcell1.qb)={vdd}
+.ic v(xcore.xslice.xcell2.q)=0 v(xcore.xslice.xcell2.qb)={vdd}
+.ic v(xcore.xslice.xcell3.q)=0 v(xcore.xslice.xcell3.qb)={vdd}
+.ic v(xcore.xslice.xcell4.q)=0 v(xcore.xslice.xcell4.qb)={vdd}
+.ic v(xcore.xslice.xcell5.q)=0 v(xcore.xslice.xcell5.qb)={vdd}
+.ic v(xcore.xslice.xcell6.q)=0 v(xcore.xslice.xcell6.qb)={vdd}
+.ic v(xcore.xslice.xcell7.q)=0 v(xcore.xslice.xcell7.qb)={vdd}
+.ic v(xcore.xslice.xcell8.q)=0 v(xcore.xslice.xcell8.qb)={vdd}
+.ic v(xcore.xslice.xcell9.q)=0 v(xcore.xslice.xcell9.qb)={vdd}
+.ic v(xcore.xslice.xcell10.q)=0 v(xcore.xslice.xcell10.qb)={vdd}
+.ic v(xcore.xslice.xcell11.q)=0 v(xcore.xslice.xcell11.qb)={vdd}
+.ic v(xcore.xslice.xcell12.q)=0 v(xcore.xslice.xcell12.qb)={vdd}
+.ic v(xcore.xslice.xcell13.q)=0 v(xcore.xslice.xcell13.qb)={vdd}
+.ic v(xcore.xslice.xcell14.q)=0 v(xcore.xslice.xcell14.qb)={vdd}
+.ic v(xcore.xslice.xcell15.q)=0 v(xcore.xslice.xcell15.qb)={vdd}
+
+.option method=gear
+.option rshunt=1e12
+.save v(vdd) v(clk) v(q7) v(xcore.wl15) v(xcore.sae) v(xcore.bl15) v(xcore.blb15)
++ v(xcore.xslice.dl) v(xcore.xslice.dlb) v(xcore.xslice.xcell0.q) v(xcore.xslice.xcell15.q)
+.tran 10p 40n 0 100p
+
+.control
+set num_threads=1
+run
+meas tran vdd_level find v(vdd) at=1n
+let half = vdd_level / 2
+
+* the write must have flipped cell 15 and left cell 0 alone
+meas tran cell15_q find v(xcore.xslice.xcell15.q) at=24n
+meas tran cell0_q find v(xcore.xslice.xcell0.q) at=24n
+let cells_ok = (cell15_q gt 0.9 * vdd_level) * (cell0_q lt 0.1 * vdd_level)
+
+* read cycle: clock, far-end wordline of row 15, sense enable, Q
+meas tran t_clk when v(clk)=$&half rise=1 td=24n
+meas tran t_wl when v(xcore.wl15)=$&half rise=1 td=24n
+meas tran t_sae when v(xcore.sae)=$&half rise=1 td=24n
+meas tran t_q when v(q7)=$&half rise=1 td=24n
+meas tran dl_sae find v(xcore.xslice.dl) when v(xcore.sae)=$&half rise=1 td=24n
+meas tran dlb_sae find v(xcore.xslice.dlb) when v(xcore.sae)=$&half rise=1 td=24n
+meas tran bl_sae find v(xcore.bl15) when v(xcore.sae)=$&half rise=1 td=24n
+meas tran blb_sae find v(xcore.blb15) when v(xcore.sae)=$&half rise=1 td=24n
+meas tran bl_low min v(xcore.bl15) from=$&t_sae to=35n
+meas tran q_end find v(q7) at=39.5n
+
+let read_ok = cells_ok * (q_end gt 0.9 * vdd_level)
+let dv_sae_mv = (dl_sae - dlb_sae) * 1e3
+let dv_bl_mv = (bl_sae - blb_sae) * 1e3
+let wl_to_sae_ns = (t_sae - t_wl) * 1e9
+let access_ns = (t_q - t_clk) * 1e9
+let bl_kick_mv = (bl_sae - bl_low) * 1e3
+echo "read_ok = $&read_ok"
+echo "dv_sae_mv = $&dv_sae_mv"
+echo "dv_bl_mv = $&dv_bl_mv"
+echo "wl_to_sae_ns = $&wl_to_sae_ns"
+echo "read_access_ns = $&access_ns"
+echo "bl_kick_mv = $&bl_kick_mv"
+.endc
+.end
