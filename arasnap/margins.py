@@ -175,6 +175,13 @@ def noise_margins(u, v_a, v_b):
         raise ValueError(
             f"sweep truncated: lobe 2 still open at U = {u[-1]:.4f} V ({-difference[-1] * 1e3:.1f} mV)")
 
+    # U spans sqrt(2) VDD, and no square between the rails is wider than VDD
+    supply = (u[-1] - u[0]) / SQRT2
+    if max(abs(lobe1), abs(lobe2)) > supply + TOUCH_V:
+        raise ValueError(
+            f"lobes of {lobe1:.3f} and {lobe2:.3f} V exceed the {supply:.3f} V supply: "
+            "Q and QB are exchanged")
+
     return Butterfly(float(lobe1), float(lobe2), float(u[peak1]), float(u[peak2]),
                      float(metastable), bistable)
 

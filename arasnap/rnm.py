@@ -34,92 +34,137 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set; run through signoff") from None
 
 
-def sweeps_deck(header, open_cell, vdd, sweeps):
-    """One deck, one cell instance, one DC sweep of U per bias state.
+ROTATION = [
+    "* rotation, bench equipment",
+    "VU u 0 0",
+    f"EINA ina q u 0 {float(np.sqrt(2.0))!r}",
+    f"EINB qb inb u 0 {float(np.sqrt(2.0))!r}",
+]
 
-    Both inverters of the opened cell see U at once. Inverter A drives Q from
-    INA = Q + sqrt(2) U, inverter B drives QB from INB = QB - sqrt(2) U, which puts
-    the inputs where the rotated coordinates need them. The cell is parsed once, so
-    every sweep sees the same mismatch draw.
+# the cell's own swing must reach this over a sweep, or the sweep is taken as idle
+SWING_V = 0.1
+# a storage node may step against its expected direction by this much, as solver noise
+BACKSTEP_V = 2e-3
+
+
+def sweeps_deck(header, netlists, circuit, sweeps, vdd, probes=()):
+    """One deck, one opened cell, one DC sweep of U per bias state.
+
+    CIRCUIT places the opened cell with its storage nodes on q and qb and its inverter
+    inputs on ina and inb. Inverter A drives Q from INA = Q + sqrt(2) U, inverter B
+    drives QB from INB = QB - sqrt(2) U, which puts the inputs where the rotated
+    coordinates need them. Each sweep is (name, control lines that set its bias). The
+    circuit is parsed once, so every sweep sees the same mismatch draw.
     """
     corner = vdd / np.sqrt(2.0)
     step = 2 * corner / np.ceil(2 * corner / STEP_V)
-    first = sweeps[0][1]
-    lines = [
-        "* arasnap margin bench, Seevinck rotated coordinates",
-        f".include {header}",
-        f".include {open_cell}",
-        "",
-        f"VDD vdd 0 {vdd}",
-        "VSS vss 0 0",
-        f"VWL wl 0 {first['wl']}",
-        f"VBL bl 0 {first['bl']}",
-        f"VBLB blb 0 {first['blb']}",
-        "VU u 0 0",
-        f"XCELL bl blb wl vdd vss q qb ina inb {CELL}{OPEN_SUFFIX}",
-        "",
-        "* rotation, bench equipment",
-        "EINA ina q u 0 1.4142135623730951",
-        "EINB qb inb u 0 1.4142135623730951",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
+    vectors = " ".join(f"v({node})" for node in ("q", "qb", *probes))
+    lines = ["* arasnap margin bench, Seevinck rotated coordinates"]
+    if header:
+        lines.append(f".include {header}")
+    lines += [f".include {netlist}" for netlist in netlists]
+    lines += ["", *circuit, "", *ROTATION, "",
+              ".control", "set wr_singlescale", "set wr_vecnames"]
     for name, bias in sweeps:
-        lines += [
-            f"alter vwl dc = {bias['wl']}",
-            f"alter vbl dc = {bias['bl']}",
-            f"alter vblb dc = {bias['blb']}",
-            f"dc vu {-corner:.9f} {corner + step / 4:.9f} {step:.9f}",
-            f"wrdata {name}.dat v(q) v(qb)",
-        ]
+        lines += [*bias,
+                  f"dc vu {-corner:.9f} {corner + step / 4:.9f} {step:.9f}",
+                  f"wrdata {name}.dat {vectors}"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_sweep(path):
+def read_table(path, probes=()):
+    """Columns U, Q, QB and PROBES of a wrdata file, checked against its header."""
+    names = ["v(q)", "v(qb)", *(f"v({node})" for node in probes)]
     try:
+        header = Path(path).read_text().split("\n", 1)[0].split()
         table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, IndexError) as error:
         raise BenchError(f"no sweep in {path}: {error}") from None
-    if table.shape[1] != 3 or table.shape[0] < 10:
+    if [name.lower() for name in header[1:]] != names:
+        raise BenchError(f"sweep {path} holds {' '.join(header)}, expected the sweep and {' '.join(names)}")
+    if table.shape[1] != len(names) + 1 or table.shape[0] < 10:
         raise BenchError(f"sweep {path} has shape {table.shape}")
-    u, q, qb = table.T
-    v_a = u + np.sqrt(2.0) * q
-    v_b = np.sqrt(2.0) * qb - u
-    return u, v_a, v_b
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"sweep {path} holds values that are not numbers")
+    return table.T
 
 
-def run_sweeps(env, name, sweeps):
-    """Write the deck, run ngspice, and return {sweep name: (u, vA, vB)}."""
-    folder = env["folder"]
+def rotated(u, q, qb, where="sweep"):
+    """U, vA and vB of a sweep, after checking that Q falls and QB rises with U.
+
+    Each inverter's output falls with its input, so as U rises Q can only fall and QB
+    only rise. A sweep against that has its storage nodes exchanged, which the margin
+    code would read as a lost state with lobes of about plus and minus 2 V.
+    """
+    if u[-1] < u[0]:
+        u, q, qb = u[::-1], q[::-1], qb[::-1]
+    fall_q = q[0] - q[-1]
+    rise_qb = qb[-1] - qb[0]
+    if np.max(np.diff(q)) > BACKSTEP_V or np.min(np.diff(qb)) < -BACKSTEP_V:
+        raise BenchError(f"{where}: Q rises or QB falls with U, so Q and QB are exchanged or the loop is not cut")
+    if fall_q + rise_qb < SWING_V:
+        raise BenchError(f"{where}: Q and QB move {(fall_q + rise_qb) * 1e3:.1f} mV over the sweep, the cell is not driven")
+    return u, u + np.sqrt(2.0) * q, np.sqrt(2.0) * qb - u
+
+
+def read_sweep(path):
+    u, q, qb = read_table(path)
+    return rotated(u, q, qb, str(path))
+
+
+def run_sweeps(folder, name, deck, sweep_names, probes=()):
+    """Run DECK with ngspice in FOLDER and return {sweep name: columns U, Q, QB, probes}."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-
-    open_cell = folder / f"{CELL}{OPEN_SUFFIX}.sp"
-    open_cell.write_text(open_loop(Path(env["netlist"]).read_text()))
-    deck = folder / f"{name}.sp"
-    deck.write_text(sweeps_deck(env["header"], open_cell.name, env["vdd"], sweeps))
-    for sweep_name, _ in sweeps:
+    deck_file = folder / f"{name}.sp"
+    deck_file.write_text(deck)
+    for sweep_name in sweep_names:
         (folder / f"{sweep_name}.dat").unlink(missing_ok=True)
 
     log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise BenchError(f"ngspice did not start: {error}") from None
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode}; see {log}")
     failure = FAILURE.search(result.stdout)
     if failure:
         raise BenchError(f"ngspice reported '{failure[0].strip()}'; see {log}")
-    return {sweep_name: read_sweep(folder / f"{sweep_name}.dat") for sweep_name, _ in sweeps}
+    return {sweep_name: read_table(folder / f"{sweep_name}.dat", probes) for sweep_name in sweep_names}
+
+
+def cell_sweeps(env, name, sweeps):
+    """Sweeps of the bitcell alone, bitlines and wordline from ideal sources: {name: (u, vA, vB)}."""
+    folder = env["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    open_cell = folder / f"{CELL}{OPEN_SUFFIX}.sp"
+    open_cell.write_text(open_loop(Path(env["netlist"]).read_text()))
+
+    first = sweeps[0][1]
+    circuit = [
+        f"VDD vdd 0 {env['vdd']}",
+        "VSS vss 0 0",
+        f"VWL wl 0 {first['wl']}",
+        f"VBL bl 0 {first['bl']}",
+        f"VBLB blb 0 {first['blb']}",
+        f"XCELL bl blb wl vdd vss q qb ina inb {CELL}{OPEN_SUFFIX}",
+    ]
+    controls = [(sweep, [f"alter v{node} dc = {bias[node]}" for node in ("wl", "bl", "blb")])
+                for sweep, bias in sweeps]
+    deck = sweeps_deck(env["header"], [open_cell.name], circuit, controls, env["vdd"])
+    tables = run_sweeps(folder, name, deck, [sweep for sweep, _ in sweeps])
+    return {sweep: rotated(*table, where=f"{sweep} sweep") for sweep, table in tables.items()}
 
 
 def main():
     try:
         env = environment()
         vdd = env["vdd"]
-        curves = run_sweeps(env, "rnm", [
+        curves = cell_sweeps(env, "rnm", [
             ("hold", {"wl": 0, "bl": vdd, "blb": vdd}),
             ("read", {"wl": vdd, "bl": vdd, "blb": vdd}),
         ])

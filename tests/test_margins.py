@@ -135,6 +135,14 @@ def test_mismatched_lengths_fail(sweep):
         noise_margins(u, v_a[:-1], v_b)
 
 
+def test_exchanged_storage_nodes_fail(sweep):
+    # Q and QB exchanged in the file: vA = U + sqrt(2) QB and vB = sqrt(2) Q - U
+    u, v_a, v_b = sweep
+    q, qb = (v_a - u) / SQRT2, (v_b + u) / SQRT2
+    with pytest.raises(ValueError, match="exchanged"):
+        noise_margins(u, u + SQRT2 * qb, SQRT2 * q - u)
+
+
 def test_flat_curves_fail():
     with pytest.raises(ValueError, match="never separate"):
         noise_margins(U, U, U)
