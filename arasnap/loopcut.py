@@ -202,6 +202,12 @@ def _cut(body, q, qb, where):
         if gate.lower() in used:
             raise LoopCutError(f"net {gate} already exists in {where}")
 
+    # an extraction with resistance splits a net into NET__1 and so on, and a gate on a
+    # piece would keep the loop closed
+    pieces = sorted(net for net in used if any(net.startswith(f"{name}__") for name in storage))
+    if pieces:
+        raise LoopCutError(f"storage nets of {where} are split into pieces ({', '.join(pieces)})")
+
     side_a = _inverter(mos, q, qb, where)
     side_b = _inverter(mos, qb, q, where)
 

@@ -171,6 +171,12 @@ def test_flat_existing_gate_net_fails():
         open_cell(text)
 
 
+def test_flat_storage_net_in_pieces_fails():
+    text = flat_case().replace("X9 XCELL15_QB XCELL15_Q VSS", "X9 XCELL15_QB XCELL15_Q__1 VSS")
+    with pytest.raises(LoopCutError, match="split into pieces"):
+        open_cell(text)
+
+
 def test_schematic_slice_opens_cell_15():
     text = "\n".join((ROOT / "cells" / name).read_text() for name in ("arasnap_bitcell.sp", "arasnap_slice.sp"))
     ports, cell, others = opened_slice(text)
