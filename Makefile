@@ -3,11 +3,13 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
+PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-BUILT = build/arasnap_ctrl.sp build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp
+BUILT = build/arasnap_ctrl.sp build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
+	build/layout/arasnap_slice.gds
 
-.PHONY: all ctrl sim test check signoff pending clean
+.PHONY: all ctrl layout sim test check signoff pending clean
 
 all: $(BUILT)
 
@@ -27,6 +29,12 @@ build/power_stimulus.sp: arasnap/pattern.py
 
 cells/arasnap.sp: cells/arasnap_gen.py
 	$(PYTHON) cells/arasnap_gen.py > $@
+
+# the drawn slice, sizes and instances taken from its schematic
+layout: build/layout/arasnap_slice.gds
+
+build/layout/arasnap_slice.gds: layout/arasnap_slice.py $(patsubst %,cells/arasnap_%.sp,bitcell precharge colmux wdrv senseamp slice)
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/arasnap_slice.py
 
 # the pattern run at one corner
 sim: all
