@@ -15,15 +15,17 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 PIN = {3: (30, 2), 5: (67, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
-# Dimensions are in nm. Every device sits in one row with its S/D terminals
-# taken up on Metal2 and its gate on Metal1. Each net gets a horizontal Metal3
-# track in the S/D band, the gate band above it, or both, joined by a Metal4
-# strap. Column lines run vertically on Metal5.
+# Dimensions are in nm. Devices sit in rows, one PCell a finger. Each takes
+# its S/D terminals up on Metal2 and its gate up on Metal1 to horizontal
+# Metal3 tracks, in an S/D band and a gate band above its row. A net with
+# several tracks is joined by a vertical Metal4 strap, and the column lines
+# run vertically on Metal5.
 VIA_SIZE = 190
 PAD = 290               # via pad, 50 nm around the via
 SD_PAD = 320            # Metal1 under Via1 on a contact strip, for the 0.09 um2 minimum area
 BIG_PAD = 390           # lone Metal2 pad, for the 0.144 um2 minimum area
 TRACK = 220
+MIN_TRACK = 700         # 0.144 um2 of Metal3
 PITCH = 440
 STUB = 220              # Metal2 S/D riser
 GATE_STUB = 230         # Metal1 gate riser, 20 nm around Via1
@@ -132,10 +134,10 @@ def shape_boxes(cell, layer):
 
 
 class Device:
-    """One finger of a MOS device, or a tap, as drawn by its PCell."""
+    """One finger of a MOS device, or a tap, as its PCell draws it."""
 
-    def __init__(self, layout, kind, nets, w=None, l=None):
-        self.kind, self.nets = kind, nets
+    def __init__(self, layout, kind, nets, w=None, l=None, mirror=False):
+        self.kind, self.nets, self.mirror = kind, nets, mirror
         if kind in ("nmos", "pmos"):
             params = {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "ng": "1"}
         elif kind == "ntap1":
@@ -157,30 +159,36 @@ class Device:
         if kind in ("nmos", "pmos") and len(self.strips) != 2:
             raise RuntimeError(f"{kind} w={w} l={l}: expected two contact strips, got {self.strips}")
 
+    def at(self, left):
+        """Puts the device's Activ at x = left."""
+        self.origin = left + self.activ.right if self.mirror else left - self.activ.left
+        self.left, self.right = left, left + self.activ.width()
+
+    def x(self, local):
+        return self.origin - local if self.mirror else self.origin + local
+
+    def trans(self):
+        return db.Trans(2 if self.mirror else 0, self.mirror, self.origin, 0)
+
 
 def finger_counts(order):
     counts = {}
     for entry in order:
-        if isinstance(entry, str) and entry not in ("ptap", "ntap"):
-            counts[entry] = counts.get(entry, 0) + 1
+        name = entry[1] if isinstance(entry, tuple) else entry.lstrip("~")
+        if entry not in ("ptap", "ntap") and not isinstance(entry, tuple):
+            counts[name] = counts.get(name, 0) + 1
     return counts
 
 
-# blocks
-
-def place_row(layout, name, netlist, order):
-    """Fingers and taps of one block, left to right, with their x offsets.
+def place_row(layout, name, devices, order, center=None):
+    """Fingers and taps of one row, left to right, centred on x = 0.
 
     order lists instance names, one entry a finger (an instance named k times
-    is split into k equal fingers), taps as "ptap" or "ntap", and dummies as
-    ("dummy", instance).
+    is split into k equal fingers; "~" mirrors one), taps as "ptap" or
+    "ntap", and dummies as ("dummy", instance). The row is centred on the
+    fingers of the instances in center, or on its own ends.
     """
-    devices = netlist["devices"]
-    missing = set(devices) - set(finger_counts(order))
-    if missing:
-        raise ValueError(f"{name}: devices not placed: {sorted(missing)}")
     counts = finger_counts(order)
-
     row, x, previous = [], 0, None
     for entry in order:
         if entry == "ptap":
@@ -193,14 +201,16 @@ def place_row(layout, name, netlist, order):
             item = Device(layout, spec["type"], {"sd": [rail, rail], "g": rail},
                           spec["w"] // counts[entry[1]], spec["l"])
         else:
-            spec = devices[entry]
+            instance = entry.lstrip("~")
+            spec = devices[instance]
             if spec["b"] != ("VSS" if spec["type"] == "nmos" else "VDD"):
-                raise ValueError(f"{name}.{entry}: bulk {spec['b']} is not the rail that the row ties")
-            width = spec["w"] // counts[entry]
-            if width * counts[entry] != spec["w"]:
-                raise ValueError(f"{name}.{entry}: {spec['w']} nm does not split into {counts[entry]} fingers")
+                raise ValueError(f"{name}.{instance}: bulk {spec['b']} is not the rail that the row ties")
+            width = spec["w"] // counts[instance]
+            if width * counts[instance] != spec["w"]:
+                raise ValueError(f"{name}.{instance}: {spec['w']} nm does not split into {counts[instance]} fingers")
             item = Device(layout, spec["type"], {"sd": [spec["d"], spec["s"]], "g": spec["g"]},
-                          width, spec["l"])
+                          width, spec["l"], mirror=entry.startswith("~"))
+            item.instance = instance
         if previous is not None:
             if item.well != previous.well:
                 x += WELL_GAP
@@ -208,234 +218,304 @@ def place_row(layout, name, netlist, order):
                 x += TAP_GAP
             else:
                 x += SAME_WELL_GAP
-        item.x = x - item.activ.left
-        x += item.activ.width()
+        item.at(x)
+        x = item.right
         row.append(item)
         previous = item
+
+    # centre, on the 10 nm grid
+    chosen = [item for item in row if center and getattr(item, "instance", None) in center] or row
+    middle = (min(item.left for item in chosen) + max(item.right for item in chosen)) // 2 // 10 * 10
+    for item in row:
+        item.at(item.left - middle)
     return row
 
 
-def draw_block(layout, name, netlist, order, lines, jumpers=None, spans=None, pitch_gap=None, row=None):
-    """One block as a row of devices under its two track bands.
+def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, jumpers=None, spans=None,
+               matched=(), pitch_gap=None):
+    """One block: rows of devices, each under its S/D band and gate band.
 
+    rows lists (order, center) from the bottom up, as place_row takes them.
     lines maps a port to the x of each Metal5 column line that it meets.
+    order and gate_order set the track order of some nets in each band
+    (others follow by position), jumpers fixes the x of some Metal4 straps,
+    spans widens a net's gate tracks, and each pair in matched gets tracks
+    that mirror each other about the axis.
     """
+    devices = netlist["devices"]
+    placed = {}
+    for row_order, _ in rows:
+        for instance, count in finger_counts(row_order).items():
+            placed[instance] = placed.get(instance, 0) + count
+    missing = set(devices) - set(placed)
+    if missing:
+        raise ValueError(f"{name}: devices not placed: {sorted(missing)}")
+    jumpers, spans, order = jumpers or {}, spans or {}, order or []
+    gate_order = order if gate_order is None else gate_order
     sheet = Sheet(layout, name)
-    row = row or place_row(layout, name, netlist, order)
-    jumpers = jumpers or {}
-    spans = spans or {}
 
-    # gate contacts sit above the S/D metal
-    for item in row:
-        sheet.place(item.pcell, item.x, 0)
-        if item.poly is not None:
-            item.gate_x = item.x + item.poly.center().x
-            item.gate_y = max(item.sd_top + 200 + 130, item.activ.top + 140 + 80 + 10)
-        else:
-            item.gate_x = None
-    row_top = max(max(item.activ.top, item.gate_y + 150 if item.gate_x else 0) for item in row)
+    tracks = []         # (net, y, terminal x list, row and band)
+    base = 0
+    for number, (row_order, center) in enumerate(rows):
+        row = place_row(layout, name, devices, row_order, center)
+        for item in row:
+            sheet.cell.insert(db.CellInstArray(item.pcell.cell_index(), item.trans() * db.Trans(0, base)))
 
-    # terminals per band
-    sd_terms, gate_terms = {}, {}
-    for item in row:
-        if item.kind in ("nmos", "pmos"):
+        # gate contacts sit above the S/D metal
+        sd_terms, gate_terms = {}, {}
+        row_top = base
+        for item in row:
+            if item.poly is None:
+                center_x = item.x(item.activ.center().x)
+                sd_terms.setdefault(item.nets["sd"][0], []).append((center_x, base + item.activ.center().y))
+                continue
             for strip, net in zip(item.strips, item.nets["sd"]):
-                sd_terms.setdefault(net, []).append((item.x + strip, item.sd_top - PAD // 2))
-            gate_terms.setdefault(item.nets["g"], []).append((item.gate_x, item.gate_y))
-        else:
-            center = item.activ.center()
-            sd_terms.setdefault("VSS" if item.kind == "ptap1" else "VDD", []).append(
-                (item.x + center.x, center.y))
+                sd_terms.setdefault(net, []).append((item.x(strip), base + item.sd_top - PAD // 2))
+            item.gate = (item.x(item.poly.center().x),
+                         base + max(item.sd_top + 200 + 130, item.activ.top + 140 + 80 + 10))
+            gate_terms.setdefault(item.nets["g"], []).append(item.gate)
+            row_top = max(row_top, item.gate[1] + 150)
 
-    # track heights, S/D band then gate band
-    sd_nets = sorted(sd_terms, key=lambda net: min(x for x, _ in sd_terms[net]))
-    gate_nets = sorted(gate_terms, key=lambda net: min(x for x, _ in gate_terms[net]))
-    sd_base = row_top + 400
-    sd_y = {net: sd_base + i * PITCH for i, net in enumerate(sd_nets)}
-    gate_base = sd_base + (len(sd_nets) - 1) * PITCH + 600
-    gate_y = {net: gate_base + i * PITCH for i, net in enumerate(gate_nets)}
-    top = gate_base + (len(gate_nets) - 1) * PITCH + PAD
+        # track heights, S/D band then gate band
+        sd_y = heights(sd_terms, order, row_top + 400)
+        gate_base = max(sd_y.values()) + 600
+        gate_y = heights(gate_terms, gate_order, gate_base)
 
-    # S/D risers on Metal2
-    for net, terms in sd_terms.items():
-        for tx, ty in terms:
-            sheet.square(METAL[1], tx, ty, SD_PAD)
-            sheet.via(1, tx, ty)
-            sheet.box(METAL[2], tx - STUB // 2, ty - PAD // 2, tx + STUB // 2, sd_y[net] + PAD // 2)
-            sheet.via(2, tx, sd_y[net])
+        # S/D risers on Metal2
+        for net, terms in sd_terms.items():
+            for tx, ty in terms:
+                sheet.square(METAL[1], tx, ty, SD_PAD)
+                sheet.via(1, tx, ty)
+                sheet.box(METAL[2], tx - STUB // 2, ty - PAD // 2, tx + STUB // 2, sd_y[net] + PAD // 2)
+                sheet.via(2, tx, sd_y[net])
 
-    # gate contacts and risers on Metal1
-    for item in row:
-        if item.gate_x is None:
-            continue
-        gx, gy = item.gate_x, item.gate_y
-        poly = item.poly
-        sheet.box(GATPOLY, item.x + poly.left, poly.top, item.x + poly.right, gy)
-        sheet.square(GATPOLY, gx, gy, 300)
-        sheet.square(CONT, gx, gy, 160)
-        sheet.square(METAL[1], gx, gy, 260)
-        ty = gate_y[item.nets["g"]]
-        sheet.box(METAL[1], gx - GATE_STUB // 2, gy, gx + GATE_STUB // 2, ty + PAD // 2)
-        sheet.via(1, gx, ty)
-        sheet.square(METAL[2], gx, ty, BIG_PAD)
-        sheet.via(2, gx, ty)
+        # gate contacts and risers on Metal1
+        for item in row:
+            if item.poly is None:
+                continue
+            gx, gy = item.gate
+            poly_x = sorted((item.x(item.poly.left), item.x(item.poly.right)))
+            sheet.box(GATPOLY, poly_x[0], base + item.poly.top, poly_x[1], gy)
+            sheet.square(GATPOLY, gx, gy, 300)
+            sheet.square(CONT, gx, gy, 160)
+            sheet.square(METAL[1], gx, gy, 260)
+            ty = gate_y[item.nets["g"]]
+            sheet.box(METAL[1], gx - GATE_STUB // 2, gy, gx + GATE_STUB // 2, ty + PAD // 2)
+            sheet.via(1, gx, ty)
+            sheet.square(METAL[2], gx, ty, BIG_PAD)
+            sheet.via(2, gx, ty)
 
-    # Metal4 straps: at each column line, and where a net needs both bands
-    straps = {}
-    for net, xs in lines.items():
-        straps[net] = list(xs)
-    taken = [x for xs in straps.values() for x in xs]
-    for net in sd_nets:
-        if net in gate_y and net not in straps:
-            if net in jumpers:
-                x = jumpers[net]
+        # one N-well over each run of PMOS and well ties
+        runs = [[]]
+        for item in row:
+            if item.well == "n":
+                runs[-1].append(item)
+            elif runs[-1]:
+                runs.append([])
+        for run in filter(None, runs):
+            x0, x1 = run[0].left - NWELL_OVER, run[-1].right + NWELL_OVER
+            if pitch_gap is not None:
+                top = max(gate_y.values()) + PAD // 2 + pitch_gap
             else:
-                terms = sd_terms[net] + gate_terms[net]
-                start = sum(tx for tx, _ in terms) // len(terms) // 10 * 10
-                x = next(start + step * sign for step in range(0, 200000, 100) for sign in (1, -1)
-                         if all(abs(start + step * sign - other) >= STRAP_PITCH for other in taken))
-            straps[net] = [x]
-            taken.append(x)
+                top = base + max(item.activ.top for item in run) + NWELL_OVER
+            sheet.box(NWELL, x0, base - NWELL_OVER, x1, top)
+
+        for kind, band, terms in (("sd", sd_y, sd_terms), ("gate", gate_y, gate_terms)):
+            tracks += [(net, y, [tx for tx, _ in terms[net]], (number, kind)) for net, y in band.items()]
+        base = max(gate_y.values()) + PAD // 2 + 1000
+
+    # Metal4 straps, one at each column line and one for each net with several tracks
+    straps = {net: list(xs) for net, xs in lines.items()}
+    straps.update({net: [x] for net, x in jumpers.items()})
+    for net in dict.fromkeys(net for net, _, _, _ in tracks):
+        ys = [y for other, y, _, _ in tracks if other == net]
+        if net in straps or len(ys) < 2:
+            continue
+        xs = [x for other, _, terms, _ in tracks if other == net for x in terms]
+        straps[net] = [next(x for x in around(sum(xs) // len(xs) // 10 * 10)
+                            if clear(x, ys, straps, tracks))]
 
     pins = {}
     for net, xs in straps.items():
-        ys = [band[net] for band in (sd_y, gate_y) if net in band]
+        ys = [y for other, y, _, _ in tracks if other == net]
         if not ys:
             raise ValueError(f"{name}: column line for {net}, which no device here touches")
-        for sx in xs:
-            low, high = min(ys) - 250, max(ys) + 250
-            sheet.box(METAL[4], sx - STRAP // 2, low, sx + STRAP // 2, high)
+        for x in xs:
+            sheet.box(METAL[4], x - STRAP // 2, min(ys) - 250, x + STRAP // 2, max(ys) + 250)
             for y in ys:
-                sheet.via(3, sx, y)
+                sheet.via(3, x, y)
             if net in lines:
-                sheet.via(4, sx, ys[0])
-        pins[net] = ys[0]
+                sheet.via(4, x, max(ys))
+        pins[net] = max(ys)
 
     # Metal3 tracks from end to end of what they join
-    for band, terms in ((sd_y, sd_terms), (gate_y, gate_terms)):
-        for net, y in band.items():
-            xs = [tx for tx, _ in terms[net]] + straps.get(net, [])
-            x0, x1 = min(xs) - PAD // 2, max(xs) + PAD // 2
-            if net in spans:
-                x0, x1 = min(x0, spans[net][0]), max(x1, spans[net][1])
-            sheet.box(METAL[3], x0, y - TRACK // 2, x1, y + TRACK // 2)
+    extent = {}
+    for net, y, terms, group in tracks:
+        xs = terms + straps.get(net, [])
+        x0, x1 = min(xs) - PAD // 2, max(xs) + PAD // 2
+        if net in spans and group[1] == "gate":
+            x0, x1 = min(x0, spans[net][0]), max(x1, spans[net][1])
+        if x1 - x0 < MIN_TRACK:
+            middle = (x0 + x1) // 2 // 10 * 10
+            x0, x1 = middle - MIN_TRACK // 2, middle + MIN_TRACK // 2
+        extent[net, group] = [x0, x1, y]
+    for first, second in matched:
+        for (net, group), (x0, x1, _) in list(extent.items()):
+            if net == first and (second, group) in extent:
+                other = extent[second, group]
+                x0, x1 = min(x0, -other[1]), max(x1, -other[0])
+                extent[first, group][:2] = [x0, x1]
+                other[:2] = [-x1, -x0]
+    for (net, group), (x0, x1, y) in extent.items():
+        for (other, other_group), (u0, u1, v) in extent.items():
+            if other != net and other_group == group and v == y and u0 < x1 + 210 and x0 < u1 + 210:
+                raise ValueError(f"{name}: tracks of {net} and {other} share a height and meet")
+        sheet.box(METAL[3], x0, y - TRACK // 2, x1, y + TRACK // 2)
 
-    # one N-well over each run of PMOS and well ties
-    runs, current = [], []
-    for item in row + [None]:
-        if item is not None and item.well == "n":
-            current.append(item)
-        elif current:
-            runs.append(current)
-            current = []
-    for run in runs:
-        x0 = run[0].x + run[0].activ.left - NWELL_OVER
-        x1 = run[-1].x + run[-1].activ.right + NWELL_OVER
-        if pitch_gap is not None:
-            sheet.box(NWELL, x0, -NWELL_OVER, x1, top + pitch_gap)
-        else:
-            sheet.box(NWELL, x0, -NWELL_OVER, x1, max(item.activ.top for item in run) + NWELL_OVER)
-
-    sheet.row = row
-    sheet.lines = lines
-    sheet.pins = pins
-    sheet.gate_y = gate_y
-    sheet.sd_y = sd_y
+    sheet.lines, sheet.pins = lines, pins
+    sheet.track_y = {net: y for net, y, _, _ in tracks}
     sheet.bottom = -NWELL_OVER
-    sheet.top = top if pitch_gap is None else top + pitch_gap
+    sheet.top = base - 1000 + (pitch_gap or 0)
     return sheet
 
 
-# column
+def heights(terms, order, base):
+    """Track height of each net.
 
-BITCELL = ["ptap", "XPGQ", "XPDQ", "XPUQ", "ntap", "XPUB", "XPDB", "XPGB", "ptap"]
-PRECHARGE = ["ntap", "XPBL", "XPEQ", "XPBLB", "ntap"]
-COLMUX = ["ptap", "XNBL", "XNBLB", "XPBL", "XPBLB", "ntap"]
-WDRV = ["ptap", "XNDB", "XNDLD", "XNDLE", "XNDBE", "XNDBD", "ptap", "XPDB", "ntap"]
+    A tuple in order puts its nets side by side on one track, and None leaves
+    a track empty between the nets before and after it.
+    """
+    levels, gap = [], False
+    for entry in order:
+        if entry is None:
+            gap = bool(levels)
+            continue
+        nets = [net for net in ((entry,) if isinstance(entry, str) else entry) if net in terms]
+        if nets:
+            levels += [[]] * gap + [nets]
+            gap = False
+    named = {net for level in levels for net in level}
+    levels += [[net] for net in sorted(set(terms) - named, key=lambda net: min(x for x, _ in terms[net]))]
+    return {net: base + i * PITCH for i, level in enumerate(levels) for net in level}
 
-# The input pair is split into four 1 um fingers each, ABBAABBA, between
-# dummies. The latch and reset pairs mirror about their centres.
+
+def around(start):
+    yield start
+    for step in range(10, 200000, 10):
+        yield start + step
+        yield start - step
+
+
+def clear(x, ys, straps, tracks):
+    """True where a new Metal4 strap at x keeps its pitch from every strap beside it."""
+    for net, xs in straps.items():
+        others = [y for other, y, _, _ in tracks if other == net]
+        if not others:
+            continue
+        apart = min(ys) > max(others) + 500 + STRAP_PITCH or max(ys) < min(others) - 500 - STRAP_PITCH
+        if not apart and any(abs(x - other) < STRAP_PITCH for other in xs):
+            return False
+    return True
+
+
+# column, centred on x = 0 between BL and BLB
+
+VSS_RAIL, VDD_RAIL, RAIL = -6300, -4900, 1000
+PCH = -3500
+SHIELDS = [-2100, 2100]         # beside BL and BLB
+DL_SHIELDS = [-2800, 2800]      # beside DL and DLB
+DL, DLB = -1400, 1400
+BL, BLB = -700, 700
+STUBS = [3500, 4200, 4900]
+RAILS = {"VDD": [VDD_RAIL], "VSS": [VSS_RAIL] + DL_SHIELDS}
+
+BITCELL = [(["ptap", "XPGQ", "XPDQ", "XPUQ", "ntap", "~XPUB", "~XPDB", "~XPGB", "ptap"], None)]
+PRECHARGE = [(["ntap", "XPBL", "XPEQ", "~XPBLB", "ntap"], ["XPEQ"])]
+COLMUX = [(["ntap", "XPBL", "XNBL", "ptap", "~XNBLB", "~XPBLB", "ntap"], ["XNBL", "XNBLB"])]
+WDRV = [
+    (["ptap", "XNDLD", "XNDLE", "ptap", "~XNDBE", "~XNDBD", "ptap"], None),
+    (["ptap", "XNDB", "XPDB", "ntap"], None),
+]
+
+# Sense amplifier rows, output stage at the bottom and the input pair at the
+# top, next to the data lines. The pair is split into four 1 um fingers
+# each, ABBAABBA between dummies, all in one orientation.
 SENSEAMP = [
-    "ptap", "XNSB", "XNSD", "XNT1", "ptap",
-    ("dummy", "XNIN"), "XNIN", "XNINB", "XNINB", "XNIN", "XNIN", "XNINB", "XNINB", "XNIN", ("dummy", "XNIN"),
-    "ptap", "XNRA", "XNLA", "XNLB", "XNRB", "ptap",
-    "XNSA", "XNSB2", "XNQ1", "XNQ2", "XNB1", "XNB2", "XNB3", "XNO", "ptap",
-    "ntap", "XPDL", "XPDEQ", "XPDLB", "XPSB", "XPSD", "XPRN", "XPRP", "ntap",
-    "XPT2", "XPT2", "XPLA", "XPLB", "XPSA", "XPSB2", "ntap",
-    "XPQ1", "XPQ2", "XPB1", "XPB2", "XPB3", "XPO", "XPO", "ntap",
+    (["ntap", "XPSB", "XPSD", "XPQ1", "XPQ2", "XPB1", "XPB2", "XPB3", "XPO", "XPO", "ntap"], None),
+    (["ptap", "XNSB", "XNSD", "XNQ1", "XNQ2", "XNB1", "XNB2", "XNB3", "XNO", "ptap"], None),
+    (["ntap", "XPSA", "XPLA", "XPT2", "XPT2", "XPLB", "XPSB2", "ntap"], ["XPT2"]),
+    (["ptap", "XNSA", "XNRA", "XNLA", "XNLB", "XNRB", "XNSB2", "ptap", "XNT1", "ptap"], ["XNLA", "XNLB"]),
+    (["ntap", "XPRN", "XPDL", "XPDEQ", "XPDLB", "XPRP", "ntap"], ["XPDEQ"]),
+    (["ptap", ("dummy", "XNIN"), "XNIN", "XNINB", "XNINB", "XNIN", "XNIN", "XNINB", "XNINB", "XNIN",
+      ("dummy", "XNIN"), "ptap"], ["XNIN", "XNINB"]),
 ]
 
 STACK = ["XSA", "XWDRV", "XMUX14", "XMUX15", "XPRE"] + [f"XCELL{row}" for row in range(16)]
-RAIL = 1000
+
+
+def draw_blocks(layout, cells):
+    edge = VSS_RAIL - RAIL // 2 - 300
+    return {
+        "arasnap_bitcell": draw_block(
+            layout, "arasnap_bitcell", cells["arasnap_bitcell"], BITCELL,
+            {"BL": [BL], "BLB": [BLB], "VSS": [VSS_RAIL] + SHIELDS, "VDD": [VDD_RAIL]},
+            order=[("BL", "BLB"), "VSS", ("Q", "QB"), "VDD"], gate_order=["Q", "WL", "QB"], jumpers={"Q": DL, "QB": DLB},
+            spans={"WL": (edge, -edge)}, matched=[("BL", "BLB"), ("Q", "QB")], pitch_gap=300),
+        "arasnap_precharge": draw_block(
+            layout, "arasnap_precharge", cells["arasnap_precharge"], PRECHARGE,
+            {"BL": [BL], "BLB": [BLB], "PCH_N": [PCH], "VDD": [VDD_RAIL]},
+            order=[("BL", "BLB"), "VDD"], matched=[("BL", "BLB")]),
+        "arasnap_colmux": draw_block(
+            layout, "arasnap_colmux", cells["arasnap_colmux"], COLMUX,
+            {"BL": [BL], "BLB": [BLB], "DL": [DL], "DLB": [DLB], "SEL": [STUBS[0]], "SELB": [STUBS[1]], **RAILS},
+            order=[("BL", "BLB"), ("DL", "DLB"), "VSS", "VDD"], matched=[("BL", "BLB"), ("DL", "DLB")]),
+        "arasnap_wdrv": draw_block(
+            layout, "arasnap_wdrv", cells["arasnap_wdrv"], WDRV,
+            {"DL": [DL], "DLB": [DLB], "D": [STUBS[0]], "WEN": [STUBS[1]], **RAILS},
+            order=[("DL", "DLB"), ("NDL", "NDB"), "VSS"], matched=[("DL", "DLB"), ("NDL", "NDB")]),
+        "arasnap_senseamp": draw_block(
+            layout, "arasnap_senseamp", cells["arasnap_senseamp"], SENSEAMP,
+            {"DL": [DL], "DLB": [DLB], "PCH_N": [PCH], "SAE": [STUBS[0]], "RST_N": [STUBS[1]],
+             "Q": [STUBS[2]], **RAILS},
+            order=["DN", None, "TAIL", None, "DP", None, "VSS", ("DL", "DLB"), ("OA", "OB")],
+            gate_order=["DL", "VSS", "DLB", "OA", None, "OB"],
+            jumpers={"DN": BL, "DP": BLB, "OA": SHIELDS[0], "OB": SHIELDS[1]},
+            matched=[("DL", "DLB"), ("DN", "DP"), ("OA", "OB")]),
+    }
 
 
 def draw_slice(layout, cells):
     netlist = cells["arasnap_slice"]
-
-    # bitcell first, the column lines are set about its axis
-    bitcell_row = place_row(layout, "arasnap_bitcell", cells["arasnap_bitcell"], BITCELL)
-    left = bitcell_row[0].x + bitcell_row[0].activ.left
-    right = bitcell_row[-1].x + bitcell_row[-1].activ.right
-    axis = (left + right) // 2
-
-    # Metal5 lines, BL and BLB beside each other between two VSS shields
-    vss, vdd = axis - 4850, axis - 3450
-    bl, blb = axis - 350, axis + 350
-    shields = [axis - 1050, axis + 1050]
-    dl, dlb, pch = axis - 1750, axis + 1750, axis - 2450
-    stubs = [axis + 2450, axis + 3150, axis + 3850]
-    width = {vss: RAIL, vdd: RAIL}
-
-    edge = (vss - RAIL, right + 3000)
-    blocks = {
-        "arasnap_bitcell": draw_block(
-            layout, "arasnap_bitcell", cells["arasnap_bitcell"], BITCELL,
-            {"BL": [bl], "BLB": [blb], "VSS": [vss] + shields, "VDD": [vdd]},
-            jumpers={"Q": dl, "QB": dlb}, spans={"WL": edge}, pitch_gap=300, row=bitcell_row),
-        "arasnap_precharge": draw_block(
-            layout, "arasnap_precharge", cells["arasnap_precharge"], PRECHARGE,
-            {"BL": [bl], "BLB": [blb], "PCH_N": [pch], "VDD": [vdd]}),
-        "arasnap_colmux": draw_block(
-            layout, "arasnap_colmux", cells["arasnap_colmux"], COLMUX,
-            {"BL": [bl], "BLB": [blb], "DL": [dl], "DLB": [dlb], "SEL": [stubs[0]], "SELB": [stubs[1]],
-             "VDD": [vdd], "VSS": [vss] + shields}),
-        "arasnap_wdrv": draw_block(
-            layout, "arasnap_wdrv", cells["arasnap_wdrv"], WDRV,
-            {"DL": [dl], "DLB": [dlb], "D": [stubs[0]], "WEN": [stubs[1]], "VDD": [vdd], "VSS": [vss]}),
-        "arasnap_senseamp": draw_block(
-            layout, "arasnap_senseamp", cells["arasnap_senseamp"], SENSEAMP,
-            {"DL": [dl], "DLB": [dlb], "PCH_N": [pch], "SAE": [stubs[0]], "RST_N": [stubs[1]],
-             "Q": [stubs[2]], "VDD": [vdd], "VSS": [vss]}),
-    }
+    blocks = draw_blocks(layout, cells)
 
     # stack the blocks, row 15 farthest from the periphery
     top = Sheet(layout, "arasnap_slice")
-    y, attach, placed = 0, {}, {}
+    y, attach, origins = 0, {}, {}
     for name in STACK:
         instance = netlist["instances"][name]
         block = blocks[instance["cell"]]
         origin = y - block.bottom
         top.place(block.cell, 0, origin)
-        placed[name] = origin
-        ports = cells[instance["cell"]]["ports"]
-        for port, net in zip(ports, instance["nodes"]):
+        origins[name] = origin
+        for port, net in zip(cells[instance["cell"]]["ports"], instance["nodes"]):
             for x in block.lines.get(port, []):
                 attach.setdefault((net, x), []).append(origin + block.pins[port])
         y = origin + block.top + (0 if name.startswith("XCELL") else BLOCK_GAP)
 
-    # column lines and port labels
+    # Metal5 column lines, and a label on each port
     labelled = set()
     for (net, x), ys in sorted(attach.items()):
-        half = width.get(x, LINE) // 2
+        half = RAIL // 2 if x in (VSS_RAIL, VDD_RAIL) else LINE // 2
         top.box(METAL[5], x - half, min(ys) - 250, x + half, max(ys) + 250)
         if net in netlist["ports"] and net not in labelled:
             top.label(5, net, x, min(ys))
             labelled.add(net)
-    cell = blocks["arasnap_bitcell"]
+    bitcell = blocks["arasnap_bitcell"]
+    wordline = cells["arasnap_bitcell"]["ports"].index("WL")
     for row in range(16):
         name = f"XCELL{row}"
-        net = netlist["instances"][name]["nodes"][cells["arasnap_bitcell"]["ports"].index("WL")]
-        top.label(3, net, edge[0] + 200, placed[name] + cell.gate_y["WL"])
+        net = netlist["instances"][name]["nodes"][wordline]
+        top.label(3, net, VSS_RAIL - RAIL // 2, origins[name] + bitcell.track_y["WL"])
         labelled.add(net)
     unlabelled = set(netlist["ports"]) - labelled
     if unlabelled:
@@ -444,15 +524,13 @@ def draw_slice(layout, cells):
 
 
 def main():
-    os.environ.setdefault("PYTHONPYCACHEPREFIX", str(ROOT / "build" / "pycache"))
     technology = db.Technology.create_technology("sg13g2")
     technology.load(str(KLAYOUT / "tech" / "sg13g2.lyt"))
     import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
     layout = db.Layout()
     layout.dbu = 0.001
-    cells = read_cells()
-    top = draw_slice(layout, cells)
+    top = draw_slice(layout, read_cells())
 
     # keep only what the slice uses
     for index in list(layout.each_top_cell()):
