@@ -83,3 +83,27 @@ above the plan's 1 nA budget. A scratch DC run at that corner, not kept in the p
 (reverse short-channel effect), and narrower ones gain almost nothing, so only the pull-up PMOS
 were lengthened (0.18 um). The size sets in the bitcell file, each run with the leakage bench at
 ff_1p32V_85C, show that this took the cell from 1.91 to 1.71 nA. No further fix was made.
+
+Slice layout: minimum areas and grid
+------------------------------------
+
+The first drawing of the slice failed the kit's DRC in three ways. The Metal1 under a Via1 on the
+contact strip of a 0.15 or 0.2 um device came to 0.089 um2 against the 0.09 um2 minimum (M1.d),
+so the pad is now 0.32 um square. A Metal3 track that joins one riser to one strap came under the
+0.144 um2 minimum (M3.d), so every track is at least 0.7 um long. Metal4 straps placed at the mean
+x of their terminals fell off the 5 nm grid, so their start is rounded to 10 nm. An ntap1 of
+1 x 0.5 um draws its nBuLay under 1 um wide (NBL.a), so the well ties are 1 x 1 um.
+
+Slice layout: bitline load and data-line imbalance
+--------------------------------------------------
+
+The first slice that passed DRC and LVS put every device of a block in one row, stacked the Metal3
+tracks of each band in the order of their leftmost terminal, and ran the Metal5 column lines
+0.4 um apart. Its extraction (``signoff run signoff/arasnap_slice.toml --only drc,lvs,pex``) gave
+72 fF of wiring on BL, 14 fF of it to BLB, and 41.7 fF on DL against 31.4 fF on DLB, because the
+sense amplifier's 64 um row ran DL and DLB on neighbouring tracks of unequal length. The column is
+now centred between BL and BLB, whose lines are 1.4 um apart centre to centre with VSS shields beside them, BL and BLB
+(and Q and QB, DL and DLB) share one track height and mirror each other, and the sense amplifier is
+folded into six rows around the axis with its input pair on top. The same run then gave 39.6 and
+39.7 fF on BL and BLB, 16.0 and 15.7 fF on DL and DLB, and 9.1 and 9.0 fF on the first-stage
+outputs DN and DP.

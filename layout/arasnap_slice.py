@@ -235,7 +235,9 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
                matched=(), pitch_gap=None):
     """One block: rows of devices, each under its S/D band and gate band.
 
-    rows lists (order, center) from the bottom up, as place_row takes them.
+    rows lists (order, center) from the bottom up, as place_row takes them,
+    with an optional third item that overrides order, gate_order and the
+    gap between the bands there.
     lines maps a port to the x of each Metal5 column line that it meets.
     order and gate_order set the track order of some nets in each band
     (others follow by position), jumpers fixes the x of some Metal4 straps,
@@ -244,7 +246,7 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
     """
     devices = netlist["devices"]
     placed = {}
-    for row_order, _ in rows:
+    for row_order, *_ in rows:
         for instance, count in finger_counts(row_order).items():
             placed[instance] = placed.get(instance, 0) + count
     missing = set(devices) - set(placed)
@@ -256,8 +258,9 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
 
     tracks = []         # (net, y, terminal x list, row and band)
     base = 0
-    for number, (row_order, center) in enumerate(rows):
+    for number, (row_order, center, *own) in enumerate(rows):
         row = place_row(layout, name, devices, row_order, center)
+        own = own[0] if own else {}
         for item in row:
             sheet.cell.insert(db.CellInstArray(item.pcell.cell_index(), item.trans() * db.Trans(0, base)))
 
@@ -277,9 +280,9 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
             row_top = max(row_top, item.gate[1] + 150)
 
         # track heights, S/D band then gate band
-        sd_y = heights(sd_terms, order, row_top + 400)
-        gate_base = max(sd_y.values()) + 600
-        gate_y = heights(gate_terms, gate_order, gate_base)
+        sd_y = heights(sd_terms, own.get("sd", order), row_top + 400)
+        gate_base = max(sd_y.values()) + own.get("gap", 600)
+        gate_y = heights(gate_terms, own.get("gate", gate_order), gate_base)
 
         # S/D risers on Metal2
         for net, terms in sd_terms.items():
@@ -420,14 +423,14 @@ def clear(x, ys, straps, tracks):
 
 # column, centred on x = 0 between BL and BLB
 
-VSS_RAIL, VDD_RAIL, RAIL = -6300, -4900, 1000
+VSS_RAILS, VDD_RAILS, RAIL = [-6300, 6300], [-4900, 4900], 1000
 PCH = -3500
 SHIELDS = [-2100, 2100]         # beside BL and BLB
 DL_SHIELDS = [-2800, 2800]      # beside DL and DLB
 DL, DLB = -1400, 1400
 BL, BLB = -700, 700
-STUBS = [3500, 4200, 4900]
-RAILS = {"VDD": [VDD_RAIL], "VSS": [VSS_RAIL] + DL_SHIELDS}
+RAILS = {"VDD": VDD_RAILS, "VSS": VSS_RAILS + DL_SHIELDS}
+WORDLINE_END = VSS_RAILS[1] + RAIL // 2 + 300
 
 BITCELL = [(["ptap", "XPGQ", "XPDQ", "XPUQ", "ntap", "~XPUB", "~XPDB", "~XPGB", "ptap"], None)]
 PRECHARGE = [(["ntap", "XPBL", "XPEQ", "~XPBLB", "ntap"], ["XPEQ"])]
@@ -445,40 +448,40 @@ SENSEAMP = [
     (["ptap", "XNSB", "XNSD", "XNQ1", "XNQ2", "XNB1", "XNB2", "XNB3", "XNO", "ptap"], None),
     (["ntap", "XPSA", "XPLA", "XPT2", "XPT2", "XPLB", "XPSB2", "ntap"], ["XPT2"]),
     (["ptap", "XNSA", "XNRA", "XNLA", "XNLB", "XNRB", "XNSB2", "ptap", "XNT1", "ptap"], ["XNLA", "XNLB"]),
-    (["ntap", "XPRN", "XPDL", "XPDEQ", "XPDLB", "XPRP", "ntap"], ["XPDEQ"]),
+    (["ntap", "XPRN", "XPDL", "XPDEQ", "~XPDLB", "~XPRP", "ntap"], ["XPDEQ"],
+     {"sd": [("DN", "DP"), ("DL", "DLB"), "VDD"]}),
     (["ptap", ("dummy", "XNIN"), "XNIN", "XNINB", "XNINB", "XNIN", "XNIN", "XNINB", "XNINB", "XNIN",
-      ("dummy", "XNIN"), "ptap"], ["XNIN", "XNINB"]),
+      ("dummy", "XNIN"), "ptap"], ["XNIN", "XNINB"],
+     {"sd": ["VSS", "TAIL", None, "DN", None, "DP"], "gate": ["DL", "VSS", "DLB"], "gap": 1200}),
 ]
 
 STACK = ["XSA", "XWDRV", "XMUX14", "XMUX15", "XPRE"] + [f"XCELL{row}" for row in range(16)]
 
 
 def draw_blocks(layout, cells):
-    edge = VSS_RAIL - RAIL // 2 - 300
     return {
         "arasnap_bitcell": draw_block(
             layout, "arasnap_bitcell", cells["arasnap_bitcell"], BITCELL,
-            {"BL": [BL], "BLB": [BLB], "VSS": [VSS_RAIL] + SHIELDS, "VDD": [VDD_RAIL]},
+            {"BL": [BL], "BLB": [BLB], "VSS": VSS_RAILS + SHIELDS, "VDD": VDD_RAILS},
             order=[("BL", "BLB"), "VSS", ("Q", "QB"), "VDD"], gate_order=["Q", "WL", "QB"], jumpers={"Q": DL, "QB": DLB},
-            spans={"WL": (edge, -edge)}, matched=[("BL", "BLB"), ("Q", "QB")], pitch_gap=300),
+            spans={"WL": (-WORDLINE_END, WORDLINE_END)}, matched=[("BL", "BLB"), ("Q", "QB")], pitch_gap=300),
         "arasnap_precharge": draw_block(
             layout, "arasnap_precharge", cells["arasnap_precharge"], PRECHARGE,
-            {"BL": [BL], "BLB": [BLB], "PCH_N": [PCH], "VDD": [VDD_RAIL]},
+            {"BL": [BL], "BLB": [BLB], "PCH_N": [PCH], "VDD": VDD_RAILS},
             order=[("BL", "BLB"), "VDD"], matched=[("BL", "BLB")]),
         "arasnap_colmux": draw_block(
             layout, "arasnap_colmux", cells["arasnap_colmux"], COLMUX,
-            {"BL": [BL], "BLB": [BLB], "DL": [DL], "DLB": [DLB], "SEL": [STUBS[0]], "SELB": [STUBS[1]], **RAILS},
+            {"BL": [BL], "BLB": [BLB], "DL": [DL], "DLB": [DLB], "SEL": [-2100], "SELB": [2100], **RAILS},
             order=[("BL", "BLB"), ("DL", "DLB"), "VSS", "VDD"], matched=[("BL", "BLB"), ("DL", "DLB")]),
         "arasnap_wdrv": draw_block(
             layout, "arasnap_wdrv", cells["arasnap_wdrv"], WDRV,
-            {"DL": [DL], "DLB": [DLB], "D": [STUBS[0]], "WEN": [STUBS[1]], **RAILS},
+            {"DL": [DL], "DLB": [DLB], "D": [-2100], "WEN": [2100], **RAILS},
             order=[("DL", "DLB"), ("NDL", "NDB"), "VSS"], matched=[("DL", "DLB"), ("NDL", "NDB")]),
         "arasnap_senseamp": draw_block(
             layout, "arasnap_senseamp", cells["arasnap_senseamp"], SENSEAMP,
-            {"DL": [DL], "DLB": [DLB], "PCH_N": [PCH], "SAE": [STUBS[0]], "RST_N": [STUBS[1]],
-             "Q": [STUBS[2]], **RAILS},
-            order=["DN", None, "TAIL", None, "DP", None, "VSS", ("DL", "DLB"), ("OA", "OB")],
-            gate_order=["DL", "VSS", "DLB", "OA", None, "OB"],
+            {"DL": [DL], "DLB": [DLB], "PCH_N": [PCH], "SAE": [0], "RST_N": [-2100], "Q": [2100],
+             **RAILS},
+            order=[("OA", "OB"), None, "VSS"], gate_order=[("DN", "DP"), "OA", None, "OB"],
             jumpers={"DN": BL, "DP": BLB, "OA": SHIELDS[0], "OB": SHIELDS[1]},
             matched=[("DL", "DLB"), ("DN", "DP"), ("OA", "OB")]),
     }
@@ -505,7 +508,7 @@ def draw_slice(layout, cells):
     # Metal5 column lines, and a label on each port
     labelled = set()
     for (net, x), ys in sorted(attach.items()):
-        half = RAIL // 2 if x in (VSS_RAIL, VDD_RAIL) else LINE // 2
+        half = RAIL // 2 if net in ("VDD", "VSS") and x in VSS_RAILS + VDD_RAILS else LINE // 2
         top.box(METAL[5], x - half, min(ys) - 250, x + half, max(ys) + 250)
         if net in netlist["ports"] and net not in labelled:
             top.label(5, net, x, min(ys))
@@ -515,7 +518,7 @@ def draw_slice(layout, cells):
     for row in range(16):
         name = f"XCELL{row}"
         net = netlist["instances"][name]["nodes"][wordline]
-        top.label(3, net, VSS_RAIL - RAIL // 2, origins[name] + bitcell.track_y["WL"])
+        top.label(3, net, 200 - WORDLINE_END, origins[name] + bitcell.track_y["WL"])
         labelled.add(net)
     unlabelled = set(netlist["ports"]) - labelled
     if unlabelled:
