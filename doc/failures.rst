@@ -100,11 +100,10 @@ Slice layout: bitline load and data-line imbalance
 The first slice that passed DRC and LVS put every device of a block in one row, stacked the Metal3
 tracks of each band in the order of their leftmost terminal, and ran the Metal5 column lines 0.4 um
 apart. The capacitors of its extracted netlist (``signoff run signoff/arasnap_slice.toml --only
-drc,lvs,pex``), summed a net, gave 72 fF of
-wiring on BL, 14 fF of it to BLB, and 41.7 fF on DL against 31.4 fF on DLB, because the sense
-amplifier's 64 um row ran DL and DLB on neighbouring tracks of unequal length. The column is now
-centred between BL and BLB, whose lines are 1.4 um apart centre to centre with VSS shields beside
-them, BL and BLB (and Q and QB, DL and DLB) share one track height and mirror each other, and the
-sense amplifier is folded into six rows around the axis with its input pair on top. The same run
-then gave 39.6 and 39.7 fF on BL and BLB, 16.0 and 15.7 fF on DL and DLB, and 9.1 and 9.0 fF on the
-first-stage outputs DN and DP.
+drc,lvs,pex``), summed a net, gave 72 fF of wiring on BL, 14 fF of it to BLB, and 41.7 fF on DL
+against 31.4 fF on DLB, because the sense amplifier's 64 um row ran DL and DLB on neighbouring
+tracks of unequal length. The column is now centred between BL and BLB, whose lines are 1.4 um
+apart centre to centre with VSS shields beside them, BL and BLB (and Q and QB, DL and DLB) share
+one track height and mirror each other, and the sense amplifier is folded into six rows around the
+axis with its input pair on top. The same run then gave 39.6 and 39.7 fF on BL and BLB, 16.0 and
+15.7 fF on DL and DLB, and 9.1 and 9.0 fF on the first-stage outputs DN and DP.
