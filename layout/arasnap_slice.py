@@ -180,15 +180,16 @@ def finger_counts(order):
     return counts
 
 
-def place_row(layout, name, devices, order, center=None):
+def place_row(layout, name, devices, order, center=None, counts=None):
     """Fingers and taps of one row, left to right, centred on x = 0.
 
     order lists instance names, one entry a finger (an instance named k times
     is split into k equal fingers; "~" mirrors one), taps as "ptap" or
-    "ntap", and dummies as ("dummy", instance). The row is centred on the
-    fingers of the instances in center, or on its own ends.
+    "ntap", and dummies as ("dummy", instance). counts gives the fingers of
+    an instance split over several rows. The row is centred on the fingers
+    of the instances in center, or on its own ends.
     """
-    counts = finger_counts(order)
+    counts = counts or finger_counts(order)
     row, x, previous = [], 0, None
     for entry in order:
         if entry == "ptap":
@@ -206,8 +207,9 @@ def place_row(layout, name, devices, order, center=None):
             if spec["b"] != ("VSS" if spec["type"] == "nmos" else "VDD"):
                 raise ValueError(f"{name}.{instance}: bulk {spec['b']} is not the rail that the row ties")
             width = spec["w"] // counts[instance]
-            if width * counts[instance] != spec["w"]:
-                raise ValueError(f"{name}.{instance}: {spec['w']} nm does not split into {counts[instance]} fingers")
+            if width * counts[instance] != spec["w"] or width % 10 or spec["l"] % 10:
+                raise ValueError(f"{name}.{instance}: w={spec['w']} l={spec['l']} nm does not split into "
+                                 f"{counts[instance]} fingers on the 10 nm grid")
             item = Device(layout, spec["type"], {"sd": [spec["d"], spec["s"]], "g": spec["g"]},
                           width, spec["l"], mirror=entry.startswith("~"))
             item.instance = instance
@@ -259,7 +261,7 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
     tracks = []         # (net, y, terminal x list, row and band)
     base = 0
     for number, (row_order, center, *own) in enumerate(rows):
-        row = place_row(layout, name, devices, row_order, center)
+        row = place_row(layout, name, devices, row_order, center, placed)
         own = own[0] if own else {}
         for item in row:
             sheet.cell.insert(db.CellInstArray(item.pcell.cell_index(), item.trans() * db.Trans(0, base)))
@@ -492,6 +494,8 @@ def draw_slice(layout, cells):
     blocks = draw_blocks(layout, cells)
 
     # stack the blocks, row 15 farthest from the periphery
+    if sorted(STACK) != sorted(netlist["instances"]):
+        raise ValueError(f"the stack {sorted(STACK)} differs from the slice's instances {sorted(netlist['instances'])}")
     top = Sheet(layout, "arasnap_slice")
     y, attach, origins = 0, {}, {}
     for name in STACK:
