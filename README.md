@@ -103,6 +103,7 @@ that every failing item is on the pending list.
 | rtl/, synth/ | control logic and its synthesis script |
 | benches/ | ngspice decks of the pattern, offset, leakage and power benches |
 | arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker |
+| layout/ | the slice's layout script (kit PCells, `make layout`) and the script of doc/slice_layout.png |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review and design failures |
 | tests/ | unit tests; tests/cases holds inputs written here |
