@@ -9,13 +9,13 @@ export TMPDIR ?= /tmp
 BUILT = build/arasnap_ctrl.sp build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
 	build/layout/arasnap_slice.gds
 
-.PHONY: all ctrl layout sim test check signoff pending clean
+.PHONY: all ctrl layout sim test check signoff pending crossings crossing clean
 
 all: $(BUILT)
 
 ctrl: build/arasnap_ctrl.sp
 
-build/arasnap_ctrl.sp: rtl/arasnap_ctrl.sv synth/arasnap_ctrl.ys synth/ctrl_spice.py
+build/arasnap_ctrl.sp: rtl/arasnap_ctrl.sv synth/arasnap_ctrl.ys synth/ctrl_spice.py build/requirements.done
 	mkdir -p build
 	$(PYTHON) synth/ctrl_spice.py
 
@@ -33,14 +33,20 @@ cells/arasnap.sp: cells/arasnap_gen.py
 # the drawn slice, sizes and instances taken from its schematic
 layout: build/layout/arasnap_slice.gds
 
-build/layout/arasnap_slice.gds: layout/arasnap_slice.py $(patsubst %,cells/arasnap_%.sp,bitcell precharge colmux wdrv senseamp slice)
+build/layout/arasnap_slice.gds: build/requirements.done layout/arasnap_slice.py $(patsubst %,cells/arasnap_%.sp,bitcell precharge colmux wdrv senseamp slice)
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/arasnap_slice.py
+
+# Python packages for the build, the tests and the bench scripts
+build/requirements.done: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 # the pattern run at one corner
 sim: all
 	$(SIGNOFF) sim signoff/arasnap.toml pattern --corner $(CORNER)
 
-test: all
+test: all build/requirements.done
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run whole even when the first fails
@@ -49,6 +55,25 @@ signoff: all
 	$(SIGNOFF) run signoff/arasnap.toml || status=1; \
 	$(SIGNOFF) run signoff/arasnap_slice.toml || status=1; \
 	exit $$status
+
+# Each block's shortest bench once at the crossings that the ranges allow, outside CI:
+# slow and cold, fast and hot at low supply, fast at high supply and cold.
+# The results are recorded in doc/crossings.rst.
+CROSSING_BENCHES = rnm wm offset leakage read
+
+crossings: all
+	$(MAKE) --no-print-directory crossing POINT=slow_cold AT_CORNER=ss_1p08V_m40C AT_VDD=1.08 AT_TEMP=-40
+	$(MAKE) --no-print-directory crossing POINT=fast_hot_low AT_CORNER=ff_1p32V_85C AT_VDD=1.08 AT_TEMP=85
+	$(MAKE) --no-print-directory crossing POINT=fast_cold_high AT_CORNER=ff_1p32V_85C AT_VDD=1.32 AT_TEMP=-40
+
+crossing:
+	mkdir -p build/crossings/$(POINT)
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim signoff/arasnap.toml $$bench --corner $(AT_CORNER) --samples 30 \
+	    --at vdd=$(AT_VDD) --at temp=$(AT_TEMP) --out build/crossings/$(POINT)/$$bench \
+	    > build/crossings/$(POINT)/$$bench.txt 2>&1; status=$$?; \
+	  cat build/crossings/$(POINT)/$$bench.txt; [ $$status -eq 0 ] || exit 1; \
+	done
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -46,27 +46,29 @@ CQ6 q6 0 11.6f
 CQ7 q7 0 11.6f
 
 * opposing data in column 15, and cell 15 holding the old value
-.ic v(xcore.xslice.xcell0.q)=0 v(xcore.xslice.xcell0.qb)={vdd}
-.ic v(xcore.xslice.xcell1.q)=0 v(xcore.xslice.xcell1.qb)={vdd}
-.ic v(xcore.xslice.xcell2.q)=0 v(xcore.xslice.xcell2.qb)={vdd}
-.ic v(xcore.xslice.xcell3.q)=0 v(xcore.xslice.xcell3.qb)={vdd}
-.ic v(xcore.xslice.xcell4.q)=0 v(xcore.xslice.xcell4.qb)={vdd}
-.ic v(xcore.xslice.xcell5.q)=0 v(xcore.xslice.xcell5.qb)={vdd}
-.ic v(xcore.xslice.xcell6.q)=0 v(xcore.xslice.xcell6.qb)={vdd}
-.ic v(xcore.xslice.xcell7.q)=0 v(xcore.xslice.xcell7.qb)={vdd}
-.ic v(xcore.xslice.xcell8.q)=0 v(xcore.xslice.xcell8.qb)={vdd}
-.ic v(xcore.xslice.xcell9.q)=0 v(xcore.xslice.xcell9.qb)={vdd}
-.ic v(xcore.xslice.xcell10.q)=0 v(xcore.xslice.xcell10.qb)={vdd}
-.ic v(xcore.xslice.xcell11.q)=0 v(xcore.xslice.xcell11.qb)={vdd}
-.ic v(xcore.xslice.xcell12.q)=0 v(xcore.xslice.xcell12.qb)={vdd}
-.ic v(xcore.xslice.xcell13.q)=0 v(xcore.xslice.xcell13.qb)={vdd}
-.ic v(xcore.xslice.xcell14.q)=0 v(xcore.xslice.xcell14.qb)={vdd}
-.ic v(xcore.xslice.xcell15.q)=0 v(xcore.xslice.xcell15.qb)={vdd}
+* The slice is simulated from its flat extraction, where cell n's storage nodes are
+* xcelln_q and xcelln_qb, so the bench runs on the drawn slice only.
+.ic v(xcore.xslice.xcell0_q)=0 v(xcore.xslice.xcell0_qb)={vdd}
+.ic v(xcore.xslice.xcell1_q)=0 v(xcore.xslice.xcell1_qb)={vdd}
+.ic v(xcore.xslice.xcell2_q)=0 v(xcore.xslice.xcell2_qb)={vdd}
+.ic v(xcore.xslice.xcell3_q)=0 v(xcore.xslice.xcell3_qb)={vdd}
+.ic v(xcore.xslice.xcell4_q)=0 v(xcore.xslice.xcell4_qb)={vdd}
+.ic v(xcore.xslice.xcell5_q)=0 v(xcore.xslice.xcell5_qb)={vdd}
+.ic v(xcore.xslice.xcell6_q)=0 v(xcore.xslice.xcell6_qb)={vdd}
+.ic v(xcore.xslice.xcell7_q)=0 v(xcore.xslice.xcell7_qb)={vdd}
+.ic v(xcore.xslice.xcell8_q)=0 v(xcore.xslice.xcell8_qb)={vdd}
+.ic v(xcore.xslice.xcell9_q)=0 v(xcore.xslice.xcell9_qb)={vdd}
+.ic v(xcore.xslice.xcell10_q)=0 v(xcore.xslice.xcell10_qb)={vdd}
+.ic v(xcore.xslice.xcell11_q)=0 v(xcore.xslice.xcell11_qb)={vdd}
+.ic v(xcore.xslice.xcell12_q)=0 v(xcore.xslice.xcell12_qb)={vdd}
+.ic v(xcore.xslice.xcell13_q)=0 v(xcore.xslice.xcell13_qb)={vdd}
+.ic v(xcore.xslice.xcell14_q)=0 v(xcore.xslice.xcell14_qb)={vdd}
+.ic v(xcore.xslice.xcell15_q)=0 v(xcore.xslice.xcell15_qb)={vdd}
 
 .option method=gear
 .option rshunt=1e12
 .save v(vdd) v(clk) v(q7) v(xcore.wl15) v(xcore.sae) v(xcore.bl15) v(xcore.blb15)
-+ v(xcore.xslice.dl) v(xcore.xslice.dlb) v(xcore.xslice.xcell0.q) v(xcore.xslice.xcell15.q)
++ v(xcore.xslice.dl) v(xcore.xslice.dlb) v(xcore.xslice.xcell0_q) v(xcore.xslice.xcell15_q)
 .tran 10p 40n 0 100p
 
 .control
@@ -76,8 +78,8 @@ meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2
 
 * the write must have flipped cell 15 and left cell 0 alone
-meas tran cell15_q find v(xcore.xslice.xcell15.q) at=24n
-meas tran cell0_q find v(xcore.xslice.xcell0.q) at=24n
+meas tran cell15_q find v(xcore.xslice.xcell15_q) at=24n
+meas tran cell0_q find v(xcore.xslice.xcell0_q) at=24n
 let cells_ok = (cell15_q gt 0.9 * vdd_level) * (cell0_q lt 0.1 * vdd_level)
 
 * read cycle: clock, far-end wordline of row 15, sense enable, Q

@@ -7,9 +7,12 @@ ROWS = 16
 COLUMNS = 16
 BITS = 8
 
-# estimated wire, about 2.4 um by 1.6 um a cell at 0.2 fF/um
-WORDLINE_WIRE_FF = 0.5 * COLUMNS
+# Wire of what is not drawn, per cell and per data-line pair, set from the extraction of the
+# drawn slice. Column 15 and its share of every wordline come with that extraction, so the
+# estimates cover only the other columns and bits.
+WORDLINE_WIRE_FF_PER_CELL = 0.5
 BITLINE_WIRE_FF = 0.35 * ROWS
+DATALINE_WIRE_FF = 16.0
 
 
 def macro():
@@ -74,10 +77,13 @@ def macro():
             f"XSA{bit} DL{bit} DLB{bit} SAE PCH_N RST_N Q{bit} VDD VSS arasnap_senseamp",
         ]
 
-    lines += ["", "* estimated wire"]
-    lines += [f"CWL{r} WL{r} VSS {WORDLINE_WIRE_FF:g}f" for r in range(ROWS)]
-    for c in range(COLUMNS):
+    lines += ["", "* estimated wire of columns 0 to 14 and of bits 0 to 6"]
+    wordline = WORDLINE_WIRE_FF_PER_CELL * (COLUMNS - 1)
+    lines += [f"CWL{r} WL{r} VSS {wordline:g}f" for r in range(ROWS)]
+    for c in range(COLUMNS - 1):
         lines += [f"CBL{c} BL{c} VSS {BITLINE_WIRE_FF:g}f", f"CBLB{c} BLB{c} VSS {BITLINE_WIRE_FF:g}f"]
+    for bit in range(BITS - 1):
+        lines += [f"CDL{bit} DL{bit} VSS {DATALINE_WIRE_FF:g}f", f"CDLB{bit} DLB{bit} VSS {DATALINE_WIRE_FF:g}f"]
     lines += [".ends arasnap_core", ""]
     return "\n".join(lines)
 

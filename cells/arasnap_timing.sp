@@ -37,7 +37,7 @@ XND3A0 D3 RWL N30 VSS sg13_lv_nmos w=0.2u l=0.13u
 XND3B0 N30 VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XND3A1 D3 RWL N31 VSS sg13_lv_nmos w=0.2u l=0.13u
 XND3B1 N31 VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XCD3 VSS D3 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XCD3 VSS D3 VSS VSS sg13_lv_nmos w=1.5u l=0.5u
 XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
