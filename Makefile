@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 BUILT = build/arasnap_ctrl.sp build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp
 
-.PHONY: all ctrl sim test check signoff pending clean
+.PHONY: all ctrl sim test rules check signoff pending clean
 
 all: $(BUILT)
 
@@ -35,6 +35,11 @@ sim: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# our own measure of LU.b and the wide-metal spacing rules on the drawn slice
+rules: build/layout/arasnap_slice.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $< --top arasnap_slice
+
 # both configurations run whole even when the first fails
 signoff: all
 	status=0; \
@@ -46,7 +51,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-check: all test pending signoff
+check: all test pending rules signoff
 
 clean:
 	rm -rf build

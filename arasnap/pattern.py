@@ -9,18 +9,28 @@ import numpy as np
 
 PERIOD = 20e-9
 EDGE = 100e-12
-SUPPLY_RAMP = (20e-9, 120e-9)
-RESET_RELEASE = 200e-9
-FIRST_EDGE = 300e-9
+SUPPLY_RAMP = (5e-9, 45e-9)
+RESET_RELEASE = 60e-9
+FIRST_EDGE = 80e-9
 INPUT_LEAD = 5e-9
 SAMPLE_LEAD = 0.5e-9
 SOURCE_OHMS = 200
+SETTLE_CYCLES = 1
+
+# Q levels at the sample, as fractions of VDD
+LOW = 0.1
+HIGH = 0.9
 
 ROWS = 16
 BITS = 8
 ADDRESSES = 32
 REAL_COLUMN = 15
 REAL_ROW = 15
+EVEN_WORD = 2 * REAL_ROW
+ODD_WORD = 2 * REAL_ROW + 1
+
+# Alternate bits, so a reversed bit order or two neighbours crossed on Q read wrong.
+UNEQUAL_WORD = 0x55
 
 INPUTS = ["CE", "WE"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(BITS)]
 WAVE_COLUMNS = ["time", "v(clk)"] + [f"v(q{i})" for i in range(BITS)] + ["v(vdd)"]
@@ -61,28 +71,77 @@ def real_bits(address):
     return ()
 
 
-def checked_addresses():
-    return [a for a in range(ADDRESSES) if real_bits(a) and a != ADDRESSES - 2] + [ADDRESSES - 2]
+def real_addresses():
+    return [a for a in range(ADDRESSES) if real_bits(a)]
+
+
+def column_addresses():
+    """Words whose only real bit is bit 7, in row order."""
+    return [a for a in real_addresses() if a >> 1 != REAL_ROW]
+
+
+def write_phase(contents):
+    return [Cycle(True, a, contents[a], ()) for a in real_addresses() if a in contents]
+
+
+def read(address, contents, checked=True):
+    return Cycle(False, address, contents[address], real_bits(address) if checked else ())
 
 
 def pattern_cycles():
-    """Write everything, read every real bit back, then the same with the inverse."""
+    """Checkerboard, inverse, then an unequal word on row 15."""
+    # Q keeps the last word read, so each checked read must follow one of the opposite value
+    # on the bits it checks. Reads of column 15 leave bits 0 to 6 of Q unknown, so we read
+    # row 15 while Q still holds a known word (0 from reset), or after an unchecked read.
     cycles = []
-    for inverse in (False, True):
-        for address in range(ADDRESSES):
-            cycles.append(Cycle(True, address, word_value(address, inverse), ()))
-        for address in checked_addresses():
-            cycles.append(Cycle(False, address, word_value(address, inverse), real_bits(address)))
+
+    # checkerboard
+    checkerboard = {a: word_value(a, False) for a in real_addresses()}
+    cycles += write_phase(checkerboard)
+    cycles += [read(EVEN_WORD, checkerboard), read(ODD_WORD, checkerboard)]
+    cycles += [read(a, checkerboard) for a in column_addresses()]
+
+    # inverse
+    inverse = {a: word_value(a, True) for a in real_addresses()}
+    cycles += write_phase(inverse)
+    cycles += [read(ODD_WORD, inverse, checked=False)]
+    cycles += [read(EVEN_WORD, inverse), read(ODD_WORD, inverse)]
+    cycles += [read(a, inverse) for a in column_addresses()]
+
+    # unequal word and its complement
+    unequal = {EVEN_WORD: UNEQUAL_WORD, ODD_WORD: UNEQUAL_WORD ^ ((1 << BITS) - 1)}
+    cycles += write_phase(unequal)
+    cycles += [read(ODD_WORD, unequal, checked=False)]
+    cycles += [read(EVEN_WORD, unequal), read(ODD_WORD, unequal)]
     return cycles
 
 
 def power_cycles(reads=6):
     """Row 15 written with the checkerboard, then read at addresses 30 and 31 in turn."""
-    cycles = [Cycle(True, a, word_value(a, False), ()) for a in (30, 31)]
+    cycles = [Cycle(True, a, word_value(a, False), ()) for a in (EVEN_WORD, ODD_WORD)]
     for index in range(reads):
-        address = 30 + index % 2
+        address = EVEN_WORD + index % 2
         cycles.append(Cycle(False, address, word_value(address, False), real_bits(address)))
     return cycles
+
+
+def unmoved_bits(cycles):
+    """Checked bits whose previous read did not leave the opposite value on Q.
+
+    Q is 0 after reset. A read sets the bits on real cells and leaves the others unknown,
+    since the load positions of the array hold no data.
+    """
+    held = {bit: 0 for bit in range(BITS)}
+    unmoved = []
+    for index, cycle in enumerate(cycles):
+        if cycle.write:
+            continue
+        for bit in cycle.checked_bits:
+            if held[bit] != 1 - ((cycle.data >> bit) & 1):
+                unmoved.append((index, bit))
+        real = real_bits(cycle.address)
+        held = {bit: (cycle.data >> bit) & 1 if bit in real else None for bit in range(BITS)}
+    return unmoved
 
 
 def edge_time(index):
@@ -112,13 +171,17 @@ def pwl(points):
     return "\n+ ".join(" ".join(text[i:i + 4]) for i in range(0, len(text), 4))
 
 
-def stimulus(cycles, settle=2):
-    """SPICE sources for CLK, RST_N and the inputs, each through SOURCE_OHMS."""
+def stimulus(cycles, settle=SETTLE_CYCLES):
+    """SPICE sources for CLK, RST_N and the inputs, each through SOURCE_OHMS.
+
+    RST_N is held low through the supply ramp and released one period before the first
+    edge. Inputs change INPUT_LEAD ahead of each rising edge, while CLK is low.
+    """
     end = edge_time(len(cycles) + settle)
     lines = [
         "* Generated by python3 -m arasnap.pattern; do not edit",
         f"Vsupply vdd 0 PWL(0 0 {SUPPLY_RAMP[0]:.4e} 0 {SUPPLY_RAMP[1]:.4e} {{vdd}})",
-        f"Vrst_n rst_n_src 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {{vdd}})",
+        f"Vrst_n rst_n_src 0 PWL({pwl([(RESET_RELEASE, 1)])})",
     ]
 
     clock = []
@@ -163,20 +226,30 @@ def read_waveform(path):
     return {name: data[:, i] for i, name in enumerate(WAVE_COLUMNS)}
 
 
-def crossing(time, signal, level, start, rising):
-    """First time after start that signal crosses level in the given direction."""
-    after = time >= start
-    t, v = time[after], signal[after]
+def crossings(time, signal, level, start, stop):
+    """Every crossing of level between start and stop, as (time, rising)."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, signal)
     above = v > level
-    hits = np.nonzero(above[1:] != above[:-1])[0]
-    for i in hits:
-        if above[i + 1] == rising:
-            return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-    return None
+    found = []
+    for i in np.nonzero(above[1:] != above[:-1])[0]:
+        found.append((t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]), bool(above[i + 1])))
+    return found
 
 
 def check(wave, cycles):
-    """Bit errors over every read of a real bit and the slowest clock-to-Q."""
+    """Bit errors over every checked read and the slowest clock-to-Q.
+
+    A checked bit is an error unless Q crossed VDD/2 towards the written value after the
+    clock edge of its read and sits beyond 10 % of either rail at the sample. The access
+    is taken at the last crossing, so an early glitch does not shorten it.
+    """
+    unmoved = unmoved_bits(cycles)
+    if unmoved:
+        index, bit = unmoved[0]
+        raise PatternError(f"cycle {index} reads q{bit} after a read that left the same value, so Q need not move")
+
     time = wave["time"]
     needed = edge_time(len(cycles))
     if time[-1] < needed:
@@ -186,34 +259,43 @@ def check(wave, cycles):
         return float(np.interp(when, time, wave[name]))
 
     vdd = level_at("v(vdd)", FIRST_EDGE)
+    if vdd <= 0:
+        raise PatternError(f"supply is {vdd:.3f} V at the first edge")
     half = vdd / 2
     errors = 0
     misses = []
 
+    # reset
     first_read = next(i for i, c in enumerate(cycles) if not c.write)
     for bit in range(BITS):
         for when in (FIRST_EDGE - SAMPLE_LEAD, edge_time(first_read) - SAMPLE_LEAD):
-            if level_at(f"v(q{bit})", when) > half:
+            if level_at(f"v(q{bit})", when) > LOW * vdd:
                 errors += 1
                 misses.append(f"q{bit} not cleared by reset at {when * 1e9:.1f} ns")
 
+    # reads
     access = []
     for index, cycle in enumerate(cycles):
-        if cycle.write:
+        if cycle.write or not cycle.checked_bits:
             continue
-        edge = crossing(time, wave["v(clk)"], half, edge_time(index) - 2 * EDGE, True)
-        if edge is None:
-            raise PatternError(f"no clock edge for cycle {index}")
         sample = edge_time(index + 1) - SAMPLE_LEAD
+        clock = [t for t, rising in crossings(time, wave["v(clk)"], half, edge_time(index) - 2 * EDGE, sample) if rising]
+        if not clock:
+            raise PatternError(f"no clock edge for cycle {index}")
+        edge = clock[0]
+        where = f"cycle {index} address {cycle.address} q"
         for bit in cycle.checked_bits:
             expected = (cycle.data >> bit) & 1
-            seen = int(level_at(f"v(q{bit})", sample) > half)
-            if seen != expected:
+            level = level_at(f"v(q{bit})", sample)
+            moves = crossings(time, wave[f"v(q{bit})"], half, edge, sample)
+            if expected and level < HIGH * vdd or not expected and level > LOW * vdd:
                 errors += 1
-                misses.append(f"cycle {index} address {cycle.address} q{bit} read {seen}, wrote {expected}")
-            elif expected != int(level_at(f"v(q{bit})", edge) > half):
-                moved = crossing(time, wave[f"v(q{bit})"], half, edge, bool(expected))
-                access.append(moved - edge)
+                misses.append(f"{where}{bit} at {level:.3f} V, wrote {expected}")
+            elif not moves:
+                errors += 1
+                misses.append(f"{where}{bit} did not move in its cycle, wrote {expected}")
+            else:
+                access.append(moves[-1][0] - edge)
     if not access:
         raise PatternError("no read moved Q, so the access time is unknown")
     return errors, max(access), misses

@@ -31,9 +31,9 @@ CQ7 q7 0 11.6f
 set num_threads=1
 run
 let supply_power = -v(vdd) * i(vsupply)
-meas tran power_avg avg supply_power from=380n to=460n
-meas tran q7_30 find v(q7) at=399n
-meas tran q7_31 find v(q7) at=419n
+meas tran power_avg avg supply_power from=160n to=240n
+meas tran q7_30 find v(q7) at=179n
+meas tran q7_31 find v(q7) at=199n
 let read_mw = power_avg * 1e3
 echo "read_mw = $&read_mw"
 echo "q7_read30 = $&q7_30"

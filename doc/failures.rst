@@ -83,3 +83,18 @@ above the plan's 1 nA budget. A scratch DC run at that corner, not kept in the p
 (reverse short-channel effect), and narrower ones gain almost nothing, so only the pull-up PMOS
 were lengthened (0.18 um). The size sets in the bitcell file, each run with the leakage bench at
 ff_1p32V_85C, show that this took the cell from 1.91 to 1.71 nA. No further fix was made.
+
+Timestep failure at the first edge after a shortened reset
+----------------------------------------------------------
+
+The pattern stimulus was shortened to a 20 ns supply ramp (5 to 25 ns), RST_N released at 40 ns
+and the first clock edge at 60 ns. The typical run (``signoff sim signoff/arasnap.toml pattern
+--corner tt_1p20V_27C``, deck timed alone with ngspice) then stopped with "timestep too small" at
+60.53 ns, on the node clk, while PCH_N rose for the first write. The macro was quiet before the
+edge, with no internal node moving faster than about 1 mV/ns. The same deck cut to the first few
+cycles ran through with the first edge at 80 ns (20 ns or 40 ns ramp) and with the old 300 ns
+start, so we took this as the solver's known weakness on SG13G2 MOS rather than a design fault.
+The stimulus now ramps the supply from 5 to 45 ns, releases RST_N at 60 ns and starts the clock at
+80 ns. Copies of that deck cut to four cycles, with the model sections and temperature of each
+pattern corner edited in by hand, all ran through with Q at 0 before the first read; they are a
+start-up screen, not sign-off runs.
