@@ -90,7 +90,8 @@ def um(value, layout):
 
 
 def place(box, layout):
-    return f"({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) to ({box.right * layout.dbu:.3f}, {box.top * layout.dbu:.3f})"
+    left, bottom, right, top = (value * layout.dbu for value in (box.left, box.bottom, box.right, box.top))
+    return f"({left:.3f}, {bottom:.3f}) to ({right:.3f}, {top:.3f})"
 
 
 def disk(radius, points=256):
@@ -108,7 +109,9 @@ def latchup(layout, layers):
 
     N+ and the ties are derived as in the kit's own deck: N+ is Activ outside pSD and
     nSD:block, a tie is Activ in pSD, both outside NWell and PWell:block. We also ask
-    for a contact in the tie, since a tap with no contact ties nothing.
+    for a contact in the tie, since a tap with no contact ties nothing. The kit's deck
+    passes an N+ area that reaches into a tie's 20 um anywhere, while we flag every part
+    of it that lies beyond.
     """
     outside = layers["nwell"] + layers["pwell_block"]
     nplus = (layers["activ"] - layers["psd"] - layers["nsd_block"] - outside).merged()
@@ -118,7 +121,8 @@ def latchup(layout, layers):
     reach = ties.minkowski_sum(disk(um(TIE_REACH, layout))).merged() if not ties.is_empty() else db.Region()
     far = (nplus - reach).merged()
     counted = f"{nplus.count()} N+ areas, {ties.count()} ties"
-    return counted, [f"N+ at {place(p.bbox(), layout)} is more than {TIE_REACH:g} um from a substrate tie" for p in far.each()]
+    return counted, [f"N+ at {place(part.bbox(), layout)} is more than {TIE_REACH:g} um from a substrate tie"
+                     for part in far.each()]
 
 
 def run_length(pair):

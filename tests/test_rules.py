@@ -76,7 +76,8 @@ def test_every_rule_once(python, cases):
 
 def test_places_are_printed(python, cases):
     _, output = run(python, cases / "M3.e.gds")
-    line = output.splitlines()[output.splitlines().index(next(l for l in output.splitlines() if l.startswith("M3.e:"))) + 1]
+    lines = output.splitlines()
+    line = lines[next(i for i, text in enumerate(lines) if text.startswith("M3.e:")) + 1]
     assert re.search(r"at \(100\.000, 60\.440\) to \(101\.100, 60\.670\) space 0\.230 um, run 1\.100 um", line), line
 
     _, output = run(python, cases / "LU.b.gds")
