@@ -56,7 +56,7 @@ def clean(drawing):
         drawing.box(layer, 5, y, 8, y + wider)
         drawing.box(layer, 5, y + wider + space - 0.02, 8, y + wider + space + 0.18)
         drawing.box(layer, 10, y, 13, y + 0.5)
-        drawing.box(layer, 12, y + 0.7, 13, y + 0.9)
+        drawing.box(layer, 12, y + 0.5 + space - 0.02, 13, y + 0.7 + space - 0.02)
         # 12 um plate with a line at 0.6 um over 12 um and one at 0.3 um over exactly 10 um,
         # and a plate of exactly 10 um with a line at 0.3 um over 12 um
         drawing.box(layer, 20, y, 32, y + 12)
