@@ -1,6 +1,5 @@
 Design failures
-===============
-
+========
 Each entry is a failure met while the macro was built, with its cause and the fix. Runs are named
 by configuration, bench and corner.
 
@@ -107,3 +106,18 @@ apart centre to centre with VSS shields beside them, BL and BLB (and Q and QB, D
 one track height and mirror each other, and the sense amplifier is folded into six rows around the
 axis with its input pair on top. The same run then gave 39.6 and 39.7 fF on BL and BLB, 16.0 and
 15.7 fF on DL and DLB, and 9.1 and 9.0 fF on the first-stage outputs DN and DP.
+
+Timestep failure at the first edge after a shortened reset
+----------------------------------------------------------
+
+The pattern stimulus was shortened to a 20 ns supply ramp (5 to 25 ns), RST_N released at 40 ns
+and the first clock edge at 60 ns. The typical run (``signoff sim signoff/arasnap.toml pattern
+--corner tt_1p20V_27C``, deck timed alone with ngspice) then stopped with "timestep too small" at
+60.53 ns, on the node clk, while PCH_N rose for the first write. The macro was quiet before the
+edge, with no internal node moving faster than about 1 mV/ns. The same deck cut to the first few
+cycles ran through with the first edge at 80 ns (20 ns or 40 ns ramp) and with the old 300 ns
+start, so we took this as the solver's known weakness on SG13G2 MOS rather than a design fault.
+The stimulus now ramps the supply from 5 to 45 ns, releases RST_N at 60 ns and starts the clock at
+80 ns. Copies of that deck cut to four cycles, with the model sections and temperature of each
+pattern corner edited in by hand, all ran through with Q at 0 before the first read; they are a
+start-up screen, not sign-off runs.
