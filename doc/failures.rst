@@ -1,5 +1,6 @@
 Design failures
 ===============
+
 Each entry is a failure met while the macro was built, with its cause and the fix. Runs are named
 by configuration, bench and corner.
 
