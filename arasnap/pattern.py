@@ -111,7 +111,10 @@ def pattern_cycles():
     # unequal word and its complement
     unequal = {EVEN_WORD: UNEQUAL_WORD, ODD_WORD: UNEQUAL_WORD ^ ((1 << BITS) - 1)}
     cycles += write_phase(unequal)
-    cycles += [read(ODD_WORD, unequal, checked=False)]
+
+    # Row 14 right before row 15, with opposite data in column 15, so a row address that
+    # settles after WLEN opens the wrong row and reads bit 7 wrong.
+    cycles += [read(ODD_WORD - 2, inverse, checked=False), Cycle(False, ODD_WORD, unequal[ODD_WORD], (BITS - 1,))]
     cycles += [read(EVEN_WORD, unequal), read(ODD_WORD, unequal)]
     return cycles
 

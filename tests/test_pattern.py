@@ -114,11 +114,12 @@ def transitions(points):
 
 def test_sequence_reaches_every_real_cell():
     cycles = pattern.pattern_cycles()
-    assert len(cycles) == 74
+    assert len(cycles) == 75
     reads = [c for c in cycles if not c.write]
-    assert len(reads) == 38
-    # 15 column-15 reads of one bit and 2 row-15 reads of eight, twice, then two of eight
-    assert sum(len(c.checked_bits) for c in reads) == 2 * (15 + 16) + 16
+    assert len(reads) == 39
+    # 15 column-15 reads of one bit and 2 row-15 reads of eight, twice, then one bit after
+    # row 14 and two reads of eight
+    assert sum(len(c.checked_bits) for c in reads) == 2 * (15 + 16) + 1 + 16
 
     real = {(a, bit) for a in pattern.real_addresses() for bit in pattern.real_bits(a)}
     assert len(real) == 31
@@ -165,7 +166,15 @@ def test_last_phase_has_an_unequal_word_and_its_complement():
     assert written[30] == pattern.UNEQUAL_WORD and written[31] == pattern.UNEQUAL_WORD ^ 0xFF
     assert 0 < bin(written[30]).count("1") < BITS
     assert reverse(written[30]) != written[30]
-    assert [c.address for c in last if not c.write and c.checked_bits] == [30, 31]
+    assert [c.address for c in last if not c.write and c.checked_bits] == [31, 30, 31]
+
+
+def test_row_14_is_read_right_before_row_15_with_opposite_column_15():
+    cycles = pattern.pattern_cycles()
+    pairs = [(before, after) for before, after in zip(cycles, cycles[1:])
+             if not before.write and not after.write and before.address == 29 and after.address == 31]
+    assert pairs
+    assert any((before.data ^ after.data) >> 7 & 1 and 7 in after.checked_bits for before, after in pairs)
 
 
 def test_checkerboard_word_values():
@@ -252,8 +261,8 @@ def test_stimulus_runs_past_the_last_sample():
     text = pattern.stimulus(cycles)
     stop = float(re.search(r"\.param tstop=(\S+)", text).group(1))
     assert stop >= pattern.edge_time(len(cycles))
-    # ramp, reset and 74 cycles in 1.58 us
-    assert stop == pytest.approx(1.58e-6)
+    # ramp, reset and 75 cycles in 1.60 us
+    assert stop == pytest.approx(1.60e-6)
 
 
 # checker on synthetic waveforms
@@ -370,7 +379,8 @@ def test_q_between_the_rails_at_the_sample(fraction, expected, counted):
 def test_swapped_bit_order_fails_on_the_unequal_word():
     cycles = pattern.pattern_cycles()
     errors, _, misses = pattern.check(ideal_wave(cycles, unreal=None, swap=True), cycles)
-    assert errors == 2 * BITS
+    # both full reads of row 15, and bit 7 of the read of address 31 after row 14
+    assert errors == 2 * BITS + 1
     last = {i for i in checked_reads(cycles) if i >= 69}
     assert all(int(line.split()[1]) in last for line in misses)
 
