@@ -12,7 +12,7 @@ import klayout.db as db  # noqa: E402
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-PIN = {3: (30, 2), 5: (67, 2)}
+PIN = {3: (30, 2), 4: (50, 2), 5: (67, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
 # Dimensions are in nm. Devices sit in rows, one PCell a finger. Each takes
@@ -153,6 +153,7 @@ class Device:
             self.activ += box
         metal = shape_boxes(self.pcell, METAL[1])
         self.sd_top = max(box.top for box in metal)
+        self.sd_bottom = min(box.bottom for box in metal)
         self.strips = sorted({box.center().x for box in metal})
         poly = shape_boxes(self.pcell, GATPOLY)
         self.poly = poly[0] if poly else None
@@ -349,7 +350,7 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
             sheet.box(METAL[4], x - STRAP // 2, min(ys) - 250, x + STRAP // 2, max(ys) + 250)
             for y in ys:
                 sheet.via(3, x, y)
-            if net in lines:
+            if net in lines and net not in METAL4_LINES:
                 sheet.via(4, x, max(ys))
         pins[net] = max(ys)
 
@@ -427,14 +428,15 @@ def clear(x, ys, straps, tracks):
 
 VSS_RAILS, VDD_RAILS, RAIL = [-6300, 6300], [-4900, 4900], 1000
 PCH = -3500
-SHIELDS = [-2100, 2100]         # beside BL and BLB
 DL_SHIELDS = [-2800, 2800]      # beside DL and DLB
 DL, DLB = -1400, 1400
-BL, BLB = -700, 700
+BL, BLB = -2100, 2100           # over the cells' access devices
 RAILS = {"VDD": VDD_RAILS, "VSS": VSS_RAILS + DL_SHIELDS}
-WORDLINE_END = VSS_RAILS[1] + RAIL // 2 + 300
 
-BITCELL = [(["ptap", "XPGQ", "XPDQ", "XPUQ", "ntap", "~XPUB", "~XPDB", "~XPGB", "ptap"], None)]
+# BL and BLB stay on Metal4 from the mux legs to the last cell, with no
+# Metal5 above them, to keep their load low
+METAL4_LINES = ("BL", "BLB")
+
 PRECHARGE = [(["ntap", "XPBL", "XPEQ", "~XPBLB", "ntap"], ["XPEQ"])]
 COLMUX = [(["ntap", "XPBL", "XNBL", "ptap", "~XNBLB", "~XPBLB", "ntap"], ["XNBL", "XNBLB"])]
 WDRV = [
@@ -457,23 +459,24 @@ SENSEAMP = [
      {"sd": ["VSS", "TAIL", None, "DN", None, "DP"], "gate": ["DL", "VSS", "DLB"], "gap": 1200}),
 ]
 
-STACK = ["XSA", "XWDRV", "XMUX14", "XMUX15", "XPRE"] + [f"XCELL{row}" for row in range(16)]
+# array from the periphery up, with tie rows at both ends and in the middle
+ARRAY = ["ties"] + [f"XCELL{row}" for row in range(8)] + ["ties"] + [f"XCELL{row}" for row in range(8, 16)] + ["ties"]
+STACK = ["XSA", "XWDRV", "XMUX14", "XMUX15", "XPRE"] + ARRAY
 
 
 def draw_blocks(layout, cells):
+    bitcell = draw_bitcell(layout, cells["arasnap_bitcell"])
     return {
-        "arasnap_bitcell": draw_block(
-            layout, "arasnap_bitcell", cells["arasnap_bitcell"], BITCELL,
-            {"BL": [BL], "BLB": [BLB], "VSS": VSS_RAILS + SHIELDS, "VDD": VDD_RAILS},
-            order=[("BL", "BLB"), "VSS", ("Q", "QB"), "VDD"], gate_order=["Q", "WL", "QB"], jumpers={"Q": DL, "QB": DLB},
-            spans={"WL": (-WORDLINE_END, WORDLINE_END)}, matched=[("BL", "BLB"), ("Q", "QB")], pitch_gap=300),
+        "arasnap_bitcell": bitcell,
+        "ties": draw_ties(layout, "arasnap_ties", bitcell.vss_u, rails=False),
+        "ties_rails": draw_ties(layout, "arasnap_ties_rails", bitcell.vss_u, rails=True),
         "arasnap_precharge": draw_block(
             layout, "arasnap_precharge", cells["arasnap_precharge"], PRECHARGE,
             {"BL": [BL], "BLB": [BLB], "PCH_N": [PCH], "VDD": VDD_RAILS},
             order=[("BL", "BLB"), "VDD"], matched=[("BL", "BLB")]),
         "arasnap_colmux": draw_block(
             layout, "arasnap_colmux", cells["arasnap_colmux"], COLMUX,
-            {"BL": [BL], "BLB": [BLB], "DL": [DL], "DLB": [DLB], "SEL": [-2100], "SELB": [2100], **RAILS},
+            {"BL": [BL], "BLB": [BLB], "DL": [DL], "DLB": [DLB], "SEL": [-700], "SELB": [700], **RAILS},
             order=[("BL", "BLB"), ("DL", "DLB"), "VSS", "VDD"], matched=[("BL", "BLB"), ("DL", "DLB")]),
         "arasnap_wdrv": draw_block(
             layout, "arasnap_wdrv", cells["arasnap_wdrv"], WDRV,
@@ -484,9 +487,258 @@ def draw_blocks(layout, cells):
             {"DL": [DL], "DLB": [DLB], "PCH_N": [PCH], "SAE": [0], "RST_N": [-2100], "Q": [2100],
              **RAILS},
             order=[("OA", "OB"), None, "VSS"], gate_order=[("DN", "DP"), "OA", None, "OB"],
-            jumpers={"DN": BL, "DP": BLB, "OA": SHIELDS[0], "OB": SHIELDS[1]},
+            jumpers={"DN": -700, "DP": 700, "OA": -2100, "OB": 2100},
             matched=[("DL", "DLB"), ("DN", "DP"), ("OA", "OB")]),
     }
+
+
+# bitcell
+
+# Each half holds, from the edge inwards, the access device and the pull-down
+# in the NMOS row, with the pull-up above the pull-down in the PMOS row. The
+# right half mirrors the left one about the column axis. An N-well stripe
+# runs up the axis through every cell to the tie rows, which hold every
+# substrate and well tie of the array.
+HALVES = [("XPGQ", "XPDQ", "XPUQ", "BL"), ("XPGB", "XPDB", "XPUB", "BLB")]
+
+ACTIV_SPACE = 210       # Act.b
+WELL_SPACE = 310        # NW.c and NW.d
+WELL_WIDTH = 620        # NW.a
+M1_SPACE = 180
+WIRE = 160              # Metal1 across the cell
+CONT_SIZE = 160
+POLY_PAD = 300          # GatPoly around a contact
+CONT_TO_ACTIV = 140     # Cnt.e
+POLY_TO_ACTIV = 70      # Gat.d
+ENDCAP = 50             # Metal1 beyond a contact at a wire end
+M2_SPACE = 210
+M3_SPACE = 210
+M2_LINE = 200           # VSS and VDD lines up the array
+JOG = 300               # Metal2 jog from an access device to its bitline
+
+
+def bitcell_nodes(devices):
+    """Storage node of each half, after checking that the netlist is the 6T cell drawn here."""
+    nodes = [devices[access]["s"] for access, *_ in HALVES]
+    for (access, down, up, bitline), node, other in zip(HALVES, nodes, nodes[::-1]):
+        found = [devices[name] for name in (access, down, up)]
+        expected = [
+            ("nmos", bitline, "WL", node),
+            ("nmos", node, other, "VSS"),
+            ("pmos", node, other, "VDD"),
+        ]
+        if [(spec["type"], spec["d"], spec["g"], spec["s"]) for spec in found] != expected:
+            raise ValueError(f"arasnap_bitcell: {access}, {down}, {up} are not the cell half that is drawn")
+    return nodes
+
+
+class Part:
+    """A bitcell device, placed by the distance u of its inner Activ edge from the axis.
+
+    u grows outwards on both sides, and the PCell's first contact strip (the
+    drain) is the outer one.
+    """
+
+    def __init__(self, layout, spec, side):
+        self.device = Device(layout, spec["type"], {}, spec["w"], spec["l"])
+        self.side = side
+
+    def place(self, inner, bottom):
+        self.inner, self.offset = inner, bottom - self.device.activ.bottom
+
+    def place_gate(self, gate, bottom):
+        """Puts the middle of the gate at u = gate."""
+        self.place(gate - (self.device.activ.right - self.device.poly.center().x), bottom)
+
+    def u(self, local):
+        return self.inner + self.device.activ.right - local
+
+    def y(self, local):
+        return self.offset + local
+
+    def trans(self):
+        return db.Trans(2 if self.side > 0 else 0, self.side > 0,
+                        self.side * (self.inner + self.device.activ.right), self.offset)
+
+    @property
+    def outer(self):
+        return self.u(self.device.activ.left)
+
+    @property
+    def top(self):
+        return self.y(self.device.activ.top)
+
+    def strip(self, index):
+        """Inner u, outer u, bottom and top of the outer (0) or inner (1) contact strip."""
+        local = self.device.strips[index]
+        box = next(box for box in shape_boxes(self.device.pcell, METAL[1]) if box.center().x == local)
+        return self.u(box.right), self.u(box.left), self.y(box.bottom), self.y(box.top)
+
+    def gate(self):
+        poly = self.device.poly
+        return self.u(poly.right), self.u(poly.left), self.y(poly.bottom), self.y(poly.top)
+
+
+def draw_bitcell(layout, netlist):
+    devices = netlist["devices"]
+    bitcell_nodes(devices)
+    sheet = Sheet(layout, "arasnap_bitcell")
+    halves = [[Part(layout, devices[name], side) for name in names[:3]] for side, names in zip((-1, 1), HALVES)]
+
+    # NMOS row, pull-down beside the well stripe
+    for access_device, pull_down, _ in halves:
+        pull_down.place(WELL_WIDTH // 2 + WELL_SPACE, 0)
+        access_device.place(pull_down.outer + ACTIV_SPACE, 0)
+    nmos_top = max(part.top for half in halves for part in half[:2])
+
+    # storage node wires and gate flags between the rows
+    wire_y = [nmos_top + max(M1_SPACE + WIRE // 2, POLY_TO_ACTIV + POLY_PAD // 2, CONT_TO_ACTIV + CONT_SIZE // 2)]
+    wire_y.append(wire_y[0] + WIRE + M1_SPACE)
+
+    # PMOS row, each pull-up on its pull-down's gate line
+    pull_up = halves[0][2].device
+    pmos_bottom = max(
+        wire_y[1] + WIRE // 2 + M1_SPACE - (pull_up.sd_bottom - pull_up.activ.bottom),
+        wire_y[1] + POLY_PAD // 2 + POLY_TO_ACTIV,
+        nmos_top + 2 * WELL_SPACE)
+    for _, pull_down, pull_up in halves:
+        pull_up.place_gate(sum(pull_down.gate()[:2]) // 2, pmos_bottom)
+    height = max(half[2].top for half in halves) + 2 * WELL_SPACE
+    if halves[0][2].inner < ACTIV_SPACE // 2:
+        raise ValueError("arasnap_bitcell: the pull-ups overlap at the axis")
+
+    for half in halves:
+        for part in half:
+            sheet.cell.insert(db.CellInstArray(part.device.pcell.cell_index(), part.trans()))
+    access_strip = halves[0][0].strip(0)
+    half_width = (halves[0][0].outer + ACTIV_SPACE // 2 + 9) // 10 * 10
+    wordline_y = max(
+        halves[0][0].top + CONT_TO_ACTIV + CONT_SIZE // 2,
+        access_strip[3] + M1_SPACE + SD_PAD // 2,
+        (access_strip[2] + access_strip[3]) // 2 + JOG // 2 + M2_SPACE + BIG_PAD // 2,
+        (access_strip[2] + access_strip[3]) // 2 + BIG_PAD // 2 + M3_SPACE + TRACK // 2)
+
+    # the Q wire runs below the QB wire, so each flag sits at the height of the other half's wire
+    for side, (access_device, pull_down, pull_up), bitline_x in zip((-1, 1), halves, (BL, BLB)):
+        own_y, flag_y = wire_y if side < 0 else wire_y[::-1]
+
+        def box(layer, u0, y0, u1, y1):
+            sheet.box(layer, side * u0, y0, side * u1, y1)
+
+        def square(layer, u, y, size):
+            sheet.square(layer, side * u, y, size)
+
+        # storage node: access device, pull-down and pull-up joined on Metal1
+        node_strips = [access_device.strip(1), pull_down.strip(0), pull_up.strip(0)]
+        box(METAL[1], node_strips[1][0], node_strips[0][2], node_strips[0][1], node_strips[0][3])
+        bar = (min(strip[0] for strip in node_strips[1:]), max(strip[1] for strip in node_strips[1:]))
+        box(METAL[1], bar[0], node_strips[1][2], bar[1], node_strips[2][3])
+
+        # gate line from pull-down to pull-up, with a flag where the far node lands
+        gate = pull_down.gate()
+        box(GATPOLY, gate[0], gate[3], gate[1], pull_up.gate()[2])
+        contact_u = bar[0] - M1_SPACE - ENDCAP - CONT_SIZE // 2
+        box(GATPOLY, contact_u - POLY_PAD // 2, flag_y - POLY_PAD // 2, gate[1], flag_y + POLY_PAD // 2)
+        square(CONT, contact_u, flag_y, CONT_SIZE)
+
+        # node wire across the axis to the other half's flag
+        sheet.box(METAL[1], side * bar[1], own_y - WIRE // 2, -side * (contact_u + CONT_SIZE // 2 + ENDCAP),
+                  own_y + WIRE // 2)
+
+        # pull-down source down to its VSS line on Metal2
+        source = pull_down.strip(1)
+        source_u, source_y = (source[0] + source[1]) // 2, (source[2] + source[3]) // 2
+        square(METAL[1], source_u, source_y, SD_PAD)
+        square(VIA[1], source_u, source_y, VIA_SIZE)
+        box(METAL[2], source_u - M2_LINE // 2, 0, source_u + M2_LINE // 2, height)
+
+        # pull-up source to the VDD bar
+        source = pull_up.strip(1)
+        vdd_y = (source[2] + source[3]) // 2
+        box(METAL[1], 0, vdd_y - VIA_SIZE // 2 - 10, source[1], vdd_y + VIA_SIZE // 2 + 10)
+
+        # bitline: Metal2 jog from the access device's outer strip to the Metal4 line
+        strip = access_device.strip(0)
+        strip_u, strip_y = (strip[0] + strip[1]) // 2, (strip[2] + strip[3]) // 2
+        line_u = abs(bitline_x)
+        square(METAL[1], strip_u, strip_y, SD_PAD)
+        square(VIA[1], strip_u, strip_y, VIA_SIZE)
+        box(METAL[2], min(strip_u, line_u) - JOG // 2, strip_y - JOG // 2, max(strip_u, line_u) + JOG // 2,
+            strip_y + JOG // 2)
+        square(VIA[2], line_u, strip_y, VIA_SIZE)
+        square(METAL[3], line_u, strip_y, BIG_PAD)
+        square(VIA[3], line_u, strip_y, VIA_SIZE)
+
+        # wordline contact above the access device
+        gate = access_device.gate()
+        gate_u = (gate[0] + gate[1]) // 2
+        box(GATPOLY, gate[0], gate[3], gate[1], wordline_y)
+        square(GATPOLY, gate_u, wordline_y, POLY_PAD)
+        square(CONT, gate_u, wordline_y, CONT_SIZE)
+        square(METAL[1], gate_u, wordline_y, SD_PAD)
+        square(VIA[1], gate_u, wordline_y, VIA_SIZE)
+        square(METAL[2], gate_u, wordline_y, BIG_PAD)
+        square(VIA[2], gate_u, wordline_y, VIA_SIZE)
+
+    # VDD line and well stripe on the axis, wordline across the cell
+    sheet.square(VIA[1], 0, vdd_y, VIA_SIZE)
+    sheet.box(METAL[2], -M2_LINE // 2, 0, M2_LINE // 2, height)
+    sheet.box(NWELL, -WELL_WIDTH // 2, 0, WELL_WIDTH // 2, height)
+    sheet.box(METAL[3], -half_width, wordline_y - TRACK // 2, half_width, wordline_y + TRACK // 2)
+
+    sheet.lines = {"BL": [BL], "BLB": [BLB]}
+    sheet.pins = {"BL": strip_y, "BLB": strip_y}
+    sheet.track_y = {"WL": wordline_y}
+    sheet.bottom, sheet.top = 0, height
+    sheet.half_width, sheet.vss_u = half_width, source_u
+    return sheet
+
+
+# tie rows
+
+def draw_ties(layout, name, vss_u, rails):
+    """A row of substrate and well ties across the array, between two cells or at its ends.
+
+    The well tie sits on the N-well stripe and reaches 0.3 um down into the
+    cell below, beside that cell's pull-ups. The substrate ties sit 1.5 um out,
+    clear of both wells. With rails, Metal3 straps join the array's VSS and
+    VDD lines to the slice's Metal5 rails.
+    """
+    sheet = Sheet(layout, name)
+    well = Device(layout, "ntap1", {})
+    tie = Device(layout, "ptap1", {})
+    well_y = -300
+    height = well_y + well.activ.height() + 240 + WELL_SPACE
+    sheet.place(well.pcell, -well.activ.center().x, well_y - well.activ.bottom)
+    sheet.square(VIA[1], 0, well_y + well.activ.height() // 2, VIA_SIZE)
+    sheet.box(NWELL, -WELL_WIDTH // 2, 0, WELL_WIDTH // 2, height)
+    sheet.box(METAL[2], -M2_LINE // 2, 0, M2_LINE // 2, height)
+
+    tie_y = height // 2 - 300
+    for side in (-1, 1):
+        x = side * 1500
+        sheet.place(tie.pcell, x - tie.activ.center().x, tie_y - tie.activ.center().y)
+        sheet.box(METAL[1], x, tie_y - WIRE // 2, side * vss_u, tie_y + WIRE // 2)
+        sheet.square(METAL[1], side * vss_u, tie_y, SD_PAD)
+        sheet.square(VIA[1], side * vss_u, tie_y, VIA_SIZE)
+        sheet.box(METAL[2], side * vss_u - M2_LINE // 2, 0, side * vss_u + M2_LINE // 2, height)
+
+    sheet.lines, sheet.pins = {}, {}
+    if rails:
+        # strap heights clear of the bitline pads of the cell above
+        for net, y, xs, joins in (("VSS", well_y + 400, VSS_RAILS, (-vss_u, vss_u)),
+                                  ("VDD", well_y + 950, VDD_RAILS, (0,))):
+            sheet.box(METAL[3], min(xs) - BIG_PAD // 2, y - 150, max(xs) + BIG_PAD // 2, y + 150)
+            for x in joins:
+                sheet.square(METAL[2], x, y, BIG_PAD)
+                sheet.via(2, x, y)
+            for x in xs:
+                sheet.via(3, x, y)
+                sheet.square(METAL[4], x, y, BIG_PAD)
+                sheet.via(4, x, y)
+            sheet.lines[net], sheet.pins[net] = xs, y
+    sheet.bottom, sheet.top = 0, height
+    return sheet
 
 
 def draw_slice(layout, cells):
@@ -494,35 +746,47 @@ def draw_slice(layout, cells):
     blocks = draw_blocks(layout, cells)
 
     # stack the blocks, row 15 farthest from the periphery
-    if sorted(STACK) != sorted(netlist["instances"]):
-        raise ValueError(f"the stack {sorted(STACK)} differs from the slice's instances {sorted(netlist['instances'])}")
+    placed = [name for name in STACK if name != "ties"]
+    if sorted(placed) != sorted(netlist["instances"]):
+        raise ValueError(f"the stack {sorted(placed)} differs from the slice's instances {sorted(netlist['instances'])}")
     top = Sheet(layout, "arasnap_slice")
     y, attach, origins = 0, {}, {}
-    for name in STACK:
-        instance = netlist["instances"][name]
-        block = blocks[instance["cell"]]
+    for index, name in enumerate(STACK):
+        if name == "ties":
+            block = blocks["ties_rails" if index == STACK.index("ties") else "ties"]
+            ports, nodes = list(block.lines), list(block.lines)
+        else:
+            instance = netlist["instances"][name]
+            block = blocks[instance["cell"]]
+            ports, nodes = cells[instance["cell"]]["ports"], instance["nodes"]
         origin = y - block.bottom
         top.place(block.cell, 0, origin)
         origins[name] = origin
-        for port, net in zip(cells[instance["cell"]]["ports"], instance["nodes"]):
+        for port, net in zip(ports, nodes):
+            level = 4 if port in METAL4_LINES else 5
             for x in block.lines.get(port, []):
-                attach.setdefault((net, x), []).append(origin + block.pins[port])
-        y = origin + block.top + (0 if name.startswith("XCELL") else BLOCK_GAP)
+                attach.setdefault((net, x, level), []).append(origin + block.pins[port])
+        following = STACK[index + 1] if index + 1 < len(STACK) else None
+        in_array = name in ARRAY and following in ARRAY
+        y = origin + block.top + (0 if in_array else BLOCK_GAP)
 
-    # Metal5 column lines, and a label on each port
+    # column lines, and a label on each port
     labelled = set()
-    for (net, x), ys in sorted(attach.items()):
-        half = RAIL // 2 if net in ("VDD", "VSS") and x in VSS_RAILS + VDD_RAILS else LINE // 2
-        top.box(METAL[5], x - half, min(ys) - 250, x + half, max(ys) + 250)
+    for (net, x, level), ys in sorted(attach.items()):
+        if level == 4:
+            half = STRAP // 2
+        else:
+            half = RAIL // 2 if net in ("VDD", "VSS") and x in VSS_RAILS + VDD_RAILS else LINE // 2
+        top.box(METAL[level], x - half, min(ys) - 250, x + half, max(ys) + 250)
         if net in netlist["ports"] and net not in labelled:
-            top.label(5, net, x, min(ys))
+            top.label(level, net, x, min(ys))
             labelled.add(net)
     bitcell = blocks["arasnap_bitcell"]
     wordline = cells["arasnap_bitcell"]["ports"].index("WL")
     for row in range(16):
         name = f"XCELL{row}"
         net = netlist["instances"][name]["nodes"][wordline]
-        top.label(3, net, 200 - WORDLINE_END, origins[name] + bitcell.track_y["WL"])
+        top.label(3, net, 200 - bitcell.half_width, origins[name] + bitcell.track_y["WL"])
         labelled.add(net)
     unlabelled = set(netlist["ports"]) - labelled
     if unlabelled:

@@ -18,7 +18,7 @@ def main():
 
     # drawing layers and port labels only
     for layer in view.each_layer():
-        layer.visible = layer.name in SHOWN or layer.name in ("Metal3.pin", "Metal5.pin")
+        layer.visible = layer.name in SHOWN or layer.name in ("Metal3.pin", "Metal4.pin", "Metal5.pin")
     # fit the picture to the column's own aspect
     box = view.active_cellview().cell.dbbox()
     height = 1400
