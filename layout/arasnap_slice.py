@@ -15,11 +15,12 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 PIN = {3: (30, 2), 4: (50, 2), 5: (67, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
-# Dimensions are in nm. Devices sit in rows, one PCell a finger. Each takes
-# its S/D terminals up on Metal2 and its gate up on Metal1 to horizontal
-# Metal3 tracks, in an S/D band and a gate band above its row. A net with
-# several tracks is joined by a vertical Metal4 strap, and the column lines
-# run vertically on Metal5.
+# Dimensions are in nm. Periphery devices sit in rows, one PCell a finger.
+# Each takes its S/D terminals up on Metal2 and its gate up on Metal1 to
+# horizontal Metal3 tracks, in an S/D band and a gate band above its row. A
+# net with several tracks is joined by a vertical Metal4 strap, and the
+# column lines run vertically on Metal5, except BL and BLB on Metal4. The
+# bitcell and the tie rows are drawn in place further down.
 VIA_SIZE = 190
 PAD = 290               # via pad, 50 nm around the via
 SD_PAD = 320            # Metal1 under Via1 on a contact strip, for the 0.09 um2 minimum area
@@ -511,25 +512,22 @@ POLY_PAD = 300          # GatPoly around a contact
 CONT_TO_ACTIV = 140     # Cnt.e
 POLY_TO_ACTIV = 70      # Gat.d
 ENDCAP = 50             # Metal1 beyond a contact at a wire end
-M2_SPACE = 210
-M3_SPACE = 210
 M2_LINE = 200           # VSS and VDD lines up the array
 JOG = 300               # Metal2 jog from an access device to its bitline
 
 
-def bitcell_nodes(devices):
-    """Storage node of each half, after checking that the netlist is the 6T cell drawn here."""
+def check_bitcell(devices):
+    """Stops unless the netlist is the 6T cell drawn here, drains outwards."""
     nodes = [devices[access]["s"] for access, *_ in HALVES]
     for (access, down, up, bitline), node, other in zip(HALVES, nodes, nodes[::-1]):
         found = [devices[name] for name in (access, down, up)]
         expected = [
-            ("nmos", bitline, "WL", node),
-            ("nmos", node, other, "VSS"),
-            ("pmos", node, other, "VDD"),
+            ("nmos", bitline, "WL", node, "VSS"),
+            ("nmos", node, other, "VSS", "VSS"),
+            ("pmos", node, other, "VDD", "VDD"),
         ]
-        if [(spec["type"], spec["d"], spec["g"], spec["s"]) for spec in found] != expected:
+        if [(spec["type"], spec["d"], spec["g"], spec["s"], spec["b"]) for spec in found] != expected:
             raise ValueError(f"arasnap_bitcell: {access}, {down}, {up} are not the cell half that is drawn")
-    return nodes
 
 
 class Part:
@@ -581,7 +579,7 @@ class Part:
 
 def draw_bitcell(layout, netlist):
     devices = netlist["devices"]
-    bitcell_nodes(devices)
+    check_bitcell(devices)
     sheet = Sheet(layout, "arasnap_bitcell")
     halves = [[Part(layout, devices[name], side) for name in names[:3]] for side, names in zip((-1, 1), HALVES)]
 
@@ -612,11 +610,10 @@ def draw_bitcell(layout, netlist):
             sheet.cell.insert(db.CellInstArray(part.device.pcell.cell_index(), part.trans()))
     access_strip = halves[0][0].strip(0)
     half_width = (halves[0][0].outer + ACTIV_SPACE // 2 + 9) // 10 * 10
-    wordline_y = max(
-        halves[0][0].top + CONT_TO_ACTIV + CONT_SIZE // 2,
-        access_strip[3] + M1_SPACE + SD_PAD // 2,
-        (access_strip[2] + access_strip[3]) // 2 + JOG // 2 + M2_SPACE + BIG_PAD // 2,
-        (access_strip[2] + access_strip[3]) // 2 + BIG_PAD // 2 + M3_SPACE + TRACK // 2)
+
+    # wordline halfway between the bitline pads of this cell and the next, to keep BL light
+    bitline_y = (access_strip[2] + access_strip[3]) // 2
+    wordline_y = (bitline_y + height // 2) // 10 * 10
 
     # the Q wire runs below the QB wire, so each flag sits at the height of the other half's wire
     for side, (access_device, pull_down, pull_up), bitline_x in zip((-1, 1), halves, (BL, BLB)):
@@ -647,10 +644,10 @@ def draw_bitcell(layout, netlist):
 
         # pull-down source down to its VSS line on Metal2
         source = pull_down.strip(1)
-        source_u, source_y = (source[0] + source[1]) // 2, (source[2] + source[3]) // 2
-        square(METAL[1], source_u, source_y, SD_PAD)
-        square(VIA[1], source_u, source_y, VIA_SIZE)
-        box(METAL[2], source_u - M2_LINE // 2, 0, source_u + M2_LINE // 2, height)
+        vss_u, source_y = (source[0] + source[1]) // 2, (source[2] + source[3]) // 2
+        square(METAL[1], vss_u, source_y, SD_PAD)
+        square(VIA[1], vss_u, source_y, VIA_SIZE)
+        box(METAL[2], vss_u - M2_LINE // 2, 0, vss_u + M2_LINE // 2, height)
 
         # pull-up source to the VDD bar
         source = pull_up.strip(1)
@@ -659,15 +656,14 @@ def draw_bitcell(layout, netlist):
 
         # bitline: Metal2 jog from the access device's outer strip to the Metal4 line
         strip = access_device.strip(0)
-        strip_u, strip_y = (strip[0] + strip[1]) // 2, (strip[2] + strip[3]) // 2
-        line_u = abs(bitline_x)
-        square(METAL[1], strip_u, strip_y, SD_PAD)
-        square(VIA[1], strip_u, strip_y, VIA_SIZE)
-        box(METAL[2], min(strip_u, line_u) - JOG // 2, strip_y - JOG // 2, max(strip_u, line_u) + JOG // 2,
-            strip_y + JOG // 2)
-        square(VIA[2], line_u, strip_y, VIA_SIZE)
-        square(METAL[3], line_u, strip_y, BIG_PAD)
-        square(VIA[3], line_u, strip_y, VIA_SIZE)
+        strip_u, line_u = (strip[0] + strip[1]) // 2, abs(bitline_x)
+        square(METAL[1], strip_u, bitline_y, SD_PAD)
+        square(VIA[1], strip_u, bitline_y, VIA_SIZE)
+        box(METAL[2], min(strip_u, line_u) - JOG // 2, bitline_y - JOG // 2, max(strip_u, line_u) + JOG // 2,
+            bitline_y + JOG // 2)
+        square(VIA[2], line_u, bitline_y, VIA_SIZE)
+        square(METAL[3], line_u, bitline_y, BIG_PAD)
+        square(VIA[3], line_u, bitline_y, VIA_SIZE)
 
         # wordline contact above the access device
         gate = access_device.gate()
@@ -687,10 +683,10 @@ def draw_bitcell(layout, netlist):
     sheet.box(METAL[3], -half_width, wordline_y - TRACK // 2, half_width, wordline_y + TRACK // 2)
 
     sheet.lines = {"BL": [BL], "BLB": [BLB]}
-    sheet.pins = {"BL": strip_y, "BLB": strip_y}
+    sheet.pins = {"BL": bitline_y, "BLB": bitline_y}
     sheet.track_y = {"WL": wordline_y}
     sheet.bottom, sheet.top = 0, height
-    sheet.half_width, sheet.vss_u = half_width, source_u
+    sheet.half_width, sheet.vss_u = half_width, vss_u
     return sheet
 
 
