@@ -102,8 +102,59 @@ tracks of each band in the order of their leftmost terminal, and ran the Metal5 
 apart. The capacitors of its extracted netlist (``signoff run signoff/arasnap_slice.toml --only
 drc,lvs,pex``), summed a net, gave 72 fF of wiring on BL, 14 fF of it to BLB, and 41.7 fF on DL
 against 31.4 fF on DLB, because the sense amplifier's 64 um row ran DL and DLB on neighbouring
-tracks of unequal length. The column is now centred between BL and BLB, whose lines are 1.4 um
-apart centre to centre with VSS shields beside them, BL and BLB (and Q and QB, DL and DLB) share
-one track height and mirror each other, and the sense amplifier is folded into six rows around the
-axis with its input pair on top. The same run then gave 39.6 and 39.7 fF on BL and BLB, 16.0 and
-15.7 fF on DL and DLB, and 9.1 and 9.0 fF on the first-stage outputs DN and DP.
+tracks of unequal length. The column was then centred between BL and BLB, whose Metal5 lines ran
+1.4 um apart centre to centre with VSS shields beside them, BL and BLB (and DL and DLB) were given
+one track height and mirror each other, and the sense amplifier was folded into six rows around
+the axis with its input pair on top. The same run then gave 39.6 and 39.7 fF on BL and BLB, 16.0
+and 15.7 fF on DL and DLB, and 9.1 and 9.0 fF on the first-stage outputs DN and DP. The bitcell and
+the bitlines have since been redrawn, as the next entry describes.
+
+Slice layout: bitcell six times the planned area
+------------------------------------------------
+
+The bitcell of those runs was one row of nine items, its six devices between two substrate ties
+and a well tie, 14.2 um wide on a 4.835 um pitch. That is about six times the plan's 4 x 2.7 um,
+and each bitline carried 39.6 fF of wiring.
+
+The cell is now drawn in two rows. The NMOS row holds the access device and the pull-down of each
+half, mirrored about the column axis, and the PMOS row holds each pull-up directly above its
+pull-down, so one straight poly line is the gate of both. An N-well stripe 0.62 um wide runs up the
+axis through every cell. Q and QB cross the axis on Metal1 at two heights, and each lands on a
+poly flag of the far gate line. VSS runs on two Metal2 lines over the pull-down sources and VDD on
+one on the axis. The wordline is a Metal3 line across the cell, halfway between the bitline pads
+of neighbouring rows.
+
+The cell holds no ties. Three tie rows, below row 0, between rows 7 and 8 and above row 15, each
+hold a well tie on the stripe and two substrate ties, and the bottom one joins the array's Metal2
+lines to the slice's Metal5 rails. A scratch measurement on the GDS, not kept in the project, put
+every N+ point of the array within 8.8 um of a substrate tie, against the 20 um of LU.b. BL and BLB
+are Metal4 lines 4.2 um apart, straight from the mux leg's strap to row 15, with no Metal5 above
+them and no other Metal4 beside them in the array. The mux leg's select lines moved to 0.7 um from
+the axis to make room.
+
+Two problems were met on the way. The first compact drawing ended each storage-node wire short of
+the far flag contact, so 32 gate contacts had no Metal1 (Cnt.h, M1.c) and LVS found every storage
+node open. Each wire now ends 50 nm beyond its contact. With the wordline just above the bitline
+pads, each row coupled 0.22 fF to BL and BL carried 11.8 fF (``signoff run
+signoff/arasnap_slice.toml --only drc,lvs,pex``). Halfway up the cell it couples 0.13 fF, which
+gave the figures below.
+
+The figures come from ``signoff run signoff/arasnap_slice.toml --only drc,lvs,pex,faults``, which
+passed DRC, LVS, extraction and both planted faults. The wiring of each net is the sum of the
+capacitors on it in the netlist of ``signoff extract signoff/arasnap_slice.toml arasnap_slice``.
+
+==========================================  ===================
+Bitcell, width x pitch                       5.24 x 2.16 um
+Tie row height                               1.25 um
+Column, tie rows included                    38.3 um
+Slice (arasnap_slice.area_um2)               13.6 x 108.9 um, 1480.7 um2
+Wiring in all (arasnap_slice.wiring_fF)      254.7 fF
+BL, BLB                                      10.36, 10.30 fF
+DL, DLB                                      15.73, 15.44 fF
+DN, DP                                       9.13, 9.01 fF
+WL15 (one cell wide)                         1.07 fF
+==========================================  ===================
+
+Of the 10.36 fF on BL, 2.0 fF is coupling to the 16 wordlines, 0.8 fF to the cells' storage
+nodes, 1.2 fF to DL, 1.0 fF to BLB, 0.4 fF to the precharge and select lines, and 4.9 fF to VSS
+and VDD.
