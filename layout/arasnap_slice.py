@@ -460,8 +460,10 @@ SENSEAMP = [
      {"sd": ["VSS", "TAIL", None, "DN", None, "DP"], "gate": ["DL", "VSS", "DLB"], "gap": 1200}),
 ]
 
-# array from the periphery up, with tie rows at both ends and in the middle
-ARRAY = ["ties"] + [f"XCELL{row}" for row in range(8)] + ["ties"] + [f"XCELL{row}" for row in range(8, 16)] + ["ties"]
+# array from the periphery up, with tie rows at both ends and in the middle; the
+# bottom one carries the array's supplies to the rails
+ARRAY = (["ties_rails"] + [f"XCELL{row}" for row in range(8)] + ["ties"]
+         + [f"XCELL{row}" for row in range(8, 16)] + ["ties"])
 STACK = ["XSA", "XWDRV", "XMUX14", "XMUX15", "XPRE"] + ARRAY
 
 
@@ -742,14 +744,14 @@ def draw_slice(layout, cells):
     blocks = draw_blocks(layout, cells)
 
     # stack the blocks, row 15 farthest from the periphery
-    placed = [name for name in STACK if name != "ties"]
+    placed = [name for name in STACK if not name.startswith("ties")]
     if sorted(placed) != sorted(netlist["instances"]):
         raise ValueError(f"the stack {sorted(placed)} differs from the slice's instances {sorted(netlist['instances'])}")
     top = Sheet(layout, "arasnap_slice")
     y, attach, origins = 0, {}, {}
     for index, name in enumerate(STACK):
-        if name == "ties":
-            block = blocks["ties_rails" if index == STACK.index("ties") else "ties"]
+        if name.startswith("ties"):
+            block = blocks[name]
             ports, nodes = list(block.lines), list(block.lines)
         else:
             instance = netlist["instances"][name]
