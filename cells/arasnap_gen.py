@@ -7,12 +7,12 @@ ROWS = 16
 COLUMNS = 16
 BITS = 8
 
-# Wire of what is not drawn, per cell and per data-line pair, set from the extraction of the
-# drawn slice. Column 15 and its share of every wordline come with that extraction, so the
-# estimates cover only the other columns and bits.
-WORDLINE_WIRE_FF_PER_CELL = 0.5
-BITLINE_WIRE_FF = 0.35 * ROWS
-DATALINE_WIRE_FF = 16.0
+# Wire of what is not drawn, taken from the extraction of the drawn slice (a wordline's share
+# of one 5.24 um cell, one bitline, one data line). Column 15 and its share of every wordline
+# come with that extraction, so the estimates cover only the other columns and bits.
+WORDLINE_WIRE_FF_PER_CELL = 1.15
+BITLINE_WIRE_FF = 10.4
+DATALINE_WIRE_FF = 15.6
 
 
 def macro():

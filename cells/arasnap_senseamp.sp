@@ -7,7 +7,7 @@ XPDL DL PCH_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XPDLB DLB PCH_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XPDEQ DL PCH_N DLB VDD sg13_lv_pmos w=0.3u l=0.13u
 
-* local SAE buffers, sized for the 2 um second tail
+* local SAE buffers, sized for the 2 um second tail and about 11 fF of drawn wire on each
 XPSB SAEB SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNSB SAEB SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPSD SAED SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -42,23 +42,23 @@ XNRB OB DP VSS VSS sg13_lv_nmos w=1u l=0.2u
 * High-threshold inverters read the latch. Both latch nodes rise together before the
 * latch regenerates, and a mid-rail threshold would glitch the output latch.
 * PMOS 4x the NMOS puts the threshold well above the common-mode rise
-XPSA SETN OA VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNSA SETN OA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPSB2 CLRN OB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNSB2 CLRN OB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPSA SETN OA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNSA SETN OA VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPSB2 CLRN OB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNSB2 CLRN OB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * NAND output latch, RST_N forces LQB high and so Q low
-* small gates, stacks widened to match the single pull-ups
-XPQ1 LQ SETN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPQ2 LQ LQB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNQ1 LQ SETN NQ VSS sg13_lv_nmos w=0.8u l=0.13u
-XNQ2 NQ LQB VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XPB1 LQB CLRN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPB2 LQB LQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPB3 LQB RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNB1 LQB CLRN NB1 VSS sg13_lv_nmos w=1.2u l=0.13u
-XNB2 NB1 LQ NB2 VSS sg13_lv_nmos w=1.2u l=0.13u
-XNB3 NB2 RST_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* sized for about 12 fF of drawn wire on LQ and LQB, stacks widened to match the single pull-ups
+XPQ1 LQ SETN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPQ2 LQ LQB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNQ1 LQ SETN NQ VSS sg13_lv_nmos w=1.2u l=0.13u
+XNQ2 NQ LQB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XPB1 LQB CLRN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB2 LQB LQ VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB3 LQB RST_N VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNB1 LQB CLRN NB1 VSS sg13_lv_nmos w=2u l=0.13u
+XNB2 NB1 LQ NB2 VSS sg13_lv_nmos w=2u l=0.13u
+XNB3 NB2 RST_N VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * Q driver for one flip-flop input and 10 fF of wire, about 0.1 ns edges at ss
 XPO Q LQB VDD VDD sg13_lv_pmos w=2u l=0.13u

@@ -26,8 +26,8 @@ XNQ1 NQ2 RD VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XPRWL RWL WLR_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNRWL RWL WLR_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XRWLOAD RWL VDD VSS arasnap_wl_load
-* estimated wire of a row, as on the real wordlines
-CRWL RWL VSS 8f
+* estimated wire of a row, 16 cells of 1.15 fF as drawn
+CRWL RWL VSS 18f
 
 * replica read stacks, access and pull-down devices of the cell's sizes
 * Two stacks average the mismatch of one. The MOS load on D3 sets SAE against the wordline,
