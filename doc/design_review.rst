@@ -90,3 +90,82 @@ logic and the timing block at every corner before the macro was assembled.
        clock-to-output delay to the tap in the flow come with the flow.
      - Pattern bench (row 14 then row 15). The routed case is not built yet and is listed in
        signoff/pending as ctrl_routed_timing.
+
+Review of the first macro
+-------------------------
+
+The first macro was read as netlists and as waveforms at five corners, and the measurement code
+was tried with planted mistakes. The findings below changed the sense timing, the write-margin
+bench and the pattern checker, and led to the drawn slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SAE fired 0.7 to 1.1 ns after the wordline, while the data lines reach 250 mV in 0.14 to
+       0.27 ns. The smallest differential at SAE was 929 mV (ss, 1.08 V, -40 C), so access and
+       read power paid for a full-rail read and the model would predict a clamped figure.
+     - high
+     - SAE comes from a replica row: a wordline driver and row load like a real row, and two
+       replica read stacks that discharge a small capacitor. A plain long-channel tap set 120 mV
+       at one corner and 400 mV at another, because it tracks the gates and not the cell.
+     - sense_differential (120 to 400 mV at the data lines, every corner at 1.08 V and both
+       temperatures) and sense_differential_high_supply (fast corner, 1.32 V) on the short read
+       bench; read_access at every corner.
+   * - The latch's kickback pulled the high data line down by 213 to 402 mV and, through the
+       selected mux leg, the bitline by 264 to 327 mV with the wordline still up. The offset bench
+       drove its lines through 1 kOhm, so its figure left the kickback out.
+     - high
+     - The selected leg opens as SAE rises (SEL = ACC & leg & !SAE), and the wordline falls with
+       SAE as before. The offset bench opens the leg at SAE, so the data lines float and take the
+       kickback.
+     - sense_offset_sigma on the extracted slice; the read bench prints the bitline's fall after
+       SAE (bl_kick_mv).
+   * - The write-margin bench drove the cell's bitlines to the rails. Through the mux leg and the
+       write driver the bitline sits near 97 mV at sf, -40 C and the margin falls from 454 to
+       324 mV. The bench also opened the schematic bitcell, which a flat extraction does not
+       hold.
+     - high
+     - The bench writes cell 15 of the slice through its leg and driver and opens that cell's
+       loop in place, found by its nets, in the schematic and in the flat extraction alike.
+     - write_margin in both configurations, on the extracted slice; loop-opening tests on a flat
+       netlist in tests/cases.
+   * - In a DC write sweep the undriven bitline floats, since precharge is off and the driver only
+       pulls down, so it sits at the cell's high node and the write reads one-sided.
+     - medium
+     - The bench holds the undriven line at VDD through the slice's port, as the precharged line
+       does, and fails if it sags by more than 10 mV.
+     - The wm bench (wm_sag_mv).
+   * - The pattern checker passed a read that never fired, since bits 0 to 6 were already 1 when
+       address 31 was read in the inverse phase. An early glitch under-reported access, and a
+       swapped bit order or a Q at mid-rail passed.
+     - high
+     - Every checked read follows one of the opposite value and must move Q; access is taken at
+       the last 50 % crossing; Q must be below 0.1 VDD or above 0.9 VDD at the sample; a last
+       phase writes 0x55 to address 30 and its complement to 31.
+     - tests/test_pattern.py, with finite edges and the slow bit in both orders.
+   * - A write-margin fault patched in the schematic alone would not reach the drawn slice, and one
+       patched in the layout alone breaks LVS.
+     - medium
+     - The layout script takes every W and L from cells/*.sp, and the fault patches the schematic
+       and rebuilds the layout.
+     - The narrow_write_stack fault in signoff/arasnap_slice.toml.
+   * - The model's one-node integration misses the data line's lag behind the bitline and counts
+       full cell current from the wordline's mid-point.
+     - medium
+     - Two nodes joined by the leg's measured resistance, the real wordline edge, the figure taken
+       at the data lines.
+     - Not built yet: the model is listed in signoff/pending.
+   * - Nothing held the differential at SAE, so an SAE one stage early would pass every row.
+     - medium
+     - The rows of the first finding.
+     - sense_differential. The planted SAE fault comes with the model and is listed in
+       signoff/pending.
+
+Left as they are: the wordline's fall leads the precharge's return by 0.49 ns at sf, -40 C, the
+thinnest timing margin; write wordlines stay up for the whole high phase although the cell flips
+in 0.2 ns; releasing the precharge lifts both lines about 55 mV above VDD together.
