@@ -111,8 +111,8 @@ bench and the pattern checker, and led to the drawn slice.
        read power paid for a full-rail read and the model would predict a clamped figure.
      - high
      - SAE comes from a replica row: a wordline driver and row load like a real row, and two
-       replica read stacks that discharge a small capacitor. A plain long-channel tap set 120 mV
-       at one corner and 400 mV at another, because it tracks the gates and not the cell.
+       replica read stacks that discharge a small capacitor. A plain long-channel tap gave 23 mV
+       at ss and 291 mV at ff, because it tracks the gates and not the cell.
      - sense_differential (120 to 400 mV at the data lines, every corner at 1.08 V and both
        temperatures) and sense_differential_high_supply (fast corner, 1.32 V) on the short read
        bench; read_access at every corner.
