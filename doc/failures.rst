@@ -173,3 +173,44 @@ The stimulus now ramps the supply from 5 to 45 ns, releases RST_N at 60 ns and s
 80 ns. Copies of that deck cut to four cycles, with the model sections and temperature of each
 pattern corner edited in by hand, all ran through with Q at 0 before the first read; they are a
 start-up screen, not sign-off runs.
+
+Sense enable that did not track the cell
+----------------------------------------
+
+The first macro fired SAE from a long-channel stage of the delay line, 0.7 to 1.1 ns after the
+wordline, and read at full rail. Each attempt below was run with the short read bench
+(``signoff sim signoff/arasnap.toml read --corner NAME``), with the trial circuit in
+cells/arasnap_timing.sp and the figure taken at the data lines when SAE crosses VDD/2.
+
+1. The long-channel NMOS of the sense tap was shortened. At 0.13 um SAE rose with the wordline
+   and the differential was 0 mV, although the latch still read right because it samples a
+   little later. At 0.6 um the schematic slice gave 23 mV at ss, 1.08 V, -40 C and 291 mV at ff,
+   1.32 V, 85 C. A long-channel gate speeds up at cold against the short-channel wordline path,
+   while the cell slows, so no length suits every corner.
+2. Two replica read stacks (the cell's access and pull-down devices in series) gated by TAPW
+   discharged the tap node. The spread shrank to 46 to 114 mV over four corners, but at fs,
+   1.08 V, 85 C SAE came before the wordline had risen, because the replica runs on fast NMOS and
+   the wordline driver on slow PMOS. WLEN holds !SAE, so the wordline was cut off and no read took
+   place (the measure of the wordline found nothing).
+3. The stacks are now gated by a replica wordline with a row's driver and gate load, itself gated
+   by RD rather than WLEN so that SAE cannot cut it off. On the schematic slice a 0.5 x 0.5 um
+   capacitor gave 173 to 200 mV over the five corners at 1.08 V, -40 and 85 C, and 245 mV at ff,
+   1.32 V.
+4. On the first drawn slice (40 fF of wiring on each bitline) the same tap gave 30 to 73 mV, and
+   at 85 C the data line lagged the bitline (30 against 78 mV at ss) through the 0.6 um PMOS of
+   the mux leg. The PMOS is now 1.2 um. After the bitcell was redrawn (10 fF on each bitline) a
+   1.5 x 0.5 um capacitor gave 158 to 184 mV at 1.08 V and 221 to 265 mV at ff, 1.32 V, with the
+   replica row's wire estimate raised from 8 to 18 fF to match a drawn row.
+
+Sense amplifier slowed by its drawn wiring
+------------------------------------------
+
+On the extracted slice every internal net of the sense amplifier carries about 9 to 13 fF of
+wiring (SAEB, SAED, TAIL, DN, DP, OA, OB, SETN, CLRN, LQ, LQB). SAE to Q grew to about 2.2 ns at
+ss, 1.08 V, 85 C, and the read bench's access to 3.8 ns. The local SAE buffers (1 um NMOS, 2 um
+PMOS) and the NAND output latch (1 um pull-ups, 1.2 and 2 um stacks) were widened for that wire,
+which brought the access to 3.27 ns there. Widening the high-threshold inverters as well
+(1.8 um over 0.45 um) saved another 0.1 ns, but their gates load the latch nodes, and the offset
+sigma on the schematic went from 8.7 to 10.0 mV over the same 8 samples (``signoff sim
+signoff/arasnap.toml offset --corner tt_1p20V_27C --samples 8 --schematic``), so they stay at
+0.6 um over 0.15 um.
