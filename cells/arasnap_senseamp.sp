@@ -36,8 +36,12 @@ XPLA OA OB TOP VDD sg13_lv_pmos w=1u l=0.2u
 XPLB OB OA TOP VDD sg13_lv_pmos w=1u l=0.2u
 XNLA OA OB VSS VSS sg13_lv_nmos w=0.6u l=0.2u
 XNLB OB OA VSS VSS sg13_lv_nmos w=0.6u l=0.2u
-XNRA OA DN VSS VSS sg13_lv_nmos w=1u l=0.2u
-XNRB OB DP VSS VSS sg13_lv_nmos w=1u l=0.2u
+* The release devices compare DN with DP before the latch regenerates, so their mismatch is
+* divided only by the first stage's small gain: at 1 um they gave as much offset as the input
+* pair. 3 um over 0.2 um both lowers their own mismatch and holds the latch low until DN and DP
+* have fallen further, which raises that gain.
+XNRA OA DN VSS VSS sg13_lv_nmos w=3u l=0.2u
+XNRB OB DP VSS VSS sg13_lv_nmos w=3u l=0.2u
 
 * High-threshold inverters read the latch. Both latch nodes rise together before the
 * latch regenerates, and a mid-rail threshold would glitch the output latch.

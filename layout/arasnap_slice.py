@@ -33,6 +33,7 @@ GATE_STUB = 230         # Metal1 gate riser, 20 nm around Via1
 STRAP = 300             # Metal4 strap
 LINE = 300              # Metal5 column line
 STRAP_PITCH = 700
+TWIST = 510             # where the first net of a twisted pair drops back to Metal3
 SAME_WELL_GAP = 300
 TAP_GAP = 500
 WELL_GAP = 1000
@@ -261,6 +262,7 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
     sheet = Sheet(layout, name)
 
     tracks = []         # (net, y, terminal x list, row and band)
+    crossings = []
     base = 0
     for number, (row_order, center, *own) in enumerate(rows):
         row = place_row(layout, name, devices, row_order, center, placed)
@@ -287,14 +289,22 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
         sd_y = heights(sd_terms, own.get("sd", order), row_top + 400)
         gate_base = max(sd_y.values()) + own.get("gap", 600)
         gate_y = heights(gate_terms, own.get("gate", gate_order), gate_base)
+        twists = own.get("twist", {})
+
+        def level(band, kind, net, x):
+            pair = twists.get(kind, ())
+            if net in pair and x > 0:
+                return band[pair[1 - pair.index(net)]]
+            return band[net]
 
         # S/D risers on Metal2
         for net, terms in sd_terms.items():
             for tx, ty in terms:
                 sheet.square(METAL[1], tx, ty, SD_PAD)
                 sheet.via(1, tx, ty)
-                sheet.box(METAL[2], tx - STUB // 2, ty - PAD // 2, tx + STUB // 2, sd_y[net] + PAD // 2)
-                sheet.via(2, tx, sd_y[net])
+                track = level(sd_y, "sd", net, tx)
+                sheet.box(METAL[2], tx - STUB // 2, ty - PAD // 2, tx + STUB // 2, track + PAD // 2)
+                sheet.via(2, tx, track)
 
         # gate contacts and risers on Metal1
         for item in row:
@@ -306,7 +316,7 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
             sheet.square(GATPOLY, gx, gy, 300)
             sheet.square(CONT, gx, gy, 160)
             sheet.square(METAL[1], gx, gy, 260)
-            ty = gate_y[item.nets["g"]]
+            ty = level(gate_y, "gate", item.nets["g"], gx)
             sheet.box(METAL[1], gx - GATE_STUB // 2, gy, gx + GATE_STUB // 2, ty + PAD // 2)
             sheet.via(1, gx, ty)
             sheet.square(METAL[2], gx, ty, BIG_PAD)
@@ -328,12 +338,26 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
             sheet.box(NWELL, x0, base - NWELL_OVER, x1, top)
 
         for kind, band, terms in (("sd", sd_y, sd_terms), ("gate", gate_y, gate_terms)):
-            tracks += [(net, y, [tx for tx, _ in terms[net]], (number, kind)) for net, y in band.items()]
+            pair = twists.get(kind, ())
+            for net, y in band.items():
+                xs = [tx for tx, _ in terms.get(net, [])]
+                if net in pair:
+                    continue
+                copies = len(net) - len(net.lstrip("="))
+                tracks.append((net[copies:], y, xs, (number, kind + "=" * copies)))
+            if pair:
+                first, second = pair
+                left = [tx for tx, _ in terms[first] if tx < 0]
+                right = [tx for tx, _ in terms[second] if tx > 0]
+                tracks += [(first, band[first], left, (number, kind + "<")),
+                           (second, band[first], right + [0], (number, kind + ">"))]
+                crossings.append((first, second, band[first], band[second],
+                                  [tx for tx, _ in terms[second] if tx < 0], [tx for tx, _ in terms[first] if tx > 0]))
         base = max(gate_y.values()) + PAD // 2 + 1000
 
     # Metal4 straps, one at each column line and one for each net with several tracks
     straps = {net: list(xs) for net, xs in lines.items()}
-    straps.update({net: [x] for net, x in jumpers.items()})
+    straps.update({net: list(x) if isinstance(x, (list, tuple)) else [x] for net, x in jumpers.items()})
     for net in dict.fromkeys(net for net, _, _, _ in tracks):
         ys = [y for other, y, _, _ in tracks if other == net]
         if net in straps or len(ys) < 2:
@@ -354,6 +378,18 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
             if net in lines and net not in METAL4_LINES:
                 sheet.via(4, x, max(ys))
         pins[net] = max(ys)
+
+    # A twisted pair swaps heights at the axis, so each net of the pair spends half its
+    # length on either track. The second net crosses on Metal3 at x = 0 and the first
+    # on Metal4 from its strap.
+    for first, second, low, high, second_left, first_right in crossings:
+        strap_x = straps[first][0]
+        sheet.box(METAL[3], min(second_left) - PAD // 2, high - TRACK // 2, PAD // 2, high + TRACK // 2)
+        sheet.box(METAL[3], -TRACK // 2, low - TRACK // 2, TRACK // 2, high + TRACK // 2)
+        sheet.box(METAL[3], TWIST - PAD // 2, high - TRACK // 2, max(first_right) + PAD // 2, high + TRACK // 2)
+        sheet.box(METAL[4], strap_x - STRAP // 2, low, strap_x + STRAP // 2, high + PAD // 2)
+        sheet.box(METAL[4], strap_x - STRAP // 2, high - PAD // 2, TWIST + PAD // 2, high + PAD // 2)
+        sheet.via(3, TWIST, high)
 
     # Metal3 tracks from end to end of what they join
     extent = {}
@@ -396,6 +432,10 @@ def heights(terms, order, base):
     for entry in order:
         if entry is None:
             gap = bool(levels)
+            continue
+        if isinstance(entry, str) and entry.startswith("="):
+            levels += [[]] * gap + [[entry]]
+            gap = False
             continue
         nets = [net for net in ((entry,) if isinstance(entry, str) else entry) if net in terms]
         if nets:
@@ -451,13 +491,16 @@ WDRV = [
 SENSEAMP = [
     (["ntap", "XPSB", "XPSD", "XPQ1", "XPQ2", "XPB1", "XPB2", "XPB3", "XPO", "XPO", "ntap"], None),
     (["ptap", "XNSB", "XNSD", "XNQ1", "XNQ2", "XNB1", "XNB2", "XNB3", "XNO", "ptap"], None),
-    (["ntap", "XPSA", "XPLA", "XPT2", "XPT2", "XPLB", "XPSB2", "ntap"], ["XPT2"]),
-    (["ptap", "XNSA", "XNRA", "XNLA", "XNLB", "XNRB", "XNSB2", "ptap", "XNT1", "ptap"], ["XNLA", "XNLB"]),
+    (["ntap", "XPSA", "XPLA", "XPT2", "~XPT2", "~XPLB", "~XPSB2", "ntap"], ["XPT2"],
+     {"sd": ["TOP", ("OA", "OB"), None, ("SETN", "CLRN"), "VDD"], "gate": ["OA", "SAEB", "OB"]}),
+    (["ptap", "XNSA", "XNRA", "XNLA", "~XNLB", "~XNRB", "~XNSB2", "ptap"], ["XNLA", "XNLB"],
+     {"sd": [("OA", "OB"), None, ("SETN", "CLRN"), "VSS"], "gate": ["OA", None, "OB", "=VSS", ("DN", "DP")]}),
     (["ntap", "XPRN", "XPDL", "XPDEQ", "~XPDLB", "~XPRP", "ntap"], ["XPDEQ"],
      {"sd": [("DN", "DP"), ("DL", "DLB"), "VDD"]}),
-    (["ptap", ("dummy", "XNIN"), "XNIN", "XNINB", "XNINB", "XNIN", "XNIN", "XNINB", "XNINB", "XNIN",
-      ("dummy", "XNIN"), "ptap"], ["XNIN", "XNINB"],
-     {"sd": ["VSS", "TAIL", None, "DN", None, "DP"], "gate": ["DL", "VSS", "DLB"], "gap": 1200}),
+    (["~XNT1", ("dummy", "XNIN"), "XNIN", "XNINB", "XNINB", "XNIN", "~XNINB", "~XNIN", "~XNIN", "~XNINB",
+      ("dummy", "XNIN"), "XNT1"], ["XNIN", "XNINB"],
+     {"sd": ["VSS", "TAIL", None, "DN", None, "DP"], "gate": ["VSS", "DL", None, "DLB", "SAED"], "gap": 1200,
+      "twist": {"sd": ("DN", "DP"), "gate": ("DL", "DLB")}}),
 ]
 
 # array from the periphery up, with tie rows at both ends and in the middle; the
@@ -490,7 +533,8 @@ def draw_blocks(layout, cells):
             {"DL": [DL], "DLB": [DLB], "PCH_N": [PCH], "SAE": [0], "RST_N": [-2100], "Q": [2100],
              **RAILS},
             order=[("OA", "OB"), None, "VSS"], gate_order=[("DN", "DP"), "OA", None, "OB"],
-            jumpers={"DN": -700, "DP": 700, "OA": -2100, "OB": 2100},
+            jumpers={"DN": -700, "DP": 700, "OA": -2100, "OB": 2100, "SETN": -4200, "CLRN": 4200,
+                     "SAEB": [-3500, 3500], "SAED": [-5600, 5600]},
             matched=[("DL", "DLB"), ("DN", "DP"), ("OA", "OB")]),
     }
 
