@@ -66,8 +66,9 @@ CQ Q 0 12f
 option method=gear
 save v(q) v(vdd)
 
-* Every step is its own transient from the supply ramp. Intermediate values stay in
-* vectors and are never printed, because every printed name is read as a figure.
+* Every step is its own transient from the supply ramp, run to 6 ns: on the drawn slice SAE to
+* Q takes up to 1.8 ns at ss, 1.08 V. Intermediate values stay in vectors and are never
+* printed, because every printed name is read as a figure.
 let lo = -0.1
 let hi = 0.1
 let ok = 1
@@ -75,7 +76,7 @@ let ok = 1
 * the two ends must decide each way
 alterparam diff=0.1
 reset
-tran 5p 4.5n
+tran 5p 6n
 let npt = length(time)
 if v(q)[npt-1] < 0.5*v(vdd)[npt-1]
   let ok = 0
@@ -83,7 +84,7 @@ end
 destroy all
 alterparam diff=-0.1
 reset
-tran 5p 4.5n
+tran 5p 6n
 let npt = length(time)
 if v(q)[npt-1] > 0.5*v(vdd)[npt-1]
   let ok = 0
@@ -96,7 +97,7 @@ while step < 12
   let mid = 0.5*(lo + hi)
   alterparam diff=$&mid
   reset
-  tran 5p 4.5n
+  tran 5p 6n
   let npt = length(time)
   if v(q)[npt-1] > 0.5*v(vdd)[npt-1]
     let hi = mid

@@ -7,10 +7,10 @@ XPDL DL PCH_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XPDLB DLB PCH_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XPDEQ DL PCH_N DLB VDD sg13_lv_pmos w=0.3u l=0.13u
 
-* local SAE buffers, sized for the 2 um second tail and about 11 fF of drawn wire on each
-XPSB SAEB SAE VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNSB SAEB SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPSD SAED SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u
+* local SAE buffers, sized for the 6 um second tail and about 11 fF of drawn wire on each
+XPSB SAEB SAE VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNSB SAEB SAE VSS VSS sg13_lv_nmos w=2u l=0.13u
+XPSD SAED SAEB VDD VDD sg13_lv_pmos w=3u l=0.13u
 XNSD SAED SAEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * The first tail is deliberately weak. It lets the common source rise, so the input pair
@@ -27,29 +27,31 @@ XNINB DP DLB TAIL VSS sg13_lv_nmos w=4u l=0.2u
 XPRN DN SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPRP DP SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* second tail, 2 um so the latch resolves before DN and DP have fully discharged
-XPT2 TOP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u
+* second tail, 6 um so the latch resolves before DN and DP have fully discharged; at ff, 1.32 V
+* they reach ground while the latch still regenerates, and a weaker tail raised the offset
+XPT2 TOP SAEB VDD VDD sg13_lv_pmos w=6u l=0.13u
 
 * latch, held low while DN and DP are high, OA rises when DL is above DLB
-* l=0.2u on the latch and release devices, for matching at little cost in speed
-XPLA OA OB TOP VDD sg13_lv_pmos w=1u l=0.2u
-XPLB OB OA TOP VDD sg13_lv_pmos w=1u l=0.2u
-XNLA OA OB VSS VSS sg13_lv_nmos w=0.6u l=0.2u
-XNLB OB OA VSS VSS sg13_lv_nmos w=0.6u l=0.2u
+* On the drawn slice at ff, 1.32 V the first stage's gain is spent before the latch decides,
+* so the latch's own mismatch counts almost in full: 1.8 and 1.08 um2 for matching
+XPLA OA OB TOP VDD sg13_lv_pmos w=3u l=0.6u
+XPLB OB OA TOP VDD sg13_lv_pmos w=3u l=0.6u
+XNLA OA OB VSS VSS sg13_lv_nmos w=1.8u l=0.6u
+XNLB OB OA VSS VSS sg13_lv_nmos w=1.8u l=0.6u
 * The release devices compare DN with DP before the latch regenerates, so their mismatch is
-* divided only by the first stage's small gain: at 1 um they gave as much offset as the input
-* pair. 3 um over 0.2 um both lowers their own mismatch and holds the latch low until DN and DP
-* have fallen further, which raises that gain.
-XNRA OA DN VSS VSS sg13_lv_nmos w=3u l=0.2u
-XNRB OB DP VSS VSS sg13_lv_nmos w=3u l=0.2u
+* divided only by the first stage's small gain: at 1 um over 0.2 um they gave as much offset as
+* the input pair. 6 um over 0.4 um, 2.4 um2, for matching at the strength of 3 um over 0.2 um
+XNRA OA DN VSS VSS sg13_lv_nmos w=6u l=0.4u
+XNRB OB DP VSS VSS sg13_lv_nmos w=6u l=0.4u
 
 * High-threshold inverters read the latch. Both latch nodes rise together before the
 * latch regenerates, and a mid-rail threshold would glitch the output latch.
-* PMOS 4x the NMOS puts the threshold well above the common-mode rise
-XPSA SETN OA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNSA SETN OA VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPSB2 CLRN OB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNSB2 CLRN OB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* PMOS 4x the NMOS puts the threshold well above the common-mode rise; 0.4 um NMOS for the
+* 10 fF of drawn wire on SETN and CLRN, small beside the latch's own load on OA and OB
+XPSA SETN OA VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XNSA SETN OA VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XPSB2 CLRN OB VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XNSB2 CLRN OB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * NAND output latch, RST_N forces LQB high and so Q low
 * sized for about 12 fF of drawn wire on LQ and LQB, stacks widened to match the single pull-ups

@@ -30,8 +30,9 @@ XRWLOAD RWL VDD VSS arasnap_wl_load
 CRWL RWL VSS 18f
 
 * replica read stacks, access and pull-down devices of the cell's sizes
-* Two stacks average the mismatch of one. The MOS load on D3 sets SAE against the wordline,
-* 0.5 x 0.5 um for 173 to 200 mV at the data lines over the corners at 1.08 V (schematic).
+* Two stacks average the mismatch of one. The MOS load on D3 sets SAE against the wordline:
+* 1.5 x 0.5 um gives 173 to 237 mV at DL over the five corners at 1.08 V, -40 and 85 C, and
+* 294 to 298 mV at ff, 1.32 V (read bench on the extracted slice).
 XPD3 D3 RWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XND3A0 D3 RWL N30 VSS sg13_lv_nmos w=0.2u l=0.13u
 XND3B0 N30 VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u

@@ -214,3 +214,62 @@ which brought the access to 3.27 ns there. Widening the high-threshold inverters
 sigma on the schematic went from 8.7 to 10.0 mV over the same 8 samples (``signoff sim
 signoff/arasnap.toml offset --corner tt_1p20V_27C --samples 8 --schematic``), so they stay at
 0.6 um over 0.15 um.
+
+Sense amplifier offset on the drawn slice
+-----------------------------------------
+
+The first drawn sense amplifier ran each of its net pairs on two tracks of their own, so one
+net of each pair passed beside other wiring than its twin: DL coupled 0.49 fF to DP against
+0.08 fF from DLB to DN, DN 0.35 fF to SAED against 0.07 fF from DP, and OA 1.43 fF to SAED
+against 0.93 fF from OB. On the extracted slice the offset over 8 samples at tt
+(``signoff sim signoff/arasnap.toml offset --corner tt_1p20V_27C --samples 8``) had a mean of
+about 15 mV and a sigma of about 15 mV, against 8.7 mV on the schematic.
+
+1. The input pair's gate tracks (DL, DLB) and drain tracks (DN, DP) now swap heights at the
+   axis of the amplifier, so each net spends half its length on either track, and the latch
+   rows are drawn mirrored about the same axis. The extraction then gave DL 1.47 fF to DN
+   against 1.34 fF from DLB to DP, and equal couplings to SAED within 0.1 fF. Over 30 samples
+   at tt the mean fell to -3.1 mV, but the sigma was 12.3 mV (10.3 mV on the schematic over
+   the same seeds), above the 12 mV limit.
+2. Hand runs of the schematic decks that ``signoff sim ... --schematic`` wrote, with the
+   mismatch left on one group of devices at a time (30 samples at tt, the kit's mm_ok switch
+   off on every other device), gave 6.1 mV from the input pair,
+   6.0 mV from the release devices XNRA and XNRB, 7.5 mV from the four latch devices and
+   0.4 mV from the reset and data-line precharge devices. The release devices compare DN with
+   DP while the first stage's gain is still about 2. Widening them from 1 to 2 um gave 8.2 mV
+   over 30 samples and to 3 um 7.6 mV; lengthening the latch to 0.3 um on top of 2 um release
+   devices gave 7.9 mV, and halving the second tail alone 10.7 mV. The release devices are now
+   3 um over 0.2 um, and the extracted slice gives 8.8 mV over 30 samples at tt.
+3. At ss, 1.08 V, -40 C every sample of the offset bench reported that the search did not
+   bracket the offset: SAE to Q takes about 1.8 ns on the drawn slice, and the bench stopped
+   1.4 ns after SAE. Its transients now run to 6 ns.
+4. At ff, 1.32 V, 85 C the same slice gave 16.7 mV over 30 samples, against 9.1 mV for the
+   schematic there. A transient of one sample showed why: DN and DP fall to ground in about
+   0.3 ns, the data lines, floating since the mux leg opened, are kicked down by 380 mV with
+   them, and the input pair leaves saturation while the latch nodes, loaded by about 8 fF of
+   wire each, have split by only 30 mV. Runs on the extracted netlist with the mismatch on one
+   group at a time gave 13.2 mV from the latch and 10.4 mV from the release devices. Resizing
+   the extracted devices (30 samples each): a second tail halved 19.8 mV, doubled 15.2 mV; a
+   first tail halved 18.0 mV; release devices at 6 um 22.3 mV, at 1 over 0.4 um 21.1 mV;
+   latch devices at 2 over 0.4 um (PMOS) and 1.2 over 0.4 um (NMOS) 13.4 mV, with the second
+   tail doubled 12.5 mV, and release devices at 6 over 0.4 um on top 12.1 mV; latch devices
+   at 3 over 0.6 um and 1.8 over 0.6 um with a 6 um second tail 11.7 mV, and with the 6 over
+   0.4 um release devices 10.6 mV. That last set is drawn. Its wide PMOS and SAED buffer are
+   split into fingers of 1.5 um, because a well over 3 um in both directions generates buried
+   n-layer in the kit's rule deck, which met the tap's own at a corner (NBL.a).
+
+Read access above the plan's budget on the drawn slice
+------------------------------------------------------
+
+The plan gives clock to Q 3.0 ns at ss, 1.08 V, 85 C, 1.0 ns of it from SAE to Q. The read
+bench on the extracted slice (``signoff sim signoff/arasnap.toml read --corner ss_1p08V_m40C``,
+the 85 C point) gave 3.27 ns with the first drawn sense amplifier once its buffers and output
+latch were widened for their wire, 3.57 ns with 3 um release devices, and 4.13 ns with the
+latch and release devices sized for the offset at ff, 1.32 V. Wider high-threshold inverters
+(1.6 over 0.4 um) and SAE buffers (2 um, and 3 um for the SAED PMOS) brought it to 3.91 ns.
+There, after SAE crosses VDD/2, SAEB falls at 0.20 ns, SAED rises at 0.34 ns, DN falls at
+0.79 ns, OA rises at 1.21 ns, SETN falls at 1.60 ns, LQ rises at 1.82 ns and Q at 2.13 ns.
+Every internal net of the sense amplifier carries 10 to 14 fF of drawn wire, and the latch
+devices are long for matching, so the latch regenerates slowly. The limit of 5 ns is met with
+1.1 ns to spare; the plan's 3.0 ns is not. A sense amplifier drawn compactly, with its
+internal nets a few um long, is the repair, and it is not drawn yet.

@@ -489,11 +489,12 @@ WDRV = [
 # top, next to the data lines. The pair is split into four 1 um fingers
 # each, ABBAABBA between dummies, all in one orientation.
 SENSEAMP = [
-    (["ntap", "XPSB", "XPSD", "XPQ1", "XPQ2", "XPB1", "XPB2", "XPB3", "XPO", "XPO", "ntap"], None),
+    (["ntap", "XPSB", "XPSD", "XPSD", "XPQ1", "XPQ2", "XPB1", "XPB2", "XPB3", "XPO", "XPO", "ntap"], None),
     (["ptap", "XNSB", "XNSD", "XNQ1", "XNQ2", "XNB1", "XNB2", "XNB3", "XNO", "ptap"], None),
-    (["ntap", "XPSA", "XPLA", "XPT2", "~XPT2", "~XPLB", "~XPSB2", "ntap"], ["XPT2"],
+    (["ntap", "XPSA", "XPLA", "~XPLA", "XPT2", "~XPT2", "XPT2", "~XPT2", "XPLB", "~XPLB", "~XPSB2", "ntap"],
+     ["XPT2"],
      {"sd": ["TOP", ("OA", "OB"), None, ("SETN", "CLRN"), "VDD"], "gate": ["OA", "SAEB", "OB"]}),
-    (["ptap", "XNSA", "XNRA", "XNLA", "~XNLB", "~XNRB", "~XNSB2", "ptap"], ["XNLA", "XNLB"],
+    (["ptap", "XNSA", "XNRA", "~XNRA", "XNLA", "~XNLB", "XNRB", "~XNRB", "~XNSB2", "ptap"], ["XNLA", "XNLB"],
      {"sd": [("OA", "OB"), None, ("SETN", "CLRN"), "VSS"], "gate": ["OA", None, "OB", "=VSS", ("DN", "DP")]}),
     (["ntap", "XPRN", "XPDL", "XPDEQ", "~XPDLB", "~XPRP", "ntap"], ["XPDEQ"],
      {"sd": [("DN", "DP"), ("DL", "DLB"), "VDD"]}),
