@@ -67,18 +67,23 @@ signoff: all
 CROSSING_BENCHES = rnm wm offset leakage read
 
 crossings: all
-	$(MAKE) --no-print-directory crossing POINT=slow_cold AT_CORNER=ss_1p08V_m40C AT_VDD=1.08 AT_TEMP=-40
-	$(MAKE) --no-print-directory crossing POINT=fast_hot_low AT_CORNER=ff_1p32V_85C AT_VDD=1.08 AT_TEMP=85
-	$(MAKE) --no-print-directory crossing POINT=fast_cold_high AT_CORNER=ff_1p32V_85C AT_VDD=1.32 AT_TEMP=-40
+	status=0; \
+	$(MAKE) --no-print-directory crossing POINT=slow_cold AT_CORNER=ss_1p08V_m40C AT_VDD=1.08 AT_TEMP=-40 || status=1; \
+	$(MAKE) --no-print-directory crossing POINT=fast_hot_low AT_CORNER=ff_1p32V_85C AT_VDD=1.08 AT_TEMP=85 || status=1; \
+	$(MAKE) --no-print-directory crossing POINT=fast_cold_high AT_CORNER=ff_1p32V_85C AT_VDD=1.32 AT_TEMP=-40 || status=1; \
+	exit $$status
 
+# every bench runs even when one fails, so the record holds each figure; make fails at the end
 crossing:
 	mkdir -p build/crossings/$(POINT)
+	failed=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim signoff/arasnap.toml $$bench --corner $(AT_CORNER) --samples 30 \
 	    --at vdd=$(AT_VDD) --at temp=$(AT_TEMP) --out build/crossings/$(POINT)/$$bench \
-	    > build/crossings/$(POINT)/$$bench.txt 2>&1; status=$$?; \
-	  cat build/crossings/$(POINT)/$$bench.txt; [ $$status -eq 0 ] || exit 1; \
-	done
+	    > build/crossings/$(POINT)/$$bench.txt 2>&1 || failed=1; \
+	  cat build/crossings/$(POINT)/$$bench.txt; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "open items (signoff/pending):"

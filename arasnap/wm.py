@@ -12,10 +12,13 @@ from arasnap.rnm import BenchError, environment, rotated, run_sweeps, sweeps_dec
 CELL_INSTANCE = "XCELL15"
 WORDLINE = "WL15"
 
-# Controls and held bitlines see 100 ohm. On a held line the cell's own current leaves a
-# few mV, while a driver pulling on the wrong line shows tens of mV of sag. A line is
-# released by altering its hold to 1 Tohm, since alter can't take an element out.
+# Controls see 100 ohm, held bitlines 75 ohm. The sweep draws up to 108 uA of the cell's own
+# current from a held line (ff, 1.32 V, -40 C), 8.1 mV here, while the write driver pulls at
+# least 158 uA through the leg (ss, 1.08 V, -40 C), 11.9 mV, so a driver on the wrong line
+# passes the 10 mV limit at every corner and the cell alone does not. A line is released by
+# altering its hold to 1 Tohm, since alter can't take an element out.
 SOURCE_OHM = 100
+HOLD_OHM = 75
 RELEASED_OHM = 1e12
 SAG_LIMIT_V = 0.010
 
@@ -73,8 +76,8 @@ def slice_circuit(ports, vdd):
         f"RD d_source d {SOURCE_OHM}",
         "",
         "* column 15 held at VDD where the driver does not pull, column 14 idles precharged",
-        f"RHOLDBL hold bl {SOURCE_OHM}",
-        f"RHOLDBLB hold blb {SOURCE_OHM}",
+        f"RHOLDBL hold bl {HOLD_OHM}",
+        f"RHOLDBLB hold blb {HOLD_OHM}",
         f"RBL14 high bl14 {SOURCE_OHM}",
         f"RBLB14 high blb14 {SOURCE_OHM}",
         "",
@@ -89,7 +92,7 @@ def slice_circuit(ports, vdd):
 def bias_lines(bias, vdd):
     lines = [f"alter vwen dc = {bias['wen'] * vdd}", f"alter vd dc = {bias['d'] * vdd}"]
     for line in ("bl", "blb"):
-        ohm = SOURCE_OHM if line in bias["held"] else RELEASED_OHM
+        ohm = HOLD_OHM if line in bias["held"] else RELEASED_OHM
         lines.append(f"alter rhold{line} = {ohm:g}")
     return lines
 

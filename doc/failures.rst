@@ -273,3 +273,17 @@ Every internal net of the sense amplifier carries 10 to 14 fF of drawn wire, and
 devices are long for matching, so the latch regenerates slowly. The limit of 5 ns is met with
 1.1 ns to spare; the plan's 3.0 ns is not. A sense amplifier drawn compactly, with its
 internal nets a few um long, is the repair, and it is not drawn yet.
+
+A held bitline that sagged at the fast corner and 1.32 V
+--------------------------------------------------------
+
+The write-margin bench holds the undriven bitline at VDD through a resistor and fails when the
+line sags by more than 10 mV, which is how a write driver pulling on the wrong line shows. In
+``make crossings`` the bench stopped at ff, 1.32 V, -40 C with a sag of 10.8 mV: in the open-loop
+sweep the cell's node on the held side is driven low, and its access device draws 108 uA from
+the line, which the 100 ohm hold turned into 10.8 mV. A DC run of the slice's schematic with
+both lines held at VDD put the write driver's pull through the leg at 158 uA at ss, 1.08 V,
+-40 C, 192 uA at sf, -40 C and 440 uA at ff, 1.32 V, -40 C. With a 75 ohm hold the cell alone
+gives at most 8.1 mV and the weakest driver at least 11.9 mV, so the 10 mV limit still tells
+them apart; the bench at ff, 1.32 V, -40 C now gives a sag of 7.9 mV and a write margin of
+482.7 mV. The case is kept as the row write_margin_high_supply in signoff/arasnap.toml.
