@@ -33,8 +33,13 @@ cells/arasnap.sp: cells/arasnap_gen.py
 # the drawn slice, sizes and instances taken from its schematic
 layout: build/layout/arasnap_slice.gds
 
+# The kit's PCell library writes and deletes a file of a fixed name in the temporary directory
+# as it loads, so two builds sharing one (the fault runs build side by side) break each other:
+# each build gets its own.
 build/layout/arasnap_slice.gds: build/requirements.done layout/arasnap_slice.py $(patsubst %,cells/arasnap_%.sp,bitcell precharge colmux wdrv senseamp slice)
-	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/arasnap_slice.py
+	rm -rf build/layout/tmp && mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/arasnap_slice.py
+	rm -rf build/layout/tmp
 
 # Python packages for the build, the tests and the bench scripts
 build/requirements.done: requirements.txt

@@ -287,3 +287,13 @@ both lines held at VDD put the write driver's pull through the leg at 158 uA at 
 gives at most 8.1 mV and the weakest driver at least 11.9 mV, so the 10 mV limit still tells
 them apart; the bench at ff, 1.32 V, -40 C now gives a sag of 7.9 mV and a write margin of
 482.7 mV. The case is kept as the row write_margin_high_supply in signoff/arasnap.toml.
+
+Two layout builds that broke each other
+---------------------------------------
+
+In the CI run of the tree with the resized sense amplifier, the mux_well_tie fault was not
+judged: its build stopped inside the kit's PCell library with "No such file or directory:
+'/tmp/via_stack_code_pre.py'". The library writes that file under a fixed name in the temporary
+directory while it loads and deletes it afterwards, and the two fault builds, each running the
+layout script in its own copy of the project, ran at once and shared /tmp. The Makefile now
+gives every layout build a temporary directory of its own inside its build tree.
