@@ -297,3 +297,18 @@ judged: its build stopped inside the kit's PCell library with "No such file or d
 directory while it loads and deletes it afterwards, and the two fault builds, each running the
 layout script in its own copy of the project, ran at once and shared /tmp. The Makefile now
 gives every layout build a temporary directory of its own inside its build tree.
+
+Pattern runs that stopped on a timestep
+---------------------------------------
+
+The first CI run with the drawn slice in the macro lost three of its fourteen pattern runs to
+"timestep too small" (ff, 1.32 V, -40 C at 662 ns; ff, 1.08 V, -40 C at 28 ns, during the
+supply ramp; sf, 1.08 V, 85 C at 624 ns), each blaming the clock or reset input node. Runs by
+hand of the decks that CI wrote: with the step ceiling back at 0.5 ns the two ff runs passed and
+sf failed at 565 ns; 100 iterations a timepoint (itl4) and looser vntol and abstol failed at the
+same points; a 10 GOhm shunt in place of 1 TOhm moved the ff, 1.32 V failure to 23.5 ns; a
+charge tolerance of 1e-16 C passed all three but took about 12.5 CPU minutes a run and wrote
+time points too close for the waveform file at typical; 1e-15 C passed all three and typical,
+with 0 errors and access within 0.5 % of the earlier runs, at about 8.2 to 8.8 CPU minutes a
+run with eight runs sharing the machine. The bench now uses 1e-15 C, and the pattern run's CPU
+time stands above the plan's 6 minutes in signoff/pending.
