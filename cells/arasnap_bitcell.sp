@@ -23,8 +23,9 @@
 *
 * With the chosen sizes, signoff sim of signoff/arasnap.toml gives at 1.08 V a read noise
 * margin of 142 mV mean minus 3 sigma (30 samples, ff 85 C, the worst of the five corners
-* at -40 and 85 C), a write margin of 432 mV at worst (ff 85 C), and 1.72 nA a bit from the
-* leakage bench at ff 1.32 V 85 C.
+* at -40 and 85 C), a write margin of 325.7 mV at worst (sf -40 C), written through the mux
+* leg and write driver of the extracted slice, and 1.72 nA a bit from the leakage bench at
+* ff 1.32 V 85 C.
 *
 * Two kit effects steer this more than the ratios do. A 0.15 um NMOS has a lower threshold
 * than a 0.20 um one (inverse narrow-width effect): at tt it carries more current at 0.6 V

@@ -42,47 +42,79 @@ both its bitlines and its wordline.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated on transistors in
-ngspice with the kit's corner models, in the CI run of `make check` on a clean clone
-(`signoff run signoff/arasnap.toml`, and signoff/arasnap_slice.toml for the slice). Both ended
-SIGNOFF OPEN, with every failing item on the pending list.
+The figures below are simulated on transistors in ngspice with the kit's corner models. Those
+marked extracted use the drawn slice as extracted by the sign-off (column 15 and its periphery: 16
+cells, precharge, both mux legs, write driver and sense amplifier), inside the whole macro where
+the bench runs the macro; those marked schematic use the hand-written netlists. The table is from
+the CI run of `make check` on a clean clone of f4cb999 (`signoff run signoff/arasnap.toml`, and
+signoff/arasnap_slice.toml for the slice), which ended SIGNOFF OPEN for signoff/arasnap.toml
+(every failing item is on the pending list) and SIGNOFF PASS for signoff/arasnap_slice.toml.
+signoff prints "met on the schematic" for every row that names no cell, although the pattern,
+power and read decks include the macro netlist that carries the extracted slice; the column below
+says which netlist each figure came from.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| pattern errors, typical | 0 bits | 0 | tt, 1.2 V, 27 C |
-| pattern errors, 1.08 V | 0 bits | 0 | all five corners at -40 and 85 C |
-| pattern errors, 1.32 V | 0 bits | 0 | ff at -40 and 85 C |
-| read access, clock to Q | at most 5 ns | 3.31 ns | ss, 1.08 V, 85 C |
-| read noise margin, mean minus 3 sigma (30 samples) | at least 50 mV | 142.3 mV | ff, 1.08 V, 85 C |
-| write margin, smaller lobe | at least 200 mV | 431.6 mV | ff, 1.08 V, 85 C |
-| sense offset sigma (30 samples) | at most 12 mV | 9.06 mV | tt, 1.2 V, 27 C |
-| standby leakage a bit | at most 5 nA | 1.72 nA | ff, 1.32 V, 85 C |
-| read power at 50 MHz | at most 0.3 mW | 0.089 mW | tt, 1.2 V, 27 C |
-| model against transistors | at most 15 % | not built | |
-| logic bench, reset test, flow | 0 and no negative slack | not built | |
-| pattern errors at 0.9 V (stretch) | 0 bits | 0 | tt, 0.9 V, 27 C |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| pattern errors, typical | 0 bits | 0 | tt, 1.2 V, 27 C | extracted |
+| pattern errors, 1.08 V | 0 bits | 0 | all five corners at -40 and 85 C | extracted |
+| pattern errors, 1.32 V | 0 bits | 0 | ff at -40 and 85 C | extracted |
+| read access, clock to Q | at most 5 ns | 3.90 ns | ss, 1.08 V, 85 C | extracted |
+| read noise margin, mean minus 3 sigma (30 samples) | at least 50 mV | 142.3 mV | ff, 1.08 V, 85 C | schematic cell |
+| write margin through the write path, smaller lobe | at least 200 mV | 325.7 mV | sf, 1.08 V, -40 C | extracted |
+| sense offset sigma (30 samples) | at most 12 mV | 6.24 mV | tt, 1.2 V, 27 C | extracted |
+| standby leakage a bit | at most 5 nA | 1.72 nA | ff, 1.32 V, 85 C | schematic cell |
+| read power at 50 MHz | at most 0.3 mW | 0.216 mW | tt, 1.2 V, 27 C | extracted |
+| model against transistors | at most 15 % | not built | | |
+| logic bench, reset test, flow | 0 and no negative slack | not built | | |
+| pattern errors at 0.9 V (stretch) | 0 bits | 0 (access 4.63 ns) | tt, 0.9 V, 27 C | extracted |
+| data-line differential at SAE (our row) | 120 to 400 mV | 173.4 mV (highest 237.1 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
+| the same at 1.32 V (our row) | 120 to 400 mV | 294.2 to 298.3 mV | ff at -40 and 85 C | extracted |
+| write margin at 1.32 V (our row) | at least 200 mV | 454.6 mV | ff at -40 and 85 C | extracted |
+| slice DRC, LVS, extraction | clean | 0 DRC errors, LVS match, both faults caught | build/layout/arasnap_slice.gds | drawn |
 
-The write margin is taken with the cell's bitlines driven to the rails, so the drop across the
-mux leg and the write driver is not in it yet. At typical without mismatch the rnm bench gives a
-hold margin of 477 mV and a read margin of 240 mV, and the wm bench 491 mV
-(`signoff sim signoff/arasnap.toml rnm --corner tt_1p20V_27C`, and wm likewise).
+The sense offset row runs at the typical corner in CI. Run by hand at every corner (`signoff sim
+signoff/arasnap.toml offset --corner NAME --samples 30`, extracted slice), it gave 6.24 mV at tt,
+6.00 mV at ss, 5.96 mV at sf, 6.78 mV at fs and 8.95 mV at ff. The read-power figure is the
+supply's mean power over four reads (160 to 240 ns of the power bench); on the first macro,
+without the drawn slice, the same bench gave 0.089 mW. The rise has not been taken apart yet.
 
-The macro as simulated holds 1,386 PSP devices, 492 of them in the synthesised control logic.
-One pattern run (98 cycles of 20 ns after a reset ramp) took 8.8 CPU minutes at typical, timed with
-ngspice on the deck that `signoff sim signoff/arasnap.toml pattern --corner tt_1p20V_27C` writes,
-with four runs sharing the machine. That is above the plan's 6 minutes and stands in
-signoff/pending. The bench's limit is set to 30 minutes from it. The whole sign-off of
-signoff/arasnap.toml took 27 minutes on 8 cores in the CI run.
+The differential at SAE is taken at DL, the node that the sense amplifier sees, when SAE crosses
+VDD/2 in the read bench (benches/read.sp: a write and a read of cell (15, 15) against 15 cells
+holding the opposing data). Per corner at 1.08 V, -40 and 85 C, from the run above: ss 203.5 and
+179.0 mV, sf 173.4 and 173.9 mV, fs 203.8 and 210.2 mV, tt 188.7 and 191.3 mV, ff 237.1 and 235.9
+mV (-40 C first). The read bench's own access at ss, 1.08 V, 85 C is 3.91 ns. Read access in the
+pattern run is 3.90 ns at ss, 1.08 V, 85 C: within the 5 ns limit, but above the plan's 3.0 ns;
+the sense amplifier takes about 2.1 ns from SAE to Q there, because each of its internal nets
+carries 10 to 14 fF of drawn wire and its latch devices are long for matching (the design
+failures, "Read access above the plan's budget on the drawn slice").
+
+The slice is drawn by layout/arasnap_slice.py from the kit's PCells (doc/slice_layout.png): 16.30
+x 114.23 um, 1,862 um2, with the bitcell at 5.24 x 2.16 um. Our own script measures LU.b and the
+wide-metal spacing rules on it in `make check` (layout/rules.py; no violations).
+
+One pattern run (75 cycles of 20 ns after a shortened reset) took 8.4 CPU minutes at typical,
+timed with ngspice on the typical deck of a CI run, with the charge tolerance of 1e-15 C that the
+bench now sets added by hand, and eight runs sharing the machine. Before the pattern was cut
+(writes to addresses that hold no real cell dropped, reset shortened) the same measure gave 9.47
+minutes, and 6.70 after it, both on the schematic slice. The drawn slice needs a tighter charge
+tolerance (1e-15 C) against timestep failures at ff, -40 C and sf, 85 C, which costs about 1.7
+times; the run is above the plan's 6 minutes and stands in signoff/pending (the design failures,
+"Pattern runs that stopped on a timestep"). The whole CI run (.ci/run: install, build, tests, both
+sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores.
 
 ## Use
 
     make sim      # the pattern run at typical: bit errors and access time
     make check    # build from source, unit tests, signoff run on both configurations
 
-`make check` is what CI runs (`.ci/run`). It builds the control logic from its SystemVerilog with
-Yosys, writes the stimulus and the macro netlist, runs the tests under tests/, prints
-signoff/pending, and runs `signoff run` whole on signoff/arasnap.toml and
-signoff/arasnap_slice.toml. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
+`make check` is what CI runs (`.ci/run`). It installs the Python packages of requirements.txt
+(once, stamped in build/), builds the control logic from its SystemVerilog with Yosys, draws the
+slice (`make layout`), writes the stimulus and the macro netlist, runs the tests under tests/,
+prints signoff/pending, measures our layout rules on the slice (`make rules`), and runs
+`signoff run` whole on signoff/arasnap.toml and signoff/arasnap_slice.toml. `signoff` is a tool
+that the project needs and does not install: it judges what the project has built.
+`make crossings` runs each block's shortest bench at three crossing points, outside CI
+(doc/crossings.rst). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that every failing item is on the pending list.
 
 ## Tools
@@ -93,6 +125,7 @@ that every failing item is on the pending list.
 | ngspice (45) | every simulation, with the kit's OSDI PSP models |
 | Yosys (with read_slang) | synthesis of the control logic to the kit's standard cells |
 | Python 3 with numpy, scipy and pytest | margin extraction, pattern vectors and checker, tests |
+| KLayout's Python module (`$PYTHON_EXE`, or the klayout package) | the slice's layout script, our rule script and the layout plot |
 | IHP SG13G2 kit under `PDK_ROOT` | sg13_lv devices and standard cells |
 
 ## Layout of the repository
@@ -101,9 +134,9 @@ that every failing item is on the pending list.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; cells/arasnap.sp is typed out by cells/arasnap_gen.py |
 | rtl/, synth/ | control logic and its synthesis script |
-| benches/ | ngspice decks of the pattern, offset, leakage and power benches |
+| benches/ | ngspice decks of the pattern, offset, leakage, power and read benches |
 | arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker |
 | layout/ | the slice's layout script (kit PCells, `make layout`) and the script of doc/slice_layout.png |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the crossings' record and the slice's layout plot |
 | tests/ | unit tests; tests/cases holds inputs written here |
