@@ -340,9 +340,9 @@ def draw_block(layout, name, netlist, rows, lines, order=None, gate_order=None, 
         for kind, band, terms in (("sd", sd_y, sd_terms), ("gate", gate_y, gate_terms)):
             pair = twists.get(kind, ())
             for net, y in band.items():
-                xs = [tx for tx, _ in terms.get(net, [])]
                 if net in pair:
                     continue
+                xs = [tx for tx, _ in terms.get(net, [])]
                 copies = len(net) - len(net.lstrip("="))
                 tracks.append((net[copies:], y, xs, (number, kind + "=" * copies)))
             if pair:
@@ -487,7 +487,10 @@ WDRV = [
 
 # Sense amplifier rows, output stage at the bottom and the input pair at the
 # top, next to the data lines. The pair is split into four 1 um fingers
-# each, ABBAABBA between dummies, all in one orientation.
+# each, ABBA left of the axis and its mirror image right of it, between
+# dummies: every gate runs the same way, and each device has two fingers in
+# either current direction. The first tail's two fingers close the row at
+# both ends, and the pair's gate and drain tracks are twisted at the axis.
 SENSEAMP = [
     (["ntap", "XPSB", "XPSD", "XPSD", "XPQ1", "XPQ2", "XPB1", "XPB2", "XPB3", "XPO", "XPO", "ntap"], None),
     (["ptap", "XNSB", "XNSD", "XNQ1", "XNQ2", "XNB1", "XNB2", "XNB3", "XNO", "ptap"], None),

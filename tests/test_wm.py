@@ -222,7 +222,7 @@ def test_each_write_holds_the_other_line():
     assert biases["read"]["wen"] == 0 and set(biases["read"]["held"]) == {"bl", "blb"}
 
     lines = wm.bias_lines(biases["write_q0"], 1.08)
-    assert "alter rholdbl = 1e+12" in lines and f"alter rholdblb = {wm.HOLD_OHM:g}" in lines
+    assert "alter rholdbl = 1e+12" in lines and "alter rholdblb = 75" in lines
 
 
 def test_unexpected_slice_ports_fail():

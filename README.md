@@ -89,7 +89,7 @@ carries 10 to 14 fF of drawn wire and its latch devices are long for matching (t
 failures, "Read access above the plan's budget on the drawn slice").
 
 The slice is drawn by layout/arasnap_slice.py from the kit's PCells (doc/slice_layout.png): 16.30
-x 114.23 um, 1,862 um2, with the bitcell at 5.24 x 2.16 um. Our own script measures LU.b and the
+x 114.23 um, 1,862 um2, with the bitcells on a pitch of 5.24 x 2.16 um. Our own script measures LU.b and the
 wide-metal spacing rules on it in `make check` (layout/rules.py; no violations).
 
 One pattern run (75 cycles of 20 ns after a shortened reset) took 8.4 CPU minutes at typical,
