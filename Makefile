@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_27C
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-BUILT = build/arasnap_ctrl.sp build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
+BUILT = build/arasnap_ctrl.sp build/arasnap_ctrl_synth.v build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
 	build/layout/arasnap_slice.gds
 
 .PHONY: all ctrl layout sim test rules check signoff pending crossings crossing clean
@@ -15,7 +15,7 @@ all: $(BUILT)
 
 ctrl: build/arasnap_ctrl.sp
 
-build/arasnap_ctrl.sp: rtl/arasnap_ctrl.sv synth/arasnap_ctrl.ys synth/ctrl_spice.py build/requirements.done
+build/arasnap_ctrl.sp build/arasnap_ctrl_synth.v &: rtl/arasnap_ctrl.sv synth/arasnap_ctrl.ys synth/ctrl_spice.py build/requirements.done
 	mkdir -p build
 	$(PYTHON) synth/ctrl_spice.py
 
