@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 BUILT = build/arasnap_ctrl.sp build/arasnap_ctrl_synth.v build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
 	build/layout/arasnap_slice.gds
 
-.PHONY: all ctrl layout sim test rules check signoff pending crossings crossing clean
+.PHONY: all ctrl layout sim test rules logic flow wlen-tap check signoff pending crossings crossing clean
 
 all: $(BUILT)
 
@@ -90,11 +90,24 @@ crossing:
 	done; \
 	exit $$failed
 
+# the logic bench and reset test in Icarus, RTL and gate netlist
+logic: build/arasnap_ctrl_synth.v
+	$(PYTHON) -m arasnap.logic
+
+# the control logic through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) -m arasnap.flow
+
+# WLEN tap against the last predecoder output at every corner, outside CI (CTRL= a netlist)
+CTRL ?= build/arasnap_ctrl.sp
+wlen-tap: all
+	$(PYTHON) -m arasnap.wlen_tap --ctrl $(CTRL) --out build/wlen_tap/$(basename $(notdir $(CTRL)))
+
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-check: all test pending rules signoff
+check: all test logic pending rules signoff
 
 clean:
 	rm -rf build
