@@ -88,8 +88,12 @@ logic and the timing block at every corner before the macro was assembled.
        netlist. The pattern reads address 29 (row 14) just before address 31 (row 15), whose
        column-15 bits are opposite. Simulating the routed netlist and holding ctrl's
        clock-to-output delay to the tap in the flow come with the flow.
-     - Pattern bench (row 14 then row 15). The routed case is not built yet and is listed in
-       signoff/pending as ctrl_routed_timing.
+     - Pattern bench (row 14 then row 15). flow_setup_slack holds every output of the routed
+       control logic to 0.64 ns after CLK at the slow corner, from the WLEN margins of
+       benches/wlen_tap.sp, whose loads give 0.270 to 0.755 ns on the synthesised netlist
+       (0.40 to 0.76 ns above was an earlier deck). On the routed netlist with its wire loads the smallest margin is
+       0.132 ns (fs, 1.08 V, -40 C), and the macro read row 14 and then row 15 at ss, 1.08 V
+       (doc/logic.rst, Routed timing).
 
 Review of the first macro
 -------------------------

@@ -312,3 +312,24 @@ time points too close for the waveform file at typical; 1e-15 C passed all three
 with 0 errors and access within 0.5 % of the earlier runs, at about 8.2 to 8.8 CPU minutes a
 run with eight runs sharing the machine. The bench now uses 1e-15 C, and the pattern run's CPU
 time stands above the plan's 6 minutes in signoff/pending.
+
+Routed control logic late for the WLEN tap
+------------------------------------------
+
+The first run of the stock flow on the control logic (``python3 -m arasnap.flow`` with the
+flow's defaults for ports and clock buffers) put RA at 0.78 ns after CLK at the slow Liberty
+corner, against 0.27 ns for the synthesised netlist. A clock tree of sg13g2_buf_4 took 0.35 ns
+and a port buffer on every output another 0.15 ns, while WLEN is timed from the macro's CLK pin
+and leaves only 0.27 to 0.76 ns after the last predecoder output. The outputs now leave their
+flip-flops without port buffers (BUFFER_PORTS_ARGS = -inputs) and the tree is built from
+sg13g2_buf_8, which gave 0.61 ns with the derate and a setup slack of 0.0327 ns against the
+0.64 ns budget (doc/logic.rst). The routed netlist still costs about 0.14 ns of WLEN margin on
+transistors.
+
+Power grid too wide for a small core
+------------------------------------
+
+With a core utilisation of 30 % the stock power grid stopped in floorplanning (PDN-0185, 49.92 um
+of core for 53.6 um of TopMetal1 straps and offset). The die is now fixed at 96 x 96 um with a
+60 um core.
+

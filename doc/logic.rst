@@ -1,0 +1,142 @@
+Control logic
+=============
+
+The control logic (rtl/arasnap_ctrl.sv) holds the macro's input registers. At the rising edge
+of CLK it loads A and D and decodes CE and WE into two strobes, so the timing block and the row
+decoder see nothing but flip-flop outputs. RST_N clears every register at once, which keeps RD
+and WR low and so the wordlines and write drivers off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Register input
+     - Goes to
+   * - RD
+     - CE and not WE
+     - timing block (access, precharge, SAE)
+   * - WR
+     - CE and WE
+     - timing block (access, precharge, WEN)
+   * - CA
+     - A[0]
+     - leg selects
+   * - RA[3:0]
+     - A[4:1]
+     - row decoder predecoders
+   * - WD[7:0]
+     - D[7:0]
+     - write drivers
+
+Nothing was added to it for this work. The operation of the macro asks the logic for exactly
+these registers and the decode, and everything else (precharge, WLEN, SAE, WEN, the output
+latches and their reset) is in the analog blocks.
+
+rtl/arasnap.sv is a behavioural view of the whole macro for users, with the ports of the macro.
+A write stores D at the rising edge, a read puts the word on Q after that edge, Q holds between
+reads and during writes, and RST_N clears Q asynchronously and blocks any access while it is
+low. The stored words survive a reset, as the cells do. It synthesises with Yosys.
+
+Testbench and reset test
+------------------------
+
+benches/logic/arasnap_ctrl_tb.sv runs the control logic with a model of everything behind it
+(benches/logic/arasnap_core_model.sv). That model takes RD, WR, CA, RA and WD at a tap 0.8 ns
+after the rising edge, as the timing block does, and stores bits in a 16 x 16 array with bit b
+of a word in column 2b + CA, so a wrong column or row shows. Every cycle the bench compares RD,
+WR, the address, WD and Q with its own scoreboard, and the behavioural macro's Q as well. The
+directed part writes and reads every address, runs the checkerboard and its inverse with each
+read after one of the opposite value, reads row 14 and then row 15 with opposite data, reads
+straight after writes, holds CE low with WE high, checks that writes hold Q, and resets in the
+middle. Three random runs of 3,000 cycles (seeds 11, 2027 and 40961) follow, with a reset of one
+to three cycles in about one cycle of a hundred, asserted and released in the low half of the
+clock.
+
+benches/logic/arasnap_reset_tb.sv starts with every input unknown, pulls RST_N low, clocks twice
+with the inputs still unknown and then idles, writes and reads. It counts every unknown bit of
+RD, WR, CA, RA, WD, Q and the behavioural macro's Q at each check.
+
+``python3 -m arasnap.logic`` (the ``logic`` bench, ``make logic``) runs both on the RTL and on
+the synthesised gate netlist (build/arasnap_ctrl_synth.v, written by the same Yosys run as the
+SPICE netlist that the macro simulates) with the kit's Verilog cell models. Icarus stops on the
+edge-sensitive ``ifnone`` paths of some kit cells, so the command copies out only the models of
+the cells in use. It prints ``failures`` and ``unknown_outputs`` summed over both netlists and
+fails when a compile or a simulation fails or a count is missing.
+
+From ``signoff sim signoff/arasnap.toml logic --corner tt_1p20V_27C``: 0 failures over 9,419
+checks a netlist and 0 unknown outputs, on both netlists. With the planted fault
+(tests/faults/logic_write_without_ce.patch applied by hand and ``make ctrl``) the same command
+gave 12,336 failures.
+
+Flow
+----
+
+``python3 -m arasnap.flow`` (the ``flow`` bench, ``make flow``) runs the kit's stock OpenROAD
+flow on the RTL in build/flow with flow/config.mk and flow/constraint.sdc, on two cores with
+the detailed router's seed fixed, and then times 6_final.odb with its SPEF at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with the 5 % derate of the SDC. The
+settings follow the kit's known traps: both corners repaired, a clock-tree cluster of 8, tracks
+on the cell grid, and no decap among the fillers. The stock power grid needs a core of about
+55 um, so the die is fixed at 96 x 96 um.
+
+The clock runs at 50 MHz. Inputs have 4 ns of input delay. The outputs carry the budget below.
+
+Output budget from the WLEN tap
+-------------------------------
+
+The WLEN tap is timed from the macro's CLK pin, while RA passes through our clock tree, a
+flip-flop and the predecoders. WLEN must reach the final NAND gates after the last predecoder
+output has settled. We measured both on transistors with benches/wlen_tap.sp: the control
+logic, the timing block and the row decoder, with the row loads and the timing outputs' loads,
+reading addresses 0, 31, 0, 29 and 31 so that the row address flips all four bits both ways and
+goes from row 14 to row 15. ``python3 -m arasnap.wlen_tap`` runs it at the five corners, 1.08
+and 1.32 V, -40 and 85 C, and takes each edge's last crossing of VDD/2 by a predecoder output and
+the first rising crossing by WLEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Control logic
+     - Smallest margin
+     - Where
+     - Largest margin
+     - CLK to RA, ss 1.08 V -40 C
+   * - synthesised
+     - 0.270 ns
+     - fs, 1.32 V, -40 C, row 0 to 15
+     - 0.755 ns (ss, 1.08 V, 85 C)
+     - 0.295 ns
+   * - routed (build/flow, wire loads from the SPEF)
+     - 0.132 ns
+     - fs, 1.08 V, -40 C, row 0 to 15
+     - 0.536 ns (ss, 1.08 V, 85 C)
+     - 0.512 ns
+
+The flow's budget on every output is the synthesised netlist's own clock-to-output delay at the
+slow Liberty corner (0.27 ns, ideal clock, 10 fF) plus the smallest margin scaled to the slow
+corner by the ratio of the clock-to-RA delays (0.27 ns at fs, 1.32 V, -40 C becomes 0.37 ns, the
+smallest after scaling, at fs, 1.08 V, -40 C). That is 0.64 ns from CLK to the pin. A routed
+netlist that uses up more than the measured margin fails flow_setup_slack. The number sits in
+flow/constraint.sdc with the same reasoning.
+
+Two changes were needed to meet it (the design failures, "Routed control logic late for the WLEN
+tap"): the outputs leave their flip-flops without port buffers, and the clock tree is built from
+sg13g2_buf_8. From ``signoff sim signoff/arasnap.toml flow --corner tt_1p20V_27C``: 0 route
+violations, setup slack 0.0327 ns and hold slack 0.0914 ns. The flow took 37 s of wall time and
+44 s of CPU on two cores with the machine otherwise lightly loaded (``python3 -m arasnap.flow``).
+
+Routed timing
+-------------
+
+synth/ctrl_routed_spice.py turns the routed netlist (6_final.v, with its clock buffers and hold
+buffers) into a SPICE subcircuit of kit cells, as synth/ctrl_spice.py does for the synthesised
+one, and adds each net's total capacitance from the flow's SPEF as one capacitor to ground. Wire
+resistance is left out. The routed margins in the table above come from that netlist
+(``make wlen-tap CTRL=build/arasnap_ctrl_routed.sp``).
+
+benches/routed_read.sp runs the whole macro (cells/arasnap.sp with the schematic slice, not its
+extraction) with the routed control logic. It writes 0x80 to address 29 (row 14) and 0x7F to
+address 31 (row 15), then reads 29, 31 and 29, so column 15 reads 1, 0 and 1.
+``python3 -m arasnap.routed_read`` runs it at ss, 1.08 V, -40 and 85 C.
+
+ROUTED_READ_RESULTS

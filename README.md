@@ -65,7 +65,9 @@ says which netlist each figure came from.
 | standby leakage a bit | at most 5 nA | 1.72 nA | ff, 1.32 V, 85 C | schematic cell |
 | read power at 50 MHz | at most 0.3 mW | 0.216 mW | tt, 1.2 V, 27 C | extracted |
 | model against transistors | at most 15 % | not built | | |
-| logic bench, reset test, flow | 0 and no negative slack | not built | | |
+| logic bench failures | 0 | 0 | RTL and gate netlist, Icarus | |
+| unknown outputs after reset | 0 | 0 | RTL and gate netlist, Icarus | |
+| flow: route violations, setup and hold slack | 0, at least 0 ns | 0, 0.0327 ns, 0.0914 ns | slow and fast Liberty, 5 % derate | routed |
 | pattern errors at 0.9 V (stretch) | 0 bits | 0 (access 4.63 ns) | tt, 0.9 V, 27 C | extracted |
 | data-line differential at SAE (our row) | 120 to 400 mV | 173.4 mV (highest 237.1 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
 | the same at 1.32 V (our row) | 120 to 400 mV | 294.2 to 298.3 mV | ff at -40 and 85 C | extracted |
@@ -102,9 +104,29 @@ times; the run is above the plan's 6 minutes and stands in signoff/pending (the 
 "Pattern runs that stopped on a timestep"). The whole CI run (.ci/run: install, build, tests, both
 sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores.
 
+## Control logic
+
+The control logic (rtl/arasnap_ctrl.sv) registers A, D and the decoded read and write strobes at
+the rising edge of CLK, and RST_N clears it. rtl/arasnap.sv is a behavioural, synthesisable view
+of the whole macro for users. A self-checking testbench runs the control logic with a model of
+the array behind it against a scoreboard and the behavioural macro (directed sequences and three
+seeded random runs with resets), and a reset test fails on any unknown output. Both run in Icarus
+on the RTL and on the synthesised gate netlist (`make logic`, the `logic` bench). The kit's stock
+OpenROAD flow routes the logic (`make flow`, the `flow` bench, in build/flow) with the slow and
+fast Liberty corners and a 5 % derate. Its outputs are held to 0.64 ns after CLK, which keeps
+WLEN after the last predecoder output. doc/logic.rst gives the measurement behind that number.
+
+The logic rows of the table above are from `signoff sim signoff/arasnap.toml logic` and `flow`
+at tt_1p20V_27C on this branch, not from a CI run. The flow took 37 s of wall time and 44 s of
+CPU on two cores. On transistors, with the routed netlist and its wire loads, WLEN reaches the
+final NAND gates 0.132 ns after the last predecoder output at worst (fs, 1.08 V, -40 C), against
+0.270 ns with the synthesised netlist (`make wlen-tap`, outside CI).
+
 ## Use
 
     make sim      # the pattern run at typical: bit errors and access time
+    make logic    # logic testbench and reset test in Icarus, RTL and gate netlist
+    make flow     # the control logic through the stock OpenROAD flow
     make check    # build from source, unit tests, signoff run on both configurations
 
 `make check` is what CI runs (`.ci/run`). It installs the Python packages of requirements.txt
@@ -124,6 +146,8 @@ that every failing item is on the pending list.
 | `signoff` | the project's sign-off command; runs the benches at every corner and judges each row |
 | ngspice (45) | every simulation, with the kit's OSDI PSP models |
 | Yosys (with read_slang) | synthesis of the control logic to the kit's standard cells |
+| Icarus Verilog 13 | the logic testbench and reset test |
+| OpenROAD and the stock flow under `FLOW_HOME` | place and route of the control logic |
 | Python 3 with numpy, scipy and pytest | margin extraction, pattern vectors and checker, tests |
 | KLayout's Python module (`$PYTHON_EXE`, or the klayout package) | the slice's layout script, our rule script and the layout plot |
 | IHP SG13G2 kit under `PDK_ROOT` | sg13_lv devices and standard cells |
@@ -133,8 +157,9 @@ that every failing item is on the pending list.
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; cells/arasnap.sp is typed out by cells/arasnap_gen.py |
-| rtl/, synth/ | control logic and its synthesis script |
-| benches/ | ngspice decks of the pattern, offset, leakage, power and read benches |
+| rtl/, synth/ | control logic, the behavioural macro, synthesis and netlist scripts |
+| flow/ | the flow's configuration and constraints for the control logic |
+| benches/ | ngspice decks of the pattern, offset, leakage, power and read benches, the WLEN tap and routed-read decks, and the logic testbenches (benches/logic) |
 | arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker |
 | layout/ | the slice's layout script (kit PCells, `make layout`) and the script of doc/slice_layout.png |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
