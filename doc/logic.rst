@@ -139,4 +139,25 @@ extraction) with the routed control logic. It writes 0x80 to address 29 (row 14)
 address 31 (row 15), then reads 29, 31 and 29, so column 15 reads 1, 0 and 1.
 ``python3 -m arasnap.routed_read`` runs it at ss, 1.08 V, -40 and 85 C.
 
-ROUTED_READ_RESULTS
+Both temperatures read every word right. The WLEN margin in the whole macro is taken the same
+way as in the short deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - ss, 1.08 V, -40 C
+     - ss, 1.08 V, 85 C
+   * - address 29 after 31 (row 15 to 14), first
+     - 0.275 ns, Q7 = 1.080 V, right
+     - 0.524 ns, Q7 = 1.080 V, right
+   * - address 31 after 29 (row 14 to 15)
+     - 0.252 ns, Q7 = 0.000 V, right
+     - 0.502 ns, Q7 = 0.000 V, right
+   * - address 29 after 31 (row 15 to 14), second
+     - 0.268 ns, Q7 = 1.080 V, right
+     - 0.519 ns, Q7 = 1.080 V, right
+
+These runs load only the kit's PSP model (psp103.osdi), since no device of ours uses the NQS
+variant, and take the slice's schematic. They are records made once outside CI and are not
+repeated by the sign-off.
