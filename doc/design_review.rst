@@ -93,7 +93,7 @@ logic and the timing block at every corner before the macro was assembled.
        benches/wlen_tap.sp, whose loads give 0.270 to 0.755 ns on the synthesised netlist
        (0.40 to 0.76 ns above was an earlier deck). On the routed netlist with its wire loads the smallest margin is
        0.132 ns (fs, 1.08 V, -40 C), and the macro read row 14 and then row 15 at ss, 1.08 V
-       (doc/logic.rst, Routed timing).
+       (Control logic, "Routed timing").
 
 Review of the first macro
 -------------------------

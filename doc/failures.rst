@@ -323,7 +323,7 @@ and a port buffer on every output another 0.15 ns, while WLEN is timed from the 
 and leaves only 0.27 to 0.76 ns after the last predecoder output. The outputs now leave their
 flip-flops without port buffers (BUFFER_PORTS_ARGS = -inputs) and the tree is built from
 sg13g2_buf_8, which gave 0.61 ns with the derate and a setup slack of 0.0327 ns against the
-0.64 ns budget (doc/logic.rst). The routed netlist still costs about 0.14 ns of WLEN margin on
+0.64 ns budget (Control logic, "Output budget from the WLEN tap"). The routed netlist still costs about 0.14 ns of WLEN margin on
 transistors.
 
 Power grid too wide for a small core

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ctrl_spice import PORTS, TOP, cell_pins, kit_spice, write_spice  # noqa: E402
+from ctrl_spice import TOP, cell_pins, kit_spice, write_spice  # noqa: E402
 
 RESULTS = Path("build/flow/results/ihp-sg13g2/arasnap_ctrl/base")
 JSON_NETLIST = Path("build/arasnap_ctrl_routed.json")
@@ -73,5 +73,4 @@ def main() -> None:
 
 
 if __name__ == "__main__":
-    assert PORTS
     main()
