@@ -114,8 +114,8 @@ seeded random runs with resets), and a reset test fails on any unknown output. B
 on the RTL and on the synthesised gate netlist (`make logic`, the `logic` bench). The kit's stock
 OpenROAD flow routes the logic (`make flow`, the `flow` bench, in build/flow) with the slow and
 fast Liberty corners and a 5 % derate. Its outputs are held to 0.64 ns after CLK, which keeps
-WLEN after the last predecoder output. The control logic document (doc, "Control logic") gives
-the measurement behind that number.
+WLEN after the last predecoder output. The document "Control logic" gives the measurement
+behind that number.
 
 The logic rows of the table above are from `signoff sim signoff/arasnap.toml logic` and `flow`
 at tt_1p20V_27C on this branch, not from a CI run. The flow took 37 s of wall time and 44 s of
