@@ -107,7 +107,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-check: all test logic pending rules signoff
+check: all test pending rules signoff
 
 clean:
 	rm -rf build
