@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 BUILT = build/arasnap_ctrl.sp build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
 	build/layout/arasnap_slice.gds
 
-.PHONY: all ctrl layout sim test rules check signoff pending crossings crossing clean
+.PHONY: all ctrl layout sim test rules check signoff pending crossings crossing plots clean
 
 all: $(BUILT)
 
@@ -89,6 +89,22 @@ crossing:
 	  cat build/crossings/$(POINT)/$$bench.txt; \
 	done; \
 	exit $$failed
+
+# The datasheet's plots, outside CI: the read bench at every corner, the cell margins at their
+# worst corners, the offset's 30 samples, then doc/plots.py draws doc/*.png from the runs.
+# doc/plots.py exits non-zero while the model's failure-rate records are missing.
+PLOTS = build/plots
+PLOT_JOBS ?= 2
+FAILURE_RECORDS ?= $(PLOTS)/model/failure_rate.csv
+
+plots: all build/requirements.done
+	$(SIGNOFF) sim signoff/arasnap.toml read -j $(PLOT_JOBS) --out $(PLOTS)/read
+	$(SIGNOFF) sim signoff/arasnap.toml rnm -j $(PLOT_JOBS) --corner ff_1p32V_85C --at vdd=1.08 --at temp=85 \
+	  --samples 30 --out $(PLOTS)/rnm
+	$(SIGNOFF) sim signoff/arasnap.toml wm -j $(PLOT_JOBS) --corner sf_1p08V_m40C --at vdd=1.08 --at temp=-40 \
+	  --out $(PLOTS)/wm
+	$(SIGNOFF) sim signoff/arasnap.toml offset -j $(PLOT_JOBS) --samples 30 --out $(PLOTS)/offset
+	$(PYTHON) doc/plots.py $(PLOTS) --failure-records $(FAILURE_RECORDS)
 
 pending:
 	@echo "open items (signoff/pending):"
