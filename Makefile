@@ -90,8 +90,9 @@ crossing:
 	done; \
 	exit $$failed
 
-# The datasheet's plots, outside CI: the read bench at every corner, the cell margins at their
-# worst corners, the offset's 30 samples, then doc/plots.py draws doc/*.png from the runs.
+# The datasheet's plots and typical figures, outside CI: the read bench at every corner, the cell
+# margins at their worst corners, the offset's 30 samples, the short benches at tt, 1.2 V, 27 C,
+# then doc/plots.py draws doc/*.png from the runs and prints the typical figures.
 # doc/plots.py exits non-zero while the model's failure-rate records are missing.
 PLOTS = build/plots
 PLOT_JOBS ?= 2
@@ -104,6 +105,8 @@ plots: all build/requirements.done
 	$(SIGNOFF) sim signoff/arasnap.toml wm -j $(PLOT_JOBS) --corner sf_1p08V_m40C --at vdd=1.08 --at temp=-40 \
 	  --out $(PLOTS)/wm
 	$(SIGNOFF) sim signoff/arasnap.toml offset -j $(PLOT_JOBS) --samples 30 --out $(PLOTS)/offset
+	$(SIGNOFF) sim signoff/arasnap.toml read rnm wm leakage -j $(PLOT_JOBS) --corner tt_1p20V_27C \
+	  --at vdd=1.2 --at temp=27 --samples 30 --out $(PLOTS)/typical
 	$(PYTHON) doc/plots.py $(PLOTS) --failure-records $(FAILURE_RECORDS)
 
 pending:

@@ -362,7 +362,7 @@ def plot_offset(offset_out):
     grid = np.linspace(edges[0], edges[-1], 200)
     axes.plot(grid, len(values) * 2.0 * np.exp(-0.5 * ((grid - mean) / sigma) ** 2)
               / (sigma * math.sqrt(2 * math.pi)), color="black", linewidth=0.8)
-    axes.set_xlabel("input offset, BL minus BLB (mV)")
+    axes.set_xlabel("BL minus BLB at which Q changes (mV)")
     axes.set_ylabel("samples")
     axes.set_title(f"sense amplifier offset, {len(values)} samples, {', '.join(sorted(corners))}")
     axes.text(0.98, 0.95, f"mean {mean:.2f} mV\nsigma {sigma:.2f} mV (limit 12 mV)",
@@ -387,6 +387,50 @@ def plot_failure_rate(path):
     save(figure_object, "failure_rate.png")
 
 
+def nominal(runs, out):
+    """The one run without mismatch among RUNS."""
+    found = [run for run in runs if run.sample is None]
+    if len(found) != 1:
+        raise RecordError(f"{len(found)} nominal runs of {runs[0].folder.parent.name} under {out}, expected one")
+    return found[0]
+
+
+def spread(runs, name):
+    values = [run.figures[name] for run in runs if run.sample is not None]
+    return (min(values), max(values), len(values)) if values else None
+
+
+def typical(out):
+    """Figures of the benches run at tt, 1.2 V, 27 C, for the datasheet's typical column."""
+    reads = collect(out, "read", ["dv_sae_mv", "read_access_ns", "read_ok", "t_clk", "t_wl", "t_sae"])
+    cells = collect(out, "rnm", ["rnm_mv", "hold_mv"])
+    writes = collect(out, "wm", ["wm_mv"])
+    leakage = nominal(collect(out, "leakage", ["leak_na_per_bit", "states_ok"]), out)
+    read, write = nominal(reads, out), nominal(writes, out)
+    failed = [run.label for run in reads if run.figures["read_ok"] != 1]
+    if failed or leakage.figures["states_ok"] != 1:
+        raise RecordError(f"a typical run under {out} failed its own check: {', '.join(failed) or 'leakage'}")
+    margin = np.array([run.figures["rnm_mv"] for run in cells if run.sample is not None])
+    hold = np.array([run.figures["hold_mv"] for run in cells if run.sample is not None])
+    if margin.size < 2:
+        raise RecordError(f"{margin.size} read-margin samples under {out}")
+    figures = read.figures
+    return {
+        "where": read.label,
+        "dv_sae_mv": figures["dv_sae_mv"],
+        "dv_sae_mv over samples": spread(reads, "dv_sae_mv"),
+        "read_access_ns": figures["read_access_ns"],
+        "read_access_ns over samples": spread(reads, "read_access_ns"),
+        "clock_to_wordline_ns": (figures["t_wl"] - figures["t_clk"]) * 1e9,
+        "clock_to_sae_ns": (figures["t_sae"] - figures["t_clk"]) * 1e9,
+        f"rnm_mv, mean minus 3 sigma of {margin.size}": float(margin.mean() - 3 * margin.std(ddof=1)),
+        "hold_mv, least sample": float(hold.min()),
+        "wm_mv": write.figures["wm_mv"],
+        "wm_mv over samples": spread(writes, "wm_mv"),
+        "leak_na_per_bit": leakage.figures["leak_na_per_bit"],
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="draw the datasheet's plots")
     parser.add_argument("runs", type=Path, help="folder of the signoff sim runs (build/plots)")
@@ -395,6 +439,12 @@ def main():
     arguments = parser.parse_args()
 
     try:
+        for name, value in typical(arguments.runs / "typical").items():
+            if isinstance(value, tuple):
+                value = f"{value[0]:.4g} to {value[1]:.4g} ({value[2]} samples)"
+            elif isinstance(value, float):
+                value = f"{value:.4g}"
+            print(f"typical {name}: {value}")
         worst, samples = plot_margins(arguments.runs / "rnm")
         print(f"hold and read butterflies: {worst.label} of {samples}, read margin "
               f"{worst.figures['rnm_mv']:.2f} mV, hold {worst.figures['hold_mv']:.2f} mV")

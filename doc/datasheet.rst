@@ -1,0 +1,424 @@
+Arasnap datasheet
+=================
+
+Arasnap is a 256-bit single-port synchronous SRAM macro for IHP SG13G2, built from sg13_lv
+devices. It holds 32 words of 8 bits in a 16 by 16 array of 6T cells, with a 2:1 column mux in
+front of 8 latch-type sense amplifiers. An access starts at the rising edge of CLK. A read puts
+the addressed word on Q within the same cycle, and a write stores D in the same cycle. The macro
+runs at 50 MHz from one supply of 1.08 to 1.32 V between -40 and 85 C, with no trim.
+
+Bit b of a word is stored in column 2b + A[0], and A[4:1] selects the row. Cell (15, 15) sits at
+the far end of both its bitlines and its wordline, so it is the slowest cell to read and every
+read and write figure below is taken on it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Every access starts at its rising edge. Held low in standby.
+   * - RST_N
+     - input
+     - Asynchronous, active low. Clears the control registers and the output latches, and keeps
+       every wordline low.
+   * - CE
+     - input
+     - Memory enable, sampled at the rising edge of CLK.
+   * - WE
+     - input
+     - 1 writes and 0 reads, sampled at the rising edge of CLK.
+   * - A[4:0]
+     - input
+     - Word address. A[4:1] selects the row and A[0] the column of each pair.
+   * - D[7:0]
+     - input
+     - Write data, sampled at the rising edge of CLK.
+   * - Q[7:0]
+     - output
+     - Read data, held until the next read. 0 after reset.
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Supply VDD
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - Temperature
+     - -40 to 85 C, 27 C typical
+   * - Process corners simulated
+     - tt, ss, ff, sf and fs of the PDK's sg13_lv models
+   * - Clock
+     - 50 MHz (20 ns period), high for half the period
+   * - Inputs, as driven in every bench
+     - 200 ohm source, 100 ps edges, settled 5 ns before the rising edge of CLK and held for the
+       whole cycle
+   * - Load on each Q
+     - 11.6 fF (a kit flip-flop's D input and 10 fF of wire)
+   * - Trim
+     - none; every offset is untrimmed
+
+The set-up and hold times of the input registers are those of the kit's ``sg13g2_dfrbpq_1``
+flip-flop, which we have not characterised inside the macro. The benches keep 5 ns of set-up, so
+a tighter set-up has not been simulated.
+
+Operation
+---------
+
+The rising edge of CLK loads CE, WE, A and D into the control registers. If CE was high, the
+precharge is released and a delay line raises the wordline enable once the registered row
+address has passed the predecoders. Only the selected wordline rises, so it carries no address
+glitch.
+
+On a read, each cell of the selected row pulls one bitline of its column down. The selected mux
+leg passes the pair to the sense amplifier's data lines DL and DLB. A replica row (a wordline
+driver, a row's gate load and two copies of the cell's read stack) fires SAE once the data lines
+have split by 173 to 237 mV at 1.08 V (about 300 mV at 1.32 V). SAE opens the mux leg and
+drops the wordline at once, so the latch's kickback stays off the bitlines and the bitline swing
+stays small. The latch resolves, and the output latch updates Q 0.9 to 2.1 ns after SAE,
+depending on the corner. SAE stays high until CLK falls.
+
+On a write, the write driver pulls DL or DLB to ground through the selected mux leg, and the
+wordline stays high until CLK falls. SAE does not fire, so Q keeps the last word read. When CLK
+falls, the wordline and the write driver turn off first, and then every bitline and data line is
+precharged and equalised for the low half of the cycle. A cycle with CE low leaves the array
+precharged and Q unchanged.
+
+With CLK held low the macro is in standby, with every wordline low and the bitlines precharged.
+RST_N low forces Q to 0 and keeps the wordlines low, so the macro powers up quietly whatever state
+the supply ramp leaves in the cells.
+
+The diagram shows a write of word D0 to address A0 followed by a read of the same address. It is
+not to scale. The timing table gives the delays.
+
+::
+
+                  |<------------- 20 ns ------------->|<------------- 20 ns ------------->|
+    CLK       ____/''''''''''''''''\__________________/''''''''''''''''\__________________/'
+    CE WE A D ==X=== write A0, D0 =====X===============X===== read A0 =======X==============
+    PCH_N     ____/'''''''''''''''''''\_______________/'''''''''''''''''''\_______________/'
+    WL        ______/''''''''''''''\______________________/''\________________________________
+    WEN       ______/''''''''''''''\__________________________________________________________
+    SAE       _____________________________________________/''''''''''\_____________________
+    Q         ===== last word read =============================X======== D0 ===============
+                                                  clock to Q:   |
+
+.. list-table:: Read timing, cell (15, 15) after a write of the opposite data
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Delay from CLK rising (50 %)
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, 85 C
+     - limit
+   * - to the far end of wordline 15 rising
+     - 0.90 ns
+     - 1.43 ns
+     -
+   * - to SAE rising
+     - 1.13 ns
+     - 1.79 ns
+     -
+   * - to Q (read bench)
+     - 2.47 ns
+     - 3.91 ns
+     - 5 ns
+
+Both columns come from the read bench (``benches/read.sp``) on the extracted slice, in the runs
+named "typical" and "corners" below. The pattern run gives 3.90 ns at ss, 1.08 V, 85 C for its
+slowest read (CI run).
+
+.. figure:: read_differential.png
+   :alt: CLK, wordline 15 and SAE above, and the bitline and data-line differentials below
+
+   The read at the weakest corner (sf, 1.08 V, -40 C, read bench, extracted slice, corners run).
+   The grey band is the window of 120 to 400 mV that SAE must fire in.
+
+Results
+-------
+
+Every figure comes from transistor simulation in ngspice with the PDK's corner models. "Extracted"
+means that the drawn slice (column 15 with its 16 cells, precharge, both mux legs, write driver
+and sense amplifier) is simulated from its extraction, inside the whole macro where the bench
+runs the macro. "Schematic" means the hand-written netlists of the blocks that the bench reaches.
+No figure below comes from the model yet. The limits are the specification's, except the rows
+marked as our own, which hold the sense timing and the crossings of the corners. The typical
+column is at tt, 1.2 V, 27 C. The runs are named in the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 11 11 17 11 15
+
+   * - Figure
+     - Limit
+     - Typical
+     - Worst
+     - Where (worst)
+     - Netlist
+     - Run
+   * - bit errors, checkerboard and inverse at 50 MHz
+     - 0 bits
+     - 0
+     - 0
+     - every corner at 1.08 V, -40 and 85 C; ff, 1.32 V, -40 and 85 C
+     - extracted
+     - CI
+   * - read access, clock to Q, slowest read of the pattern
+     - at most 5 ns
+     - 2.47 ns (read bench)
+     - 3.90 ns
+     - ss, 1.08 V, 85 C
+     - extracted
+     - CI; typical from typical
+   * - read noise margin, mean minus 3 sigma of 30 samples
+     - at least 50 mV
+     - 199.4 mV
+     - 142.3 mV
+     - ff, 1.08 V, 85 C
+     - schematic cell
+     - CI, typical
+   * - write margin through the write path, smaller lobe
+     - at least 200 mV
+     - 446.6 mV
+     - 325.7 mV
+     - sf, 1.08 V, -40 C
+     - extracted
+     - CI, typical
+   * - sense amplifier offset sigma, 30 samples
+     - at most 12 mV
+     - 6.24 mV
+     - OFFSET_FF mV
+     - ff, 1.32 V, 85 C
+     - extracted
+     - CI; worst from offset-ff
+   * - standby leakage a bit
+     - at most 5 nA at ff, 1.32 V, 85 C
+     - 0.028 nA
+     - 1.72 nA
+     - ff, 1.32 V, 85 C
+     - schematic cell and precharge
+     - CI, typical
+   * - read power at 50 MHz
+     - at most 0.3 mW at tt, 1.2 V, 27 C
+     - 0.216 mW
+     - (typical only)
+     - tt, 1.2 V, 27 C
+     - extracted
+     - CI
+   * - data-line differential at SAE (our own row)
+     - 120 to 400 mV
+     - 215.9 mV
+     - 173.4 mV lowest, 298.3 mV highest
+     - sf, 1.08 V, -40 C; ff, 1.32 V, -40 C
+     - extracted
+     - CI, corners, typical
+   * - write margin at 1.32 V (our own row)
+     - at least 200 mV
+     -
+     - 454.6 mV
+     - ff, 1.32 V, -40 and 85 C
+     - extracted
+     - CI
+   * - bit errors at 0.9 V (stretch, gates nothing)
+     - 0 bits
+     - 0, access 4.63 ns
+     -
+     - tt, 0.9 V, 27 C
+     - extracted
+     - CI
+   * - slice DRC and LVS
+     - clean
+     - 0 DRC errors, LVS match
+     -
+     - the drawn slice
+     - drawn
+     - CI
+   * - differential at SAE predicted by the model
+     -
+     - not yet run
+     - not yet run
+     -
+     - model
+     -
+   * - model against transistors, differential at SAE
+     - at most 15 %
+     - not yet run
+     - not yet run
+     -
+     - model and extracted
+     -
+   * - failure rate a bit
+     -
+     - not yet run
+     - not yet run
+     -
+     - model
+     -
+   * - logic bench, failures
+     - 0
+     - not yet run
+     -
+     - one corner
+     - RTL
+     -
+   * - reset test, unknown outputs
+     - 0
+     - not yet run
+     -
+     - one corner
+     - RTL
+     -
+   * - OpenROAD flow, route violations
+     - 0
+     - not yet run
+     -
+     -
+     - routed logic
+     -
+   * - OpenROAD flow, setup and hold slack with 5 % derate
+     - no negative slack
+     - not yet run
+     -
+     - slow and fast corners
+     - routed logic
+     -
+
+The corners run found the same figures as the CI run wherever both ran (differential at SAE at
+every point, read noise margin, write margin). The hold margin, which has no limit, is at least
+365.4 mV over the 30 samples at ff, 1.08 V, 85 C. Per corner at 1.08 V, -40 and 85 C, the read
+bench gives these differentials at SAE and read access times (corners run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - at SAE, -40 C
+     - at SAE, 85 C
+     - access, -40 C
+     - access, 85 C
+   * - ss, 1.08 V
+     - 203.5 mV
+     - 179.0 mV
+     - 3.50 ns
+     - 3.91 ns
+   * - sf, 1.08 V
+     - 173.4 mV
+     - 173.9 mV
+     - 2.89 ns
+     - 3.23 ns
+   * - tt, 1.08 V
+     - 188.7 mV
+     - 191.3 mV
+     - 2.86 ns
+     - 3.19 ns
+   * - fs, 1.08 V
+     - 203.8 mV
+     - 210.2 mV
+     - 2.83 ns
+     - 3.18 ns
+   * - ff, 1.08 V
+     - 237.1 mV
+     - 235.9 mV
+     - 2.33 ns
+     - 2.64 ns
+   * - ff, 1.32 V
+     - 298.3 mV
+     - 294.3 mV
+     - 1.64 ns
+     - 1.99 ns
+
+At tt, 1.2 V, 27 C the typical run also drew 30 mismatch samples of the read, write-margin and
+leakage benches. Over them the differential at SAE spans 187.8 to 290.0 mV, the read access 2.44
+to 2.53 ns and the write margin 406.6 to 459.7 mV, and every read returned the right data. The
+offset's 30 samples at tt have a mean of 5.24 mV besides their 6.24 mV sigma (corners run).
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Run
+     - What was run
+   * - CI
+     - ``make check`` on a clean clone of f4cb999, which runs ``signoff run`` whole on
+       signoff/arasnap.toml (verdict SIGNOFF OPEN, every failing item pending) and on
+       signoff/arasnap_slice.toml (SIGNOFF PASS), as recorded in the README.
+   * - corners
+     - ``make plots`` on 95c391a, whose circuits are those of f4cb999: ``signoff sim
+       signoff/arasnap.toml read`` at every corner point of its rows, ``rnm`` at ff models,
+       1.08 V, 85 C with 30 samples, ``wm`` at sf, 1.08 V, -40 C, and ``offset`` at tt with 30
+       samples, all with ``--out build/plots/...``.
+   * - typical
+     - the same ``make plots``: ``signoff sim signoff/arasnap.toml read rnm wm leakage --corner
+       tt_1p20V_27C --at vdd=1.2 --at temp=27 --samples 30``.
+   * - offset-ff
+     - ``signoff sim signoff/arasnap.toml offset --corner ff_1p32V_85C --samples 30`` on 95c391a.
+
+Plots
+-----
+
+``make plots`` runs the simulations above and then ``doc/plots.py``, which draws each plot from
+those runs' output. It is not part of CI.
+
+.. figure:: butterfly_hold_read.png
+   :alt: hold and read butterflies with their largest squares
+
+   Hold and read butterflies of the cell at its worst corner for the read margin (ff models,
+   1.08 V, 85 C), for the sample of 30 with the smallest read margin, schematic cell, corners
+   run. The curves are the two inverters, swept in Seevinck's rotated coordinates and drawn back
+   in the plane of V(QB) and V(Q). The squares are the largest that fit in each lobe, and the
+   smaller lobe is the margin.
+
+.. figure:: butterfly_write.png
+   :alt: write curves of both directions with the narrowest gap drawn
+
+   Write curves of cell 15 of the extracted slice, written through its mux leg and write driver,
+   at the worst corner for the write margin (sf, 1.08 V, -40 C), corners run. The dotted curves
+   are the same cell's read butterfly. A write removes the old state's lobe, and the square is the
+   narrowest gap left where it was. That gap lies partly beyond the rails, where the open-loop
+   sweep drives an inverter's input.
+
+.. figure:: read_access.png
+   :alt: read access at each corner, 1.08 and 1.32 V, -40 and 85 C
+
+   Read access of the read bench (``benches/read.sp``, one write and one read of cell (15, 15)
+   against 15 cells holding the opposing data) at every corner point, extracted slice, corners
+   run. The pattern bench's slowest read is close to it (3.90 against 3.91 ns at ss, 1.08 V,
+   85 C), but costs about 8 CPU minutes a run.
+
+.. figure:: offset.png
+   :alt: histogram of the sense amplifier offset over 30 samples
+
+   Sense amplifier input offset, referred to the bitlines, over the offset bench's 30 fixed-seed
+   mismatch samples at tt, 1.2 V, 27 C, extracted slice, corners run. The curve is the normal
+   distribution of the same mean and sigma.
+
+The failure rate a bit over supply comes from the error-budget model, which is not built yet, so
+that plot is not drawn. ``doc/plots.py`` draws it from a table with the columns corner, vdd,
+temp, fail_per_bit and dv_model_mv once the model's runs have written one, and ``make plots``
+fails until then.
+
+.. figure:: slice_layout.png
+   :alt: layout of the drawn slice
+   :height: 500px
+
+   The drawn slice, column 15 and its periphery: 16.30 x 114.23 um (1,862 um2), bitcells on a
+   pitch of 5.24 x 2.16 um, measured on the GDS of ``make layout`` at 95c391a. The picture is
+   drawn by ``layout/plot_slice.py``.

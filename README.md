@@ -9,6 +9,9 @@ same cycle. It runs at 50 MHz from one supply of 1.08 to 1.32 V between -40 and 
 The cell margins are measured with Seevinck's rotated-coordinate method and held against the sense
 amplifier's offset over corners and mismatch.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users: ports,
+operating conditions, read timing, the results with the run that made each, and the plots.
+
 ```
  CLK RST_N CE WE A[4:0] D[7:0]
   |    |    |   |    |     |
@@ -106,6 +109,7 @@ sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores.
 
     make sim      # the pattern run at typical: bit errors and access time
     make check    # build from source, unit tests, signoff run on both configurations
+    make plots    # the datasheet's plots and typical figures, outside CI (about 15 minutes on 2 cores)
 
 `make check` is what CI runs (`.ci/run`). It installs the Python packages of requirements.txt
 (once, stamped in build/), builds the control logic from its SystemVerilog with Yosys, draws the
@@ -125,6 +129,7 @@ that every failing item is on the pending list.
 | ngspice (45) | every simulation, with the kit's OSDI PSP models |
 | Yosys (with read_slang) | synthesis of the control logic to the kit's standard cells |
 | Python 3 with numpy, scipy and pytest | margin extraction, pattern vectors and checker, tests |
+| matplotlib | the datasheet's plots (`make plots` only) |
 | KLayout's Python module (`$PYTHON_EXE`, or the klayout package) | the slice's layout script, our rule script and the layout plot |
 | IHP SG13G2 kit under `PDK_ROOT` | sg13_lv devices and standard cells |
 
@@ -138,5 +143,5 @@ that every failing item is on the pending list.
 | arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker |
 | layout/ | the slice's layout script (kit PCells, `make layout`) and the script of doc/slice_layout.png |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, the crossings' record and the slice's layout plot |
+| doc/ | datasheet and its plots (doc/plots.py), design review, design failures, the crossings' record and the slice's layout plot |
 | tests/ | unit tests; tests/cases holds inputs written here |
