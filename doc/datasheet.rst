@@ -8,8 +8,8 @@ the addressed word on Q within the same cycle, and a write stores D in the same 
 runs at 50 MHz from one supply of 1.08 to 1.32 V between -40 and 85 C, with no trim.
 
 Bit b of a word is stored in column 2b + A[0], and A[4:1] selects the row. Cell (15, 15) sits at
-the far end of both its bitlines and its wordline, so it is the slowest cell to read and every
-read and write figure below is taken on it.
+the far end of both its bitlines and its wordline, so it is the slowest cell to read, and the
+read, write and write-margin benches work on it.
 
 Ports
 -----
@@ -102,20 +102,20 @@ With CLK held low the macro is in standby, with every wordline low and the bitli
 RST_N low forces Q to 0 and keeps the wordlines low, so the macro powers up quietly whatever state
 the supply ramp leaves in the cells.
 
-The diagram shows a write of word D0 to address A0 followed by a read of the same address. It is
-not to scale. The timing table gives the delays.
+The diagram shows a write of word D0 to address A0 followed by a read of the same address, at
+about 0.5 ns a character. The inputs change 5 ns before each rising edge, as in the benches. The
+timing table gives the delays.
 
 ::
 
-                  |<------------- 20 ns ------------->|<------------- 20 ns ------------->|
-    CLK       ____/''''''''''''''''\__________________/''''''''''''''''\__________________/'
-    CE WE A D ==X=== write A0, D0 =====X===============X===== read A0 =======X==============
-    PCH_N     ____/'''''''''''''''''''\_______________/'''''''''''''''''''\_______________/'
-    WL        ______/''''''''''''''\______________________/''\________________________________
-    WEN       ______/''''''''''''''\__________________________________________________________
-    SAE       _____________________________________________/''''''''''\_____________________
-    Q         ===== last word read =============================X======== D0 ===============
-                                                  clock to Q:   |
+                            |<--------------- 20 ns --------------->|<--------------- 20 ns --------------->|
+    CLK       ______________/'''''''''''''''''''\___________________/'''''''''''''''''''\___________________/'''
+    CE WE A D ====X===== write A0, D0 ====================X====== read A0 ========================X=============
+    PCH_N     ______________/'''''''''''''''''''''\_________________/'''''''''''''''''''''\_____________________
+    WL        ________________/''''''''''''''''''\____________________/''\______________________________________
+    WEN       ________________/''''''''''''''''''\______________________________________________________________
+    SAE       __________________________________________________________/''''''''''''''''\______________________
+    Q         ========== last word read ====================================X=== D0 ============================
 
 .. list-table:: Read timing, cell (15, 15) after a write of the opposite data
    :header-rows: 1
@@ -146,7 +146,9 @@ slowest read (CI run).
    :alt: CLK, wordline 15 and SAE above, and the bitline and data-line differentials below
 
    The read at the weakest corner (sf, 1.08 V, -40 C, read bench, extracted slice, corners run).
-   The grey band is the window of 120 to 400 mV that SAE must fire in.
+   The grey band is the window of 120 to 400 mV that SAE must fire in. The bench prints figures
+   only, so ``doc/plots.py`` reruns that run's deck with its saved nodes written out, and checks
+   that the rerun gives the same differential at SAE (173.4 mV).
 
 Results
 -------
@@ -155,7 +157,10 @@ Every figure comes from transistor simulation in ngspice with the PDK's corner m
 means that the drawn slice (column 15 with its 16 cells, precharge, both mux legs, write driver
 and sense amplifier) is simulated from its extraction, inside the whole macro where the bench
 runs the macro. "Schematic" means the hand-written netlists of the blocks that the bench reaches.
-No figure below comes from the model yet. The limits are the specification's, except the rows
+No figure below comes from the model yet. The report of ``signoff sim`` and ``signoff run`` says
+"met on the schematic" for several rows whose benches reach the extracted slice. The netlist
+column gives what the bench's deck held, as seen in the run folder's ``cells.spice``, which holds
+the flat extraction of the slice. The limits are the specification's, except the rows
 marked as our own, which hold the sense timing and the crossings of the corners. The typical
 column is at tt, 1.2 V, 27 C. The runs are named in the next section.
 
@@ -201,7 +206,7 @@ column is at tt, 1.2 V, 27 C. The runs are named in the next section.
    * - sense amplifier offset sigma, 30 samples
      - at most 12 mV
      - 6.24 mV
-     - OFFSET_FF mV
+     - 8.95 mV
      - ff, 1.32 V, 85 C
      - extracted
      - CI; worst from offset-ff
@@ -297,10 +302,11 @@ column is at tt, 1.2 V, 27 C. The runs are named in the next section.
      - routed logic
      -
 
-The corners run found the same figures as the CI run wherever both ran (differential at SAE at
-every point, read noise margin, write margin). The hold margin, which has no limit, is at least
-365.4 mV over the 30 samples at ff, 1.08 V, 85 C. Per corner at 1.08 V, -40 and 85 C, the read
-bench gives these differentials at SAE and read access times (corners run):
+The corners run gave the same figures as the CI run wherever both ran (the differential at SAE
+at every point, the read noise margin, the write margin and the offset sigma at tt). The hold
+margin, which has no limit, is at least 365.4 mV over the 30 samples at ff, 1.08 V, 85 C. At each
+corner point the read bench gives these differentials at SAE and read access times (corners
+run):
 
 .. list-table::
    :header-rows: 1
@@ -338,7 +344,7 @@ bench gives these differentials at SAE and read access times (corners run):
      - 2.64 ns
    * - ff, 1.32 V
      - 298.3 mV
-     - 294.3 mV
+     - 294.2 mV
      - 1.64 ns
      - 1.99 ns
 
@@ -361,12 +367,12 @@ Runs
        signoff/arasnap.toml (verdict SIGNOFF OPEN, every failing item pending) and on
        signoff/arasnap_slice.toml (SIGNOFF PASS), as recorded in the README.
    * - corners
-     - ``make plots`` on 95c391a, whose circuits are those of f4cb999: ``signoff sim
-       signoff/arasnap.toml read`` at every corner point of its rows, ``rnm`` at ff models,
-       1.08 V, 85 C with 30 samples, ``wm`` at sf, 1.08 V, -40 C, and ``offset`` at tt with 30
-       samples, all with ``--out build/plots/...``.
+     - the simulations of ``make plots``, run on 95c391a, whose circuits are those of f4cb999:
+       ``signoff sim signoff/arasnap.toml read`` at every corner point of its rows, ``rnm`` at
+       ff models, 1.08 V, 85 C with 30 samples, ``wm`` at sf, 1.08 V, -40 C, and ``offset`` at
+       tt with 30 samples, each with ``--out build/plots/BENCH``.
    * - typical
-     - the same ``make plots``: ``signoff sim signoff/arasnap.toml read rnm wm leakage --corner
+     - also part of ``make plots``: ``signoff sim signoff/arasnap.toml read rnm wm leakage --corner
        tt_1p20V_27C --at vdd=1.2 --at temp=27 --samples 30``.
    * - offset-ff
      - ``signoff sim signoff/arasnap.toml offset --corner ff_1p32V_85C --samples 30`` on 95c391a.

@@ -164,7 +164,11 @@ def waveforms(run):
     (run.folder / "waves.sp").write_text("\n".join(lines) + "\n")
     (run.folder / "waves.dat").unlink(missing_ok=True)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # the OSDI models and options are loaded by the .spiceinit that signoff leaves beside the runs
+    settings = run.folder.resolve().parents[2] / "spice"
+    if not (settings / ".spiceinit").exists():
+        raise RecordError(f"no .spiceinit in {settings}")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(settings))
     result = subprocess.run(["ngspice", "-b", "waves.sp"], cwd=run.folder, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (run.folder / "waves.log").write_text(result.stdout)
