@@ -159,8 +159,10 @@ and sense amplifier) is simulated from its extraction, inside the whole macro wh
 runs the macro. "Schematic" means the hand-written netlists of the blocks that the bench reaches.
 No figure below comes from the model yet. The report of ``signoff sim`` and ``signoff run`` says
 "met on the schematic" for several rows whose benches reach the extracted slice. The netlist
-column gives what the bench's deck held, as seen in the run folder's ``cells.spice``, which holds
-the flat extraction of the slice. The limits are the specification's, except the rows
+column gives what the bench's deck held. For the read, write-margin, offset and leakage runs made
+here it was read from each run folder's ``cells.spice`` (the slice's flat extraction, or only the
+schematic cell and precharge for leakage), and for the pattern and power rows it is as the README
+records it. The limits are the specification's, except the rows
 marked as our own, which hold the sense timing and the crossings of the corners. The typical
 column is at tt, 1.2 V, 27 C. The runs are named in the next section.
 
