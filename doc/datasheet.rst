@@ -64,17 +64,17 @@ Operating conditions
      - tt, ss, ff, sf and fs of the PDK's sg13_lv models
    * - Clock
      - 50 MHz (20 ns period), high for half the period
-   * - Inputs, as driven in every bench
+   * - Inputs, as the pattern and power benches drive them
      - 200 ohm source, 100 ps edges, settled 5 ns before the rising edge of CLK and held for the
        whole cycle
-   * - Load on each Q
+   * - Load on each Q, in the pattern, power and read benches
      - 11.6 fF (a kit flip-flop's D input and 10 fF of wire)
    * - Trim
      - none; every offset is untrimmed
 
 The set-up and hold times of the input registers are those of the kit's ``sg13g2_dfrbpq_1``
-flip-flop, which we have not characterised inside the macro. The benches keep 5 ns of set-up, so
-a tighter set-up has not been simulated.
+flip-flop, which we have not characterised inside the macro. The pattern and power benches keep
+5 ns of set-up, so a tighter set-up has not been simulated.
 
 Operation
 ---------
@@ -103,7 +103,8 @@ RST_N low forces Q to 0 and keeps the wordlines low, so the macro powers up quie
 the supply ramp leaves in the cells.
 
 The diagram shows a write of word D0 to address A0 followed by a read of the same address, at
-about 0.5 ns a character. The inputs change 5 ns before each rising edge, as in the benches. The
+about 0.5 ns a character. The inputs change 5 ns before each rising edge, as in the pattern
+bench. The
 timing table gives the delays.
 
 ::

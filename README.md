@@ -109,7 +109,7 @@ sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores.
 
     make sim      # the pattern run at typical: bit errors and access time
     make check    # build from source, unit tests, signoff run on both configurations
-    make plots    # the datasheet's plots and typical figures, outside CI (about 20 minutes with 2 jobs)
+    make plots    # the datasheet's plots and typical figures, outside CI (about half an hour with 2 jobs)
 
 `make check` is what CI runs (`.ci/run`). It installs the Python packages of requirements.txt
 (once, stamped in build/), builds the control logic from its SystemVerilog with Yosys, draws the
