@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 BUILT = build/arasnap_ctrl.sp build/arasnap_ctrl_synth.v build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
 	build/layout/arasnap_slice.gds
 
-.PHONY: all ctrl layout sim test rules logic flow wlen-tap check signoff pending crossings crossing clean
+.PHONY: all ctrl layout sim test rules logic flow wlen-tap check signoff pending crossings crossing plots clean
 
 all: $(BUILT)
 
@@ -102,6 +102,25 @@ flow:
 CTRL ?= build/arasnap_ctrl.sp
 wlen-tap: all
 	$(PYTHON) -m arasnap.wlen_tap --ctrl $(CTRL) --out build/wlen_tap/$(basename $(notdir $(CTRL)))
+
+# The datasheet's plots and typical figures, outside CI: the read bench at every corner, the cell
+# margins at their worst corners, the offset's 30 samples, the short benches at tt, 1.2 V, 27 C,
+# then doc/plots.py draws doc/*.png from the runs and prints the typical figures.
+# doc/plots.py exits non-zero while the model's failure-rate records are missing.
+PLOTS = build/plots
+PLOT_JOBS ?= 2
+FAILURE_RECORDS ?= $(PLOTS)/model/failure_rate.csv
+
+plots: all build/requirements.done
+	$(SIGNOFF) sim signoff/arasnap.toml read -j $(PLOT_JOBS) --out $(PLOTS)/read
+	$(SIGNOFF) sim signoff/arasnap.toml rnm -j $(PLOT_JOBS) --corner ff_1p32V_85C --at vdd=1.08 --at temp=85 \
+	  --samples 30 --out $(PLOTS)/rnm
+	$(SIGNOFF) sim signoff/arasnap.toml wm -j $(PLOT_JOBS) --corner sf_1p08V_m40C --at vdd=1.08 --at temp=-40 \
+	  --out $(PLOTS)/wm
+	$(SIGNOFF) sim signoff/arasnap.toml offset -j $(PLOT_JOBS) --samples 30 --out $(PLOTS)/offset
+	$(SIGNOFF) sim signoff/arasnap.toml read rnm wm leakage -j $(PLOT_JOBS) --corner tt_1p20V_27C \
+	  --at vdd=1.2 --at temp=27 --samples 30 --out $(PLOTS)/typical
+	$(PYTHON) doc/plots.py $(PLOTS) --failure-records $(FAILURE_RECORDS)
 
 pending:
 	@echo "open items (signoff/pending):"

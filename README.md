@@ -9,6 +9,9 @@ same cycle. It runs at 50 MHz from one supply of 1.08 to 1.32 V between -40 and 
 The cell margins are measured with Seevinck's rotated-coordinate method and held against the sense
 amplifier's offset over corners and mismatch.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users: ports,
+operating conditions, read timing, the results with the run that made each, and the plots.
+
 ```
  CLK RST_N CE WE A[4:0] D[7:0]
   |    |    |   |    |     |
@@ -129,6 +132,7 @@ final NAND gates 0.132 ns after the last predecoder output at worst (fs, 1.08 V,
     make logic    # logic testbench and reset test in Icarus, RTL and gate netlist
     make flow     # the control logic through the stock OpenROAD flow
     make check    # build from source, unit tests, signoff run on both configurations
+    make plots    # the datasheet's plots and typical figures, outside CI (about half an hour with 2 jobs)
 
 `make check` is what CI runs (`.ci/run`). It installs the Python packages of requirements.txt
 (once, stamped in build/), builds the control logic from its SystemVerilog with Yosys, draws the
@@ -150,6 +154,7 @@ that every failing item is on the pending list.
 | Icarus Verilog 13 | the logic testbench and reset test |
 | OpenROAD and the stock flow under `FLOW_HOME` | place and route of the control logic |
 | Python 3 with numpy, scipy and pytest | margin extraction, pattern vectors and checker, tests |
+| matplotlib | the datasheet's plots (`make plots` only) |
 | KLayout's Python module (`$PYTHON_EXE`, or the klayout package) | the slice's layout script, our rule script and the layout plot |
 | IHP SG13G2 kit under `PDK_ROOT` | sg13_lv devices and standard cells |
 
@@ -164,5 +169,5 @@ that every failing item is on the pending list.
 | arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker |
 | layout/ | the slice's layout script (kit PCells, `make layout`) and the script of doc/slice_layout.png |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, the crossings' record and the slice's layout plot |
+| doc/ | datasheet and its plots (doc/plots.py), design review, design failures, the crossings' record and the slice's layout plot |
 | tests/ | unit tests; tests/cases holds inputs written here |
