@@ -333,3 +333,48 @@ With a core utilisation of 30 % the stock power grid stopped in floorplanning (P
 of core for 53.6 um of TopMetal1 straps and offset). The die is now fixed at 96 x 96 um with a
 60 um core.
 
+
+Read power above the plan's budget
+----------------------------------
+
+The power bench gave 0.089 mW on the first macro and 0.216 mW once the slice was drawn and the
+sense amplifier resized, inside the specification's 0.3 mW but above the plan's 0.15 mW. To
+find where it goes, the deck of ``signoff sim signoff/arasnap.toml power --corner tt_1p20V_27C``
+was copied out of the project, each group of instances in the macro was fed through its own
+0 V source, and the mean current of each was taken over the same four reads (160 to 240 ns). The
+copy gave the same 0.216 mW. Of the 180 uA, the eight sense amplifiers draw 112 uA (14.1 uA
+each, about 235 fF switched every read), the timing block 29 uA, the control registers 13 uA,
+the 15 undrawn columns 12.5 uA, the rest of the slice about 10 uA and the row decoder 2.3 uA.
+
+The sense amplifier's share grew with its resizing for offset on the drawn slice. Against the
+first macro, its release devices went from 0.2 to 2.4 um2 of gate each, its latch devices from
+0.2 and 0.12 um2 to 1.8 and 1.08 um2, its second tail from 2 to 6 um and its SAE buffers two to
+three times wider, and both first-stage outputs (DN and DP) discharge fully on every read and
+are recharged by the reset devices. No fix was made. A smaller release pair would give back
+most of the power but raise the offset at ff, 1.32 V, where the drawn slice came to 16.7 mV
+before the resizing.
+
+Pattern run above the plan's CPU time
+-------------------------------------
+
+The plan allows 6 CPU minutes for one pattern run at typical. Its cost goes with devices times
+time points, and the attempts so far, each on the typical deck that the sign-off writes and run
+with ngspice by hand, were:
+
+1. A 50 ps print step with a 500 ps ceiling and ngspice's default reltol of 1e-3 (the first
+   entry above): 17 to 7.9 CPU minutes.
+2. The KLU solver: 13 % less (394 against 452 s), not used because it has given destructive
+   reads in SRAM simulations on this kit.
+3. The pattern cut to the writes and reads of real cells and a shorter start-up: 9.47 to 6.70
+   CPU minutes on the schematic slice.
+4. A charge tolerance of 4e-15 C in place of 1e-15 C. Run side by side with the current deck
+   at tt, 1.2 V, 27 C it took 387 against 520 s with 0 errors and access within 0.3 % (2.475
+   against 2.469 ns), and it passed the three points that had failed at the default tolerance
+   (ff, 1.32 and 1.08 V, -40 C; sf, 1.08 V, 85 C) and ss at -40 and 85 C and sf at -40 C. At tt,
+   1.08 V, -40 C it stopped with "timestep too small" at 524 ns on the node clk, so the bench
+   keeps 1e-15 C.
+
+The drawn slice needs the tight charge tolerance, so the best working figure is the 8.4 CPU
+minutes of the current deck. The plan's 6 minutes would need fewer cycles, and the pattern's
+cycles are already cut to those that reach each real cell with both values, every checked read
+following a read of the opposite value.

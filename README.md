@@ -81,7 +81,10 @@ The sense offset row runs at the typical corner in CI. Run by hand at every corn
 signoff/arasnap.toml offset --corner NAME --samples 30`, extracted slice), it gave 6.24 mV at tt,
 6.00 mV at ss, 5.96 mV at sf, 6.78 mV at fs and 8.95 mV at ff. The read-power figure is the
 supply's mean power over four reads (160 to 240 ns of the power bench); on the first macro,
-without the drawn slice, the same bench gave 0.089 mW. The rise has not been taken apart yet.
+without the drawn slice, the same bench gave 0.089 mW. A copy of the power deck with each block
+fed through its own source puts 112 of the 180 uA in the eight sense amplifiers, whose latch,
+release devices and second tail were enlarged for offset on the drawn slice (the design
+failures, "Read power above the plan's budget").
 
 The differential at SAE is taken at DL, the node that the sense amplifier sees, when SAE crosses
 VDD/2 in the read bench (benches/read.sp: a write and a read of cell (15, 15) against 15 cells
