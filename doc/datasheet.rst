@@ -278,32 +278,32 @@ column is at tt, 1.2 V, 27 C. The runs are named in the next section.
      -
    * - logic bench, failures
      - 0
-     - not yet run
+     - 0
      -
-     - one corner
-     - RTL
-     -
+     - zero-delay Icarus simulation
+     - RTL and gate netlist
+     - logic
    * - reset test, unknown outputs
      - 0
-     - not yet run
+     - 0
      -
-     - one corner
-     - RTL
-     -
+     - zero-delay Icarus simulation
+     - RTL and gate netlist
+     - logic
    * - OpenROAD flow, route violations
      - 0
-     - not yet run
+     - 0
      -
      -
      - routed logic
-     -
+     - flow
    * - OpenROAD flow, setup and hold slack with 5 % derate
      - no negative slack
-     - not yet run
      -
-     - slow and fast corners
+     - setup 0.033 ns, hold 0.091 ns
+     - slow and fast Liberty corners
      - routed logic
-     -
+     - flow
 
 The corners run gave the same figures as the CI run wherever both ran (the differential at SAE
 at every point, the read noise margin, the write margin and the offset sigma at tt). The hold
@@ -379,6 +379,15 @@ Runs
        tt_1p20V_27C --at vdd=1.2 --at temp=27 --samples 30``.
    * - offset-ff
      - ``signoff sim signoff/arasnap.toml offset --corner ff_1p32V_85C --samples 30`` on 95c391a.
+   * - logic
+     - ``signoff sim signoff/arasnap.toml logic --corner tt_1p20V_27C`` on 79e91f4: the
+       self-checking testbench (directed sequences and three seeded random runs with resets in
+       between, 9,419 checks on each netlist) and the reset test, on the RTL and on the gate
+       netlist with the kit's cell models.
+   * - flow
+     - ``signoff sim signoff/arasnap.toml flow --corner tt_1p20V_27C`` on 79e91f4: the kit's stock
+       OpenROAD flow on the control logic, then its routed timing at the slow and fast Liberty
+       corners with the derate.
 
 Plots
 -----
