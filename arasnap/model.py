@@ -28,8 +28,8 @@ UNSELECTED = ROWS - 1
 SENSE_AMPLIFIERS = 8
 CELL_ROW = 15
 
-# node order of the read network
-NODES = ("bl", "blb", "dl", "dlb")
+# node order of the read network; column 14 shares the data lines through its leg, which is off
+NODES = ("bl", "blb", "dl", "dlb", "bl14", "blb14")
 
 # grid of the DC sweeps
 STEP_V = 0.01
@@ -40,7 +40,7 @@ BELOW_VDD_V = 0.6
 RAMP_V = 0.2
 RAMP_NS = 0.5
 WINDOW_NS = 2.0
-LEG_ON_NS = 9.0
+LEG_ON_NS = 13.0
 
 # threshold shift for the linear sensitivities
 SHIFT_V = 0.01
@@ -80,11 +80,12 @@ class Edge:
 class ReadNetwork:
     """Bitline and data line on each side of the pair, the legs between them, and the cells' currents.
 
-    capacitance is the Maxwell matrix over NODES. i_read(V_WL, V) is the current that the
-    selected cell draws from the line on its low side, i_high the same on its high side.
-    The unselected cells hold the opposing data, so their low sides sit on BL and their
-    high sides on BLB, with the wordline low. i_leg(V_BL, V_DL) flows from bitline to
-    data line.
+    capacitance is the Maxwell matrix over NODES. i_read(V_WL, V) is the current that a cell
+    draws from the line on its low side, i_high the same on its high side. Cell 15 holds
+    Q = 1, so BLB is its low side. The unselected cells of column 15 hold the opposing data,
+    so their low sides sit on BL, with the wordline low. Column 14's row-15 cell reads too,
+    holding Q = 0 over a load of cells with Q = 1. i_leg(V_BL, V_DL) flows from bitline to
+    data line through the selected leg; column 14's leg is off and couples only.
     """
     capacitance: np.ndarray
     i_read: Table2D
@@ -93,20 +94,19 @@ class ReadNetwork:
     vdd: float
     unselected: int = UNSELECTED
 
-    def leakage(self, v_bl, v_blb):
-        return (self.unselected * self.i_read(0.0, v_bl), self.unselected * self.i_high(0.0, v_blb))
-
     def currents(self, v_wl, v):
         """Current into each node of NODES at wordline V_WL and node voltages V."""
-        v_bl, v_blb, v_dl, v_dlb = v
-        leak_bl, leak_blb = self.leakage(v_bl, v_blb)
+        v_bl, v_blb, v_dl, v_dlb, v_bl14, v_blb14 = v
+        n = self.unselected
         leg = self.i_leg(v_bl, v_dl)
         leg_b = self.i_leg(v_blb, v_dlb)
         return np.array([
-            -self.i_high(v_wl, v_bl) - leak_bl - leg,
-            -self.i_read(v_wl, v_blb) - leak_blb - leg_b,
+            -self.i_high(v_wl, v_bl) - n * self.i_read(0.0, v_bl) - leg,
+            -self.i_read(v_wl, v_blb) - n * self.i_high(0.0, v_blb) - leg_b,
             leg,
             leg_b,
+            -self.i_read(v_wl, v_bl14) - n * self.i_high(0.0, v_bl14),
+            -self.i_high(v_wl, v_blb14) - n * self.i_read(0.0, v_blb14),
         ])
 
 
@@ -493,9 +493,11 @@ def storage_ic(netlist_text, instance, vdd):
 
 
 def line_sources(vdd):
-    """A PWL source a node. Windows 0 to 3 move one node each with the legs off; 4 and 5 move a side with its leg on."""
-    windows = {node: [1.0 + WINDOW_NS * index] for index, node in enumerate(NODES)}
+    """A PWL source a node: each node falls in its own window with the legs off, then each side of
+    column 15 falls with its leg on. Returns the sources and the window starts in ns."""
+    single = [1.0 + WINDOW_NS * index for index in range(len(NODES))]
     leg_on = [LEG_ON_NS + 2.0, LEG_ON_NS + 2.0 + WINDOW_NS]
+    windows = {node: [start] for node, start in zip(NODES, single)}
     windows["bl"].append(leg_on[0])
     windows["dl"].append(leg_on[0])
     windows["blb"].append(leg_on[1])
@@ -507,8 +509,18 @@ def line_sources(vdd):
             points += [(start, vdd), (start + RAMP_NS, vdd - RAMP_V), (start + 2 * RAMP_NS, vdd - RAMP_V),
                        (start + 3 * RAMP_NS, vdd)]
         sources.append(f"V{node.upper()} {node} 0 PWL(" + " ".join(f"{t:g}n {v:.6f}" for t, v in points) + ")")
-    all_windows = [1.0 + WINDOW_NS * index for index in range(len(NODES))] + leg_on
-    return sources, all_windows
+    return sources, single + leg_on
+
+
+def neighbour_column(vdd, precharge):
+    """Column 14 as the macro has it on the slice's BL14 and BLB14: its column block, wire estimate and state."""
+    lines = [f"XCOLUMN14 bl14 blb14 0 {precharge} vdd 0 arasnap_column"]
+    for net in ("BL14", "BLB14"):
+        for capacitor in core_capacitors(net):
+            fields = tokens(capacitor)
+            lines.append(f"{fields[0]} {fields[1].lower()} 0 {fields[3]}")
+    lines.append(f".ic v(xcolumn14.xcell15.q)=0 v(xcolumn14.xcell15.qb)={vdd}")
+    return lines
 
 
 def capacitance_matrix(env):
@@ -524,18 +536,19 @@ def capacitance_matrix(env):
     netlist_text = Path(env["netlist"]).read_text()
     probe, ports = probe_slice(netlist_text)
     (folder / "slice_probe.sp").write_text(probe)
+    (folder / "macro_levels.sp").write_text(macro_levels())
 
     on = f"PWL(0 0 {LEG_ON_NS}n 0 {LEG_ON_NS + 0.1}n {vdd})"
     off = f"PWL(0 {vdd} {LEG_ON_NS}n {vdd} {LEG_ON_NS + 0.1}n 0)"
     nodes = {f"WL{row}": "0" for row in range(ROWS)}
-    nodes.update({"BL": "bl", "BLB": "blb", "BL14": "vdd", "BLB14": "vdd", "PCH_N": "vdd",
+    nodes.update({"BL": "bl", "BLB": "blb", "BL14": "bl14", "BLB14": "blb14", "PCH_N": "vdd",
                   "SEL0": "0", "SELB0": "vdd", "SEL1": "sel", "SELB1": "selb", "WEN": "0", "D": "0",
                   "SAE": "0", "RST_N": "vdd", "Q": "dout", "VDD": "vdd", "VSS": "0"})
     sources, windows = line_sources(vdd)
     stop = windows[-1] + WINDOW_NS
     deck = "\n".join([
         "* arasnap model: capacitance of bitlines and data lines in the extracted slice",
-        *includes(env, "slice_probe.sp"),
+        *includes(env, "slice_probe.sp", "macro_levels.sp"),
         f"VDD vdd 0 {vdd}",
         f"VSEL sel 0 {on}",
         f"VSELB selb 0 {off}",
@@ -543,6 +556,7 @@ def capacitance_matrix(env):
         "CQ dout 0 12f",
         "XSLICE " + " ".join(slice_ports(ports, nodes)) + f" dl dlb {SLICE}_probe",
         *storage_ic(netlist_text, "xslice", vdd),
+        *neighbour_column(vdd, "vdd"),
         ".option method=gear",
         f".tran 5p {stop:g}n 0 10p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -585,7 +599,7 @@ PCH_RISE_NS = 0.35
 
 
 def precharge_level(env):
-    """Levels of BL, BLB, DL and DLB once the precharge lets go, in a run of the extracted slice.
+    """Levels of the network's nodes once the precharge lets go, in a run of the extracted slice and column 14.
 
     The precharge gates couple the floating lines above VDD as PCH_N rises, over a rise
     time like the timing block's driver gives with the macro's load.
@@ -596,18 +610,20 @@ def precharge_level(env):
     netlist_text = Path(env["netlist"]).read_text()
     probe, ports = probe_slice(netlist_text)
     (folder / "slice_probe.sp").write_text(probe)
+    (folder / "macro_levels.sp").write_text(macro_levels())
     nodes = {f"WL{row}": "0" for row in range(ROWS)}
-    nodes.update({"BL": "bl", "BLB": "blb", "BL14": "vdd", "BLB14": "vdd", "PCH_N": "pch_n",
+    nodes.update({"BL": "bl", "BLB": "blb", "BL14": "bl14", "BLB14": "blb14", "PCH_N": "pch_n",
                   "SEL0": "0", "SELB0": "vdd", "SEL1": "vdd", "SELB1": "0", "WEN": "0", "D": "0",
                   "SAE": "0", "RST_N": "vdd", "Q": "dout", "VDD": "vdd", "VSS": "0"})
     deck = "\n".join([
         "* arasnap model: bitline and data-line levels after the precharge is released",
-        *includes(env, "slice_probe.sp"),
+        *includes(env, "slice_probe.sp", "macro_levels.sp"),
         f"VDD vdd 0 {vdd}",
         f"VPCH pch_n 0 PWL(0 0 1n 0 {1 + PCH_RISE_NS:g}n {vdd})",
         "CQ dout 0 12f",
         "XSLICE " + " ".join(slice_ports(ports, nodes)) + f" dl dlb {SLICE}_probe",
         *storage_ic(netlist_text, "xslice", vdd),
+        *neighbour_column(vdd, "pch_n"),
         ".option method=gear",
         ".option rshunt=1e12",
         ".tran 5p 3n 0 20p",
@@ -901,6 +917,7 @@ def main():
         "c_blb_ff": capacitance[1, 1] * 1e15,
         "c_dl_ff": capacitance[2, 2] * 1e15,
         "c_dlb_ff": capacitance[3, 3] * 1e15,
+        "c_dl_bl14_ff": -capacitance[2, 4] * 1e15,
         "c_leg_channel_ff": channel["bl"] * 1e15,
         "r_leg_ohm": leg_resistance(i_leg, vdd),
         "v_precharge_bl_mv": (levels[0] - vdd) * 1e3,

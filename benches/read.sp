@@ -65,6 +65,11 @@ CQ7 q7 0 11.6f
 .ic v(xcore.xslice.xcell14_q)=0 v(xcore.xslice.xcell14_qb)={vdd}
 .ic v(xcore.xslice.xcell15_q)=0 v(xcore.xslice.xcell15_qb)={vdd}
 
+* Column 14 shares DL and DLB through its leg, which is off, and its row-15 cell reads as
+* well. Left to the operating point its state changed with the corner, and a falling BL14
+* couples about 15 mV onto DL. It is set to Q = 0, so BL14 falls beside DL, the worse case.
+.ic v(xcore.xcolumn14.xcell15.q)=0 v(xcore.xcolumn14.xcell15.qb)={vdd}
+
 .option method=gear
 .option rshunt=1e12
 .save v(vdd) v(clk) v(q7) v(xcore.wl15) v(xcore.sae) v(xcore.bl15) v(xcore.blb15)

@@ -72,38 +72,56 @@ def leg_table():
     return model.Table2D(axis, axis, np.subtract.outer(axis, axis) / 1e3)
 
 
-def test_network_draws_the_read_current_from_the_low_side():
-    network = model.ReadNetwork(np.diag([10e-15] * 4), wordline_table(10e-6, 0.0),
-                                wordline_table(0.0, 0.0), leg_table(), 1.2)
-    assert network.currents(1.2, [1.2, 1.2, 1.2, 1.2]) == pytest.approx([0.0, -10e-6, 0.0, 0.0])
+def network(read_on, read_off, capacitance=None):
+    if capacitance is None:
+        capacitance = np.diag([10e-15] * len(model.NODES))
+    return model.ReadNetwork(capacitance, wordline_table(read_on, read_off),
+                             wordline_table(0.0, 0.0), leg_table(), 1.2)
+
+
+def test_network_draws_the_read_current_from_the_low_sides():
+    # cell 15 discharges BLB, column 14's cell BL14
+    currents = network(10e-6, 0.0).currents(1.2, [1.2] * 6)
+    assert currents == pytest.approx([0.0, -10e-6, 0.0, 0.0, -10e-6, 0.0])
 
 
 def test_unselected_cells_leak_from_the_high_side_bitline():
-    # 1 nA a cell from the low node's side: 15 cells holding the opposing data sit on BL,
-    # and the selected cell's own low side on BLB
-    network = model.ReadNetwork(np.diag([10e-15] * 4), wordline_table(10e-6, 1e-9),
-                                wordline_table(0.0, 0.0), leg_table(), 1.2)
-    assert network.currents(0.0, [1.2, 1.2, 1.2, 1.2]) == pytest.approx([-15e-9, -1e-9, 0.0, 0.0], abs=1e-15)
+    # 1 nA a cell from the low node's side: the 15 cells holding the opposing data sit on BL,
+    # cell 15's own low side on BLB, column 14's cell on BL14 and its load on BLB14
+    currents = network(10e-6, 1e-9).currents(0.0, [1.2] * 6)
+    assert currents == pytest.approx([-15e-9, -1e-9, 0.0, 0.0, -1e-9, -15e-9], abs=1e-15)
 
 
 def test_leg_carries_current_from_bitline_to_data_line():
-    network = model.ReadNetwork(np.diag([10e-15] * 4), wordline_table(0.0, 0.0),
-                                wordline_table(0.0, 0.0), leg_table(), 1.2)
     # BLB 0.1 V below DLB through 1 kOhm: 100 uA from DLB into BLB
-    assert network.currents(0.0, [1.2, 1.1, 1.2, 1.2]) == pytest.approx([0.0, 1e-4, 0.0, -1e-4], abs=1e-9)
+    currents = network(0.0, 0.0).currents(0.0, [1.2, 1.1, 1.2, 1.2, 1.2, 1.2])
+    assert currents == pytest.approx([0.0, 1e-4, 0.0, -1e-4, 0.0, 0.0], abs=1e-9)
 
 
 def test_model_reads_the_low_side_as_a_positive_differential():
-    network = model.ReadNetwork(np.diag([10e-15, 10e-15, 20e-15, 20e-15]), wordline_table(10e-6, 0.0),
-                                wordline_table(0.0, 0.0), leg_table(), 1.2)
+    capacitance = np.diag([10e-15, 10e-15, 20e-15, 20e-15, 10e-15, 10e-15])
     t = np.linspace(-1e-10, 3e-10, 41)
     edge = model.Edge(t, np.where(t < 0, 0.0, 1.2), 3e-10)
-    lines = model.differential_at_sae(network, edge, np.full(4, 1.2))
-    # 10 uA for 300 ps into 30 fF through a 1 kOhm leg: about 100 mV in all, DL above DLB
+    lines = model.differential_at_sae(network(10e-6, 0.0, capacitance), edge, np.full(6, 1.2))
+    # 10 uA for 300 ps into 30 fF through a 1 kOhm leg: DL above DLB, the charge all from BLB's side
     assert lines["dl"] - lines["dlb"] > 0
     assert lines["bl"] - lines["dl"] == pytest.approx(0.0, abs=1e-9)
     total = 10e-15 * (1.2 - lines["blb"]) + 20e-15 * (1.2 - lines["dlb"])
     assert total == pytest.approx(10e-6 * 3e-10, rel=2e-2)
+
+
+def test_neighbour_column_pulls_the_high_data_line_through_coupling():
+    # 1 fF from DL to BL14: BL14 falling takes DL down with it, so the differential shrinks
+    plain = np.diag([10e-15, 10e-15, 20e-15, 20e-15, 10e-15, 10e-15])
+    capacitance = plain.copy()
+    capacitance[2, 4] = capacitance[4, 2] = -1e-15
+    capacitance[2, 2] += 1e-15
+    capacitance[4, 4] += 1e-15
+    t = np.linspace(-1e-10, 3e-10, 41)
+    edge = model.Edge(t, np.where(t < 0, 0.0, 1.2), 3e-10)
+    alone = model.differential_at_sae(network(10e-6, 0.0, plain), edge, np.full(6, 1.2))
+    coupled = model.differential_at_sae(network(10e-6, 0.0, capacitance), edge, np.full(6, 1.2))
+    assert coupled["dl"] < alone["dl"] - 1e-3
 
 
 def test_table_interpolates_and_clamps():
