@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 BUILT = build/arasnap_ctrl.sp build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
 	build/layout/arasnap_slice.gds
 
-.PHONY: all ctrl layout sim test rules check signoff pending crossings crossing clean
+.PHONY: all ctrl layout sim test rules check signoff pending crossings crossing records clean
 
 all: $(BUILT)
 
@@ -89,6 +89,19 @@ crossing:
 	  cat build/crossings/$(POINT)/$$bench.txt; \
 	done; \
 	exit $$failed
+
+# The model over supply and temperature at every corner, and a few mismatch samples of the
+# transistor read beside the model's sigma, outside CI. Each point is one model run of about
+# 65 CPU seconds; three run at a time. The records are written to doc/model_records.rst.
+RECORD_VDD ?= 0.9 1.08 1.2 1.32
+RECORD_TEMP ?= -40 27 85
+RECORD_SAMPLES ?= 8
+RECORD_SAMPLE_CORNER ?= tt_1p20V_27C
+
+records: all
+	$(PYTHON) -m arasnap.records --vdd $(RECORD_VDD) --temp $(RECORD_TEMP) \
+	  --samples $(RECORD_SAMPLES) --sample-corner $(RECORD_SAMPLE_CORNER) --jobs 3 \
+	  --out build/records --doc doc/model_records.rst
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -855,15 +855,104 @@ def linearised(values, devices, coefficients):
     return nominal, deviation
 
 
+OFFSET_DECK = ROOT / "benches" / "offset.sp"
+AMPLIFIER_NETS = {"xsa_dn", "xsa_dp", "xsa_oa", "xsa_ob", "xsa_tail", "xsa_top"}
+OFFSET_STEP_V = 1e-3
+OFFSET_STOP_NS = 4.5
+# OA minus OB is read where the input step has moved it this far, inside the latch's linear growth
+OFFSET_READ_V = 0.03
+OFFSET_LINEAR_V = 0.2
+
+
+def parallel_groups(devices):
+    """Devices with the same polarity and terminals are fingers of one device."""
+    groups = {}
+    for device in devices:
+        key = (device.polarity, device.gate.lower(), device.bulk.lower(),
+               tuple(sorted((device.drain.lower(), device.source.lower()))))
+        groups.setdefault(key, []).append(device)
+    return list(groups.values())
+
+
+def width(device):
+    params = dict(field.lower().split("=", 1) for field in tokens(device.rest) if "=" in field)
+    return size(params["w"])
+
+
 def offset_sigma(env, coefficients):
-    """Sense amplifier offset sigma, taken as the threshold difference of its input pair."""
-    amplifier = find_subckt(Path(env["netlist"]).read_text(), "arasnap_senseamp")
-    pair = [device for device in map(parse_device, amplifier.body)
-            if device is not None and device.gate.upper() in ("DL", "DLB")
-            and device.polarity == "n" and device.source.upper() not in ("VDD", "VSS")]
-    if len(pair) != 2:
-        raise BenchError(f"arasnap_senseamp has {len(pair)} input devices on DL and DLB, not 2")
-    return sigma_from([1.0, -1.0], [vth_sigma(device, coefficients) for device in pair])
+    """Sense amplifier offset sigma, linearised in the threshold of each of its devices.
+
+    The offset bench's stimulus drives the extracted slice. OA minus OB grows from the
+    latch's balance point as a linear function of the input and of every threshold, so a
+    1 mV input step and a 1 mV shift of each device (its fingers together), read at one
+    time, give each device's offset per volt. Fingers share their device's sensitivity in
+    proportion to their width and each carries its own sigma.
+    """
+    folder = env["folder"] / "offset"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = Path(env["netlist"]).read_text()
+    top = find_subckt(netlist, SLICE)
+    text = "\n".join([" ".join([".subckt", f"{SLICE}_shift", *top.ports]), *top.body, f".ends {SLICE}_shift"])
+    shifted, devices = with_shifts(text, lambda device: bool(
+        AMPLIFIER_NETS & {device.drain.lower(), device.source.lower(), device.gate.lower()}))
+    (folder / "slice_shift.sp").write_text(shifted)
+    groups = parallel_groups(devices)
+
+    try:
+        deck = OFFSET_DECK.read_text()
+    except OSError as error:
+        raise BenchError(f"offset deck not readable: {error}") from None
+    include = re.compile(r"(?mi)^\s*\.include\s+\S*arasnap_slice\.sp\s*$")
+    instance = re.compile(rf"(?mi)\b{SLICE}\s*$")
+    control = re.compile(r"(?msi)^\.control\b.*?^\.endc\s*$")
+    if len(include.findall(deck)) != 1 or len(instance.findall(deck)) != 1 or len(control.findall(deck)) != 1:
+        raise BenchError(f"{OFFSET_DECK} does not hold one slice include, one slice instance and one control block")
+    deck = include.sub(lambda _: "\n".join(includes(env, "slice_shift.sp")), deck)
+    deck = instance.sub(f"{SLICE}_shift", deck)
+
+    def run(name):
+        return [f"tran 5p {OFFSET_STOP_NS}n", "let split = v(xslice.xsa_oa) - v(xslice.xsa_ob)",
+                f"wrdata {name}.dat split", "destroy all"]
+
+    lines = [".control", "option method=gear", "save v(xslice.xsa_oa) v(xslice.xsa_ob)", *run("nominal")]
+    for index, group in enumerate(groups):
+        lines += [f"alter v.xslice.vdvt_{device.name.lower()} dc = {shift_value(device, OFFSET_STEP_V)}"
+                  for device in group]
+        lines += run(f"device{index}")
+        lines += [f"alter v.xslice.vdvt_{device.name.lower()} dc = 0" for device in group]
+    # alterparam needs a reset, which parses the deck again, so the input step runs last
+    lines += [f"alterparam diff={OFFSET_STEP_V}", "reset", *run("input"), "quit", ".endc"]
+    deck = control.sub(lambda _: "\n".join(lines), deck)
+    names = ["nominal", "input", *(f"device{index}" for index in range(len(groups)))]
+    simulate(folder, "offset", deck, [f"{name}.dat" for name in names])
+
+    splits = {}
+    for name in names:
+        table = np.loadtxt(folder / f"{name}.dat", ndmin=2)
+        if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+            raise BenchError(f"{name}.dat is not time and OA minus OB")
+        splits[name] = table
+    t = splits["nominal"][:, 0]
+
+    def at(name, time):
+        return float(np.interp(time, splits[name][:, 0], splits[name][:, 1]))
+
+    moved = np.abs(np.interp(t, splits["input"][:, 0], splits["input"][:, 1]) - splits["nominal"][:, 1])
+    reached = np.flatnonzero(moved >= OFFSET_READ_V)
+    if reached.size == 0:
+        raise BenchError("a 1 mV input step never moves OA minus OB by the reading level")
+    t_read = t[reached[0]]
+    if abs(at("nominal", t_read)) > OFFSET_LINEAR_V or abs(at("input", t_read)) > OFFSET_LINEAR_V:
+        raise BenchError(f"OA minus OB has left the linear range at {t_read * 1e9:.2f} ns")
+    gain = (at("input", t_read) - at("nominal", t_read)) / OFFSET_STEP_V
+
+    variance = 0.0
+    for index, group in enumerate(groups):
+        per_volt = (at(f"device{index}", t_read) - at("nominal", t_read)) / OFFSET_STEP_V / gain
+        total = sum(width(device) for device in group)
+        variance += sum((per_volt * width(device) / total * vth_sigma(device, coefficients)) ** 2
+                        for device in group)
+    return float(np.sqrt(variance)), len(groups)
 
 
 # figures
@@ -882,7 +971,7 @@ def main():
         read = transistor_read(env)
         lobes, lobe_sigmas = read_margin_sensitivity(env, coefficients)
         write, write_sigmas = write_margin_sensitivity(env, coefficients)
-        offset = offset_sigma(env, coefficients)
+        offset, offset_devices = offset_sigma(env, coefficients)
 
         network = ReadNetwork(capacitance, i_read, i_high, i_leg, vdd)
         lines = differential_at_sae(network, edge, levels)
@@ -926,6 +1015,7 @@ def main():
         "t_dev_transistor_ps": read["wl_to_sae_ns"] * 1e3,
         "sigma_dv_mv": sigma_dv * 1e3,
         "sigma_offset_mv": offset * 1e3,
+        "offset_devices": offset_devices,
         "rnm_lobe1_mv": lobes[0] * 1e3,
         "rnm_lobe2_mv": lobes[1] * 1e3,
         "sigma_rnm_lobe1_mv": lobe_sigmas[0] * 1e3,

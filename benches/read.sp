@@ -72,6 +72,9 @@ CQ7 q7 0 11.6f
 
 .option method=gear
 .option rshunt=1e12
+* With column 14's cell set, the run at tt, 1.08 V, -40 C stopped on a timestep at 0.9 ns
+* (node rst_n) before anything switched. The pattern bench's charge tolerance cures it.
+.option chgtol=1e-15
 .save v(vdd) v(clk) v(q7) v(xcore.wl15) v(xcore.sae) v(xcore.bl15) v(xcore.blb15)
 + v(xcore.xslice.dl) v(xcore.xslice.dlb) v(xcore.xslice.xcell0_q) v(xcore.xslice.xcell15_q)
 .tran 10p 40n 0 100p
