@@ -858,9 +858,10 @@ def linearised(values, devices, coefficients):
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
 AMPLIFIER_NETS = {"xsa_dn", "xsa_dp", "xsa_oa", "xsa_ob", "xsa_tail", "xsa_top"}
 OFFSET_STEP_V = 1e-3
-OFFSET_STOP_NS = 4.5
-# OA minus OB is read where the input step has moved it this far, inside the latch's linear growth
-OFFSET_READ_V = 0.03
+OFFSET_STOP_NS = 6.0
+# OA minus OB is read where the input step has moved it this far, inside the latch's linear growth;
+# the latch is slowest at fs, 85 C, where it has moved only 37 mV at 4.4 ns
+OFFSET_READ_V = 0.02
 OFFSET_LINEAR_V = 0.2
 
 
