@@ -28,7 +28,11 @@ covers the fix, or says that its part is not built yet.
      - The development time runs from the far-end wordline of row 15 to SAE, from a run of timing,
        decoder and a loaded wordline, and the model integrates the read current as a function of
        bitline voltage.
-     - Not built yet (model). Listed in signoff/pending.
+     - model_agreement at every corner. The model takes t_dev and the wordline's edge from a run
+       of timing, decoder and row 15's loaded wordline, and prints t_dev_ps beside the read
+       bench's wl_to_sae_ns (351.5 against 347.2 ps at ss, 1.08 V, -40 C). The read current is a
+       table over wordline and bitline voltage. tests/test_model.py checks the integrator against
+       a constant and a linear current.
    * - Under kind models no DRC or LVS runs, so a crossed bitline pair or a spacing error in the
        slice layout would pass unseen.
      - high
@@ -159,12 +163,15 @@ bench and the pattern checker, and led to the drawn slice.
      - medium
      - Two nodes joined by the leg's measured resistance, the real wordline edge, the figure taken
        at the data lines.
-     - Not built yet: the model is listed in signoff/pending.
+     - model_agreement at every corner. Each side has a bitline and a data line joined by the
+       leg's current, measured over both voltages, and column 14's bitlines are coupled nodes.
+       The cell current follows the simulated wordline from the moment it leaves ground.
+       tests/test_model.py checks the network's signs, the leg's direction and the coupling.
    * - Nothing held the differential at SAE, so an SAE one stage early would pass every row.
      - medium
      - The rows of the first finding.
-     - sense_differential. The planted SAE fault comes with the model and is listed in
-       signoff/pending.
+     - sense_differential, and the planted fault early_sae (SAE gated by the replica wordline in
+       place of its tap), which a patched copy showed missing the row.
 
 Left as they are: the wordline's fall leads the precharge's return by 0.49 ns at sf, -40 C, the
 thinnest timing margin; write wordlines stay up for the whole high phase although the cell flips

@@ -312,3 +312,31 @@ time points too close for the waveform file at typical; 1e-15 C passed all three
 with 0 errors and access within 0.5 % of the earlier runs, at about 8.2 to 8.8 CPU minutes a
 run with eight runs sharing the machine. The bench now uses 1e-15 C, and the pattern run's CPU
 time stands above the plan's 6 minutes in signoff/pending.
+
+Model against transistors off by 7 to 8 %
+-----------------------------------------
+
+The first error-budget model (``signoff sim signoff/arasnap.toml model --corner NAME`` at the five
+corners) agreed with the read bench to 7.3 to 8.0 %, above the model's value at tt, sf and fs and
+below it at ss and ff. Two causes were found.
+
+Starting the network from VDD gave 10.8 % at ss, 1.08 V, -40 C. The precharge release couples
+the floating lines about 30 mV above VDD, where the mux leg's PMOS conducts better, so the model
+now takes its starting levels from a run of the slice in which PCH_N rises. That gave the 7.3 to
+8.0 % above.
+
+Waveforms of the read bench at tt and sf then showed BLB and DLB falling within 2 mV of the
+model, while BL and DL fell 12 to 18 mV further than the model allowed. A run of the slice with an
+ideal 60 uA pull on BLB matched the model's network within 2 mV, so the extra came from outside
+the slice. Column 14 shares DL and DLB through its leg, which is off, and its row-15 cell reads
+with cell 15. The read bench left that cell to the operating point, which gave Q = 0 at tt and sf
+(BL14 falls and drags DL down through 1.24 fF of drawn wire and the leg's junctions) and Q = 1 at
+ss (BLB14 falls beside DLB and widens the split). The bench now sets the cell to Q = 0, the worse
+case, and the model carries BL14 and BLB14 in its network with column 14's cell, load and wire
+estimate. The sense differential at ss, 1.08 V, -40 C fell from 203.5 to 172.6 mV, and the model
+agrees within 0.8 % at every corner.
+
+With the cell set, the read bench at tt, 1.08 V, -40 C stopped with "timestep too small" at
+0.9 ns on node rst_n, before anything switched. A copy of that deck with the cell's state given
+by .nodeset ran, but the cell came up at Q = 1 regardless. The charge tolerance of 1e-15 C that
+the pattern bench uses cured it (186.0 mV), so the read bench sets it too.

@@ -265,3 +265,12 @@ def test_extracted_wire_sums_every_capacitor_on_the_net():
             "C1 SAE VSS 1.5f\nC2 WL15 SAE 0.5e-15\nC3 WL15 VSS 2f\n.ends\n")
     assert model.extracted_wire(text, "SAE") == pytest.approx(2e-15)
     assert model.extracted_wire(text, "WL15") == pytest.approx(2.5e-15)
+
+
+def test_fingers_group_whichever_way_drain_and_source_are_named():
+    lines = ["X1 xsa_dn dl xsa_tail VSS sg13_lv_nmos w=1u l=0.2u",
+             "X2 xsa_tail dl xsa_dn VSS sg13_lv_nmos w=1u l=0.2u",
+             "X3 xsa_dp dlb xsa_tail VSS sg13_lv_nmos w=1u l=0.2u",
+             "X4 xsa_tail dl xsa_dn VDD sg13_lv_pmos w=1u l=0.2u"]
+    groups = model.parallel_groups([model.parse_device(line) for line in lines])
+    assert sorted(sorted(device.name for device in group) for group in groups) == [["X1", "X2"], ["X3"], ["X4"]]

@@ -64,15 +64,15 @@ says which netlist each figure came from.
 | sense offset sigma (30 samples) | at most 12 mV | 6.24 mV | tt, 1.2 V, 27 C | extracted |
 | standby leakage a bit | at most 5 nA | 1.72 nA | ff, 1.32 V, 85 C | schematic cell |
 | read power at 50 MHz | at most 0.3 mW | 0.216 mW | tt, 1.2 V, 27 C | extracted |
-| model against transistors | at most 15 % | not built | | |
+| model against transistors | at most 15 % | 0.80 % | ff, 1.32 V, 85 C | model and extracted |
 | logic bench, reset test, flow | 0 and no negative slack | not built | | |
 | pattern errors at 0.9 V (stretch) | 0 bits | 0 (access 4.63 ns) | tt, 0.9 V, 27 C | extracted |
-| data-line differential at SAE (our row) | 120 to 400 mV | 173.4 mV (highest 237.1 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
-| the same at 1.32 V (our row) | 120 to 400 mV | 294.2 to 298.3 mV | ff at -40 and 85 C | extracted |
+| data-line differential at SAE (our row) | 120 to 400 mV | 172.6 mV (highest 210.5 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
+| the same at 1.32 V (our row) | 120 to 400 mV | 247.8 to 251.4 mV | ff at -40 and 85 C | extracted |
 | write margin at 1.32 V (our row) | at least 200 mV | 454.6 mV | ff at -40 and 85 C | extracted |
 | slice DRC, LVS, extraction | clean | 0 DRC errors, LVS match, both faults caught | build/layout/arasnap_slice.gds | drawn |
 
-The sense offset row runs at the typical corner in CI. Run by hand at every corner (`signoff sim
+The model row comes from runs of the model bench at each corner, not from that CI run (see Model below). The sense offset row runs at the typical corner in CI. Run by hand at every corner (`signoff sim
 signoff/arasnap.toml offset --corner NAME --samples 30`, extracted slice), it gave 6.24 mV at tt,
 6.00 mV at ss, 5.96 mV at sf, 6.78 mV at fs and 8.95 mV at ff. The read-power figure is the
 supply's mean power over four reads (160 to 240 ns of the power bench); on the first macro,
@@ -80,9 +80,13 @@ without the drawn slice, the same bench gave 0.089 mW. The rise has not been tak
 
 The differential at SAE is taken at DL, the node that the sense amplifier sees, when SAE crosses
 VDD/2 in the read bench (benches/read.sp: a write and a read of cell (15, 15) against 15 cells
-holding the opposing data). Per corner at 1.08 V, -40 and 85 C, from the run above: ss 203.5 and
-179.0 mV, sf 173.4 and 173.9 mV, fs 203.8 and 210.2 mV, tt 188.7 and 191.3 mV, ff 237.1 and 235.9
-mV (-40 C first). The read bench's own access at ss, 1.08 V, 85 C is 3.91 ns. Read access in the
+holding the opposing data, with column 14's row-15 cell set so that BL14 falls beside DL). The
+bench has set column 14's cell since the model was built, so these two rows come from `signoff sim
+signoff/arasnap.toml read --corner NAME` at each corner rather than from the CI run above. Per
+corner at 1.08 V, -40 and 85 C: ss 172.6 and 176.4 mV, sf 173.5 and 173.9 mV, fs 203.8 and 210.5
+mV, tt 186.0 and 188.4 mV, ff 200.2 and 199.0 mV (-40 C first). In the CI run, with column 14's
+cell left to the operating point, ss at -40 C gave 203.5 mV and ff 237.1 mV (the design failures,
+"Model against transistors off by 7 to 8 %"). The read bench's own access at ss, 1.08 V, 85 C is 3.91 ns. Read access in the
 pattern run is 3.90 ns at ss, 1.08 V, 85 C: within the 5 ns limit, but above the plan's 3.0 ns;
 the sense amplifier takes about 2.1 ns from SAE to Q there, because each of its internal nets
 carries 10 to 14 fF of drawn wire and its latch devices are long for matching (the design
@@ -102,10 +106,73 @@ times; the run is above the plan's 6 minutes and stands in signoff/pending (the 
 "Pattern runs that stopped on a timestep"). The whole CI run (.ci/run: install, build, tests, both
 sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores.
 
+## Model
+
+The error budget in arasnap/model.py predicts the data-line differential at SAE for a read of
+cell (15, 15), and the failure rate a bit. It is the bench model in signoff/arasnap.toml, and the
+row model_agreement holds it to the transistors within 15 % at every corner. Every figure in this
+section comes from the model (marked model), apart from the transistor read set beside it. One
+run at one corner simulates these blocks through the sign-off's header and netlists, so the slice
+is its extraction:
+
+| Block run | Gives |
+|---|---|
+| DC sweeps of the bitcell over wordline and line voltage | the cell's current from its low and high sides; with the wordline low, the leakage of the 15 cells holding the opposing data |
+| DC sweep of the selected mux leg over bitline and data-line voltage | the leg's current, and its resistance near VDD, where only its PMOS conducts |
+| transient of the extracted slice with column 14 on its ports, each line falling 200 mV in turn | the capacitance matrix of BL, BLB, DL, DLB, BL14 and BLB14, devices and wire, and the leg's channel |
+| transient of the same as PCH_N rises | the levels the lines start from, about 30 mV above VDD |
+| transient of timing, row decoder, row 15's 16 cells and wire, and eight sense amplifiers on SAE | the far-end wordline of row 15, and t_dev from its VDD/2 crossing to SAE's |
+| the read bench's deck (benches/read.sp) on the same blocks | the transistor differential at DL and DLB |
+
+The network has a bitline and a data line on each side of the pair, joined by the leg, and
+column 14's bitlines, whose read couples onto DL through the drawn wire and the off leg. It
+integrates C dV/dt = I(V_WL(t), V) from the moment the wordline leaves ground until SAE, with C
+the capacitance matrix and the cells' currents following the simulated wordline. For example, at
+ss the cell draws 32.8 uA at VDD, each bitline carries 16.4 fF and each data line 25.3 fF, and the
+leg is 2.02 kOhm near VDD. The model puts BLB 238.8 mV below BL and DLB 172.9 mV below DL when SAE
+crosses VDD/2, 351.5 ps after the wordline.
+
+The failure rate combines five Gaussian margins, taken as independent: the differential at SAE
+against the sense amplifier's offset, both lobes of the read butterfly and both write directions.
+Each sigma is linearised in the kit's threshold mismatch, A / sqrt(W L) a device with A from the
+kit's mismatch library (3.9 mV um for NMOS, 2.2 mV um for PMOS), by a 10 mV shift of each device
+in turn (1 mV in the sense amplifier). The linearised quantities are:
+
+| Margin | Devices | From |
+|---|---|---|
+| differential at SAE | cell 15's six devices, through its read current | the model's own integration |
+| sense amplifier offset | the 16 devices of its first stage, latch and threshold inverters, fingers by width | OA minus OB of the extracted slice, read in the latch's linear growth |
+| read lobes | the bitcell's six devices | the rnm bench's sweep (arasnap.margins) |
+| write margins | cell 15's six devices in the slice | the wm bench's sweeps through the write path (arasnap.wm) |
+
+Mobility, width and length mismatch, which the kit also draws, are left out, and so are the
+timing block's and the leg's devices. At tt, ss and ff the linearised offset sigma is 6.61, 6.25
+and 8.99 mV, against 6.24, 6.00 and 8.95 mV from 30 mismatch samples of the offset bench. The
+failure rates below lie 12 or more sigma out on each margin, far beyond anything that a Gaussian
+tail can be trusted for or a sample run could check. They rank the corners, no more.
+
+The figures come from `signoff sim signoff/arasnap.toml model --corner NAME` at each corner's own
+supply and temperature, on the extracted slice.
+
+| Corner | dv model | dv transistor | error | t_dev (transistor) | I_read at VDD | sigma dv | sigma offset | fail_per_bit | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 214.5 mV | 213.0 mV | 0.75 % | 232.9 ps (228.6) | 60.0 uA | 10.2 mV | 6.61 mV | 3.5e-67 | 117 s |
+| ss, 1.08 V, -40 C | 172.9 mV | 172.6 mV | 0.19 % | 351.5 ps (347.2) | 32.8 uA | 11.7 mV | 6.25 mV | 3.2e-37 | 123 s |
+| ff, 1.32 V, 85 C | 249.8 mV | 247.8 mV | 0.80 % | 177.0 ps (172.2) | 87.3 uA | 8.8 mV | 8.99 mV | 1.1e-47 | 116 s |
+| sf, 1.08 V, -40 C | 172.0 mV | 171.6 mV | 0.23 % | 286.6 ps (282.5) | 37.6 uA | 11.3 mV | 6.26 mV | 2.3e-32 | 115 s |
+| fs, 1.08 V, 85 C | 207.4 mV | 207.3 mV | 0.06 % | 300.5 ps (295.3) | 46.6 uA | 10.2 mV | 7.12 mV | 9.9e-41 | 116 s |
+
+The CPU time is the model's own figure (model_cpu_s, its process and every ngspice run it
+started), with two or three runs sharing the machine. Each run writes its block runs under its
+sign-off folder (cell, leg, capacitance, precharge, timing, read, rnm, wm, offset). `make records`
+runs the model over supply and temperature at every corner, and a few mismatch samples of the
+transistor read beside the model's sigma, outside CI; doc/model_records.rst holds the result.
+
 ## Use
 
     make sim      # the pattern run at typical: bit errors and access time
     make check    # build from source, unit tests, signoff run on both configurations
+    make records  # the model over supply and temperature at every corner, outside CI
 
 `make check` is what CI runs (`.ci/run`). It installs the Python packages of requirements.txt
 (once, stamped in build/), builds the control logic from its SystemVerilog with Yosys, draws the
@@ -135,8 +202,8 @@ that every failing item is on the pending list.
 | cells/ | one hand-written SPICE subcircuit a block; cells/arasnap.sp is typed out by cells/arasnap_gen.py |
 | rtl/, synth/ | control logic and its synthesis script |
 | benches/ | ngspice decks of the pattern, offset, leakage, power and read benches |
-| arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker |
+| arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker, the error-budget model and its records |
 | layout/ | the slice's layout script (kit PCells, `make layout`) and the script of doc/slice_layout.png |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, the crossings' record and the slice's layout plot |
+| doc/ | design review, design failures, the crossings' and the model's records, and the slice's layout plot |
 | tests/ | unit tests; tests/cases holds inputs written here |
