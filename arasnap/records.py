@@ -12,8 +12,7 @@ import numpy as np
 
 CORNERS = ["tt_1p20V_27C", "ss_1p08V_m40C", "ff_1p32V_85C", "sf_1p08V_m40C", "fs_1p08V_85C"]
 CONFIG = "signoff/arasnap.toml"
-LINE = re.compile(r"^model (\S+)(.*?): (.*)$")
-PAIR = re.compile(r"([a-z_0-9]+)=([-+0-9.eE]+|nan|inf)")
+FIGURE = re.compile(r"(?m)^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def command(corner, out, vdd=None, temp=None, samples=None, cores=1):
@@ -31,14 +30,19 @@ def run(words, log):
     return result.returncode, result.stdout
 
 
-def figures(output):
-    """Every 'model ...: name=value, ...' line of signoff's output, as (label, {name: value})."""
-    found = []
-    for line in output.splitlines():
-        match = LINE.match(line.strip())
-        if match and "=" in match[3]:
-            found.append((match[2].strip(), {name: float(value) for name, value in PAIR.findall(match[3])}))
-    return found
+def logged(out):
+    """Figures that each model run under OUT printed, by run folder: {folder name: {name: value}}."""
+    runs = {}
+    for log in sorted(Path(out).glob("spec/model/*/command.log")):
+        values = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+        if values:
+            runs[log.parent.name] = values
+    return runs
+
+
+def sample_number(name):
+    found = re.search(r"_sample_(\d+)$", name)
+    return int(found[1]) if found else -1
 
 
 def failure(output, status):
@@ -49,10 +53,9 @@ def failure(output, status):
 
 def grid_rows(results):
     rows = []
-    for (corner, vdd, temp), (status, output) in results.items():
-        found = figures(output)
-        if found and "dv_model_mv" in found[0][1]:
-            values = found[0][1]
+    for (corner, vdd, temp), (status, output, runs) in results.items():
+        values = next(iter(runs.values()), {})
+        if "dv_model_mv" in values:
             rows.append([corner, f"{vdd:g}", f"{temp:g}", f"{values['dv_model_mv']:.1f}",
                          f"{values.get('dv_transistor_mv', float('nan')):.1f}",
                          f"{values.get('dv_error_pct', float('nan')):.2f}",
@@ -94,14 +97,16 @@ def document(grid, sample_run, invocation, vdds, temps):
     lines += table(["corner", "VDD (V)", "T (C)", "dv model (mV)", "dv transistor (mV)", "error (%)",
                     "fail_per_bit", "CPU (s)"], grid_rows(grid))
     if sample_run:
-        corner, samples, status, output, nominal = sample_run
-        found = [values for _, values in figures(output) if "dv_transistor_mv" in values]
+        corner, samples, status, output, runs = sample_run
+        nominal = runs.get(corner, {})
+        found = [values for name, values in sorted(runs.items(), key=lambda item: sample_number(item[0]))
+                 if "_sample_" in name and "dv_transistor_mv" in values]
         lines += ["", "Mismatch samples", "----------------", ""]
         lines += [f"``signoff sim {CONFIG} model --corner {corner} --samples {samples}`` ran the model",
-                  "and the transistor read with the kit's mismatch libraries and fixed seeds. The spread of",
-                  "the transistor read's differential is set beside the model's linearised sigma of the",
-                  "differential from the nominal run at the same corner, which counts cell 15's six devices",
-                  "through its read current and nothing else.", ""]
+                  "once without mismatch and once for each sample, with the kit's mismatch libraries and",
+                  "fixed seeds. The spread of the transistor read's differential over the samples is set",
+                  "beside the model's linearised sigma of the differential from the run without mismatch,",
+                  "which counts cell 15's six devices through its read current and nothing else.", ""]
         if found:
             dv = np.array([values["dv_transistor_mv"] for values in found])
             rows = [[str(index + 1), f"{values['dv_transistor_mv']:.1f}", f"{values['dv_model_mv']:.1f}"]
@@ -109,9 +114,10 @@ def document(grid, sample_run, invocation, vdds, temps):
             lines += table(["sample", "dv transistor (mV)", "dv model (mV)"], rows)
             lines += ["", f"Over {dv.size} samples the transistor read's differential has a mean of {dv.mean():.1f} mV",
                       f"and a standard deviation of {dv.std(ddof=1):.1f} mV."]
-            if nominal:
-                lines += [f"The nominal model run gives sigma_dv_mv = {nominal['sigma_dv_mv']:.1f} mV "
-                          f"(dv_model_mv = {nominal['dv_model_mv']:.1f} mV)."]
+            if "sigma_dv_mv" in nominal:
+                lines += [f"The run without mismatch gives {nominal['dv_transistor_mv']:.1f} mV on the transistors,",
+                          f"{nominal['dv_model_mv']:.1f} mV from the model and a linearised sigma_dv_mv of "
+                          f"{nominal['sigma_dv_mv']:.1f} mV."]
         else:
             lines += [f"The sample run printed no figures: {failure(output, status)}"]
     return "\n".join(lines) + "\n"
@@ -136,7 +142,8 @@ def main():
     def one(point):
         corner, vdd, temp = point
         name = f"{corner}_{vdd:g}V_{temp:g}C"
-        return point, run(command(corner, args.out / name, vdd, temp), args.out / f"{name}.txt")
+        status, output = run(command(corner, args.out / name, vdd, temp), args.out / f"{name}.txt")
+        return point, (status, output, logged(args.out / name))
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         grid = dict(pool.map(one, points))
@@ -144,17 +151,14 @@ def main():
     sample_run = None
     if args.samples:
         corner = args.sample_corner
-        status, output = run(command(corner, args.out / f"{corner}_samples", samples=args.samples,
-                                     cores=args.jobs),
+        folder = args.out / f"{corner}_samples"
+        status, output = run(command(corner, folder, samples=args.samples, cores=args.jobs),
                              args.out / f"{corner}_samples.txt")
-        nominal_status, nominal_output = run(command(corner, args.out / f"{corner}_nominal"),
-                                             args.out / f"{corner}_nominal.txt")
-        nominal = next((values for _, values in figures(nominal_output) if "sigma_dv_mv" in values), None)
-        sample_run = (corner, args.samples, status, output, nominal)
+        sample_run = (corner, args.samples, status, output, logged(folder))
 
     args.doc.write_text(document(grid, sample_run, invocation, args.vdd, args.temp))
-    failed = [point for point, (status, output) in grid.items()
-              if status != 0 or not any("dv_model_mv" in values for _, values in figures(output))]
+    failed = [point for point, (status, output, runs) in grid.items()
+              if status != 0 or not any("dv_model_mv" in values for values in runs.values())]
     for corner, vdd, temp in failed:
         print(f"records: model failed at {corner}, {vdd:g} V, {temp:g} C", file=sys.stderr)
     return 1 if failed else 0
