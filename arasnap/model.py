@@ -981,7 +981,10 @@ def main():
         if not dv_transistor > 0:
             raise BenchError(f"the transistor read gives {dv_transistor * 1e3:.1f} mV at SAE")
 
-        # the differential is linearised in the thresholds of cell 15, through its read current
+        # Linearised in threshold mismatch alone: the differential in cell 15's six devices,
+        # through its read current; the sense offset in the amplifier's devices; the read lobes
+        # in the bitcell's and the write margins in cell 15's. The kit's mobility, width and
+        # length draws and every other block's devices are left out.
         sensitivities, sigmas = [], []
         for name, table in shifted_read.items():
             moved = differential_at_sae(ReadNetwork(capacitance, table, i_high, i_leg, vdd), edge, levels)
