@@ -162,6 +162,11 @@ supply and temperature, on the extracted slice.
 | sf, 1.08 V, -40 C | 172.0 mV | 171.6 mV | 0.23 % | 286.6 ps (282.5) | 37.6 uA | 11.3 mV | 6.26 mV | 2.3e-32 | 115 s |
 | fs, 1.08 V, 85 C | 207.4 mV | 207.3 mV | 0.06 % | 300.5 ps (295.3) | 46.6 uA | 10.2 mV | 7.12 mV | 9.9e-41 | 116 s |
 
+The planted fault early_sae (tests/faults/model_early_sae.patch) gates SAE with the replica
+wordline in place of the replica's discharged tap. On a patched copy at ss, 1.08 V, -40 C it moved
+t_dev from 351.5 to 133.1 ps, dv_model_mv from 172.9 to 34.4 mV and fail_per_bit from 3.2e-37 to
+9.3e-7, and the read bench gave 34.2 mV, so the row sense_differential (at least 120 mV) fails.
+
 The CPU time is the model's own figure (model_cpu_s, its process and every ngspice run it
 started), with two or three runs sharing the machine. Each run writes its block runs under its
 sign-off folder (cell, leg, capacitance, precharge, timing, read, rnm, wm, offset). `make records`
