@@ -148,8 +148,9 @@ in turn (1 mV in the sense amplifier). The linearised quantities are:
 Mobility, width and length mismatch, which the kit also draws, are left out, and so are the
 timing block's and the leg's devices. At tt, ss and ff the linearised offset sigma is 6.61, 6.25
 and 8.99 mV, against 6.24, 6.00 and 8.95 mV from 30 mismatch samples of the offset bench. The
-failure rates below lie 12 or more sigma out on each margin, far beyond anything that a Gaussian
-tail can be trusted for or a sample run could check. They rank the corners, no more.
+failure rates below lie 11.8 sigma or further out on every margin (the write margin at sf is the
+nearest), far beyond anything that a Gaussian tail can be trusted for or a sample run could check.
+They rank the corners, no more.
 
 The figures come from `signoff sim signoff/arasnap.toml model --corner NAME` at each corner's own
 supply and temperature, on the extracted slice.
