@@ -858,6 +858,8 @@ def linearised(values, devices, coefficients):
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
 AMPLIFIER_NETS = {"xsa_dn", "xsa_dp", "xsa_oa", "xsa_ob", "xsa_tail", "xsa_top"}
 OFFSET_STEP_V = 1e-3
+OFFSET_SEARCH_V = 0.05
+OFFSET_SEARCH_STEPS = 10
 OFFSET_STOP_NS = 6.0
 # OA minus OB is read where the input step has moved it this far, inside the latch's linear growth;
 # the latch is slowest at fs, 85 C, where it has moved only 37 mV at 4.4 ns
@@ -883,11 +885,12 @@ def width(device):
 def offset_sigma(env, coefficients):
     """Sense amplifier offset sigma, linearised in the threshold of each of its devices.
 
-    The offset bench's stimulus drives the extracted slice. OA minus OB grows from the
-    latch's balance point as a linear function of the input and of every threshold, so a
-    1 mV input step and a 1 mV shift of each device (its fingers together), read at one
-    time, give each device's offset per volt. Fingers share their device's sensitivity in
-    proportion to their width and each carries its own sigma.
+    The offset bench's stimulus drives the extracted slice. A bisection of the input first
+    finds the latch's balance point, as the offset bench does. From there OA minus OB grows
+    as a linear function of the input and of every threshold, so a 1 mV input step and a
+    1 mV shift of each device (its fingers together), read at one time, give each device's
+    offset per volt. Fingers share their device's sensitivity in proportion to their width
+    and each carries its own sigma.
     """
     folder = env["folder"] / "offset"
     folder.mkdir(parents=True, exist_ok=True)
@@ -915,14 +918,25 @@ def offset_sigma(env, coefficients):
         return [f"tran 5p {OFFSET_STOP_NS}n", "let split = v(xslice.xsa_oa) - v(xslice.xsa_ob)",
                 f"wrdata {name}.dat split", "destroy all"]
 
-    lines = [".control", "option method=gear", "save v(xslice.xsa_oa) v(xslice.xsa_ob)", *run("nominal")]
+    # Under mismatch a sample's own offset would drive the latch out of its linear growth
+    # before the 1 mV step is read, so every run starts from the balance point. Values that
+    # must outlive the runs are set while no analysis is current, as in the offset bench.
+    lines = [".control", "option method=gear", "save v(xslice.xsa_oa) v(xslice.xsa_ob)",
+             f"let lo = {-OFFSET_SEARCH_V}", f"let hi = {OFFSET_SEARCH_V}", "let step = 0",
+             f"while step < {OFFSET_SEARCH_STEPS}",
+             "let mid = 0.5*(lo + hi)", "alterparam diff=$&mid", "reset",
+             f"tran 5p {OFFSET_STOP_NS}n", "let npt = length(time)",
+             "if v(xslice.xsa_oa)[npt-1] > v(xslice.xsa_ob)[npt-1]", "let hi = mid", "else", "let lo = mid", "end",
+             "destroy all", "let step = step + 1", "end",
+             "let balance = 0.5*(lo + hi)", f"let stepped = balance + {OFFSET_STEP_V}",
+             "alterparam diff=$&balance", "reset", *run("nominal")]
     for index, group in enumerate(groups):
         lines += [f"alter v.xslice.vdvt_{device.name.lower()} dc = {shift_value(device, OFFSET_STEP_V)}"
                   for device in group]
         lines += run(f"device{index}")
         lines += [f"alter v.xslice.vdvt_{device.name.lower()} dc = 0" for device in group]
     # alterparam needs a reset, which parses the deck again, so the input step runs last
-    lines += [f"alterparam diff={OFFSET_STEP_V}", "reset", *run("input"), "quit", ".endc"]
+    lines += ["alterparam diff=$&stepped", "reset", *run("input"), "quit", ".endc"]
     deck = control.sub(lambda _: "\n".join(lines), deck)
     names = ["nominal", "input", *(f"device{index}" for index in range(len(groups)))]
     simulate(folder, "offset", deck, [f"{name}.dat" for name in names])

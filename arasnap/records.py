@@ -74,7 +74,7 @@ def table(header, rows):
     return lines + [rule]
 
 
-def document(grid, sample_run, invocation, vdds, temps):
+def document(grid, sample_run, invocation, vdds, temps, reuse=False):
     lines = [
         "Model records",
         "=============",
@@ -90,7 +90,9 @@ def document(grid, sample_run, invocation, vdds, temps):
         "with the last error it printed.",
         "",
         f"The records were made by ``{invocation}``, which ran ``signoff sim {CONFIG} model --corner",
-        "CORNER --at vdd=V --at temp=T`` for each point. Supply points: "
+        "CORNER --at vdd=V --at temp=T`` for each point"
+        + (" that its output folder did not already hold from an earlier run (--reuse)" if reuse else "")
+        + ". Supply points: "
         + ", ".join(f"{vdd:g} V" for vdd in vdds) + ". Temperatures: " + ", ".join(f"{temp:g} C" for temp in temps) + ".",
         "",
     ]
@@ -106,7 +108,9 @@ def document(grid, sample_run, invocation, vdds, temps):
                   "once without mismatch and once for each sample, with the kit's mismatch libraries and",
                   "fixed seeds. The spread of the transistor read's differential over the samples is set",
                   "beside the model's linearised sigma of the differential from the run without mismatch,",
-                  "which counts cell 15's six devices through its read current and nothing else.", ""]
+                  "which counts cell 15's six devices through its read current and nothing else. Each",
+                  "sample's model figure comes from block runs that draw their own mismatch, unrelated to",
+                  "the draw of the read, so only the transistor column measures the spread.", ""]
         if found:
             dv = np.array([values["dv_transistor_mv"] for values in found])
             rows = [[str(index + 1), f"{values['dv_transistor_mv']:.1f}", f"{values['dv_model_mv']:.1f}"]
@@ -133,6 +137,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", type=Path, default=Path("build/records"))
     parser.add_argument("--doc", type=Path, default=Path("doc/model_records.rst"))
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep grid points whose folder already holds the model's figures")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     invocation = "python3 -m arasnap.records " + " ".join(shlex.quote(word) for word in sys.argv[1:])
@@ -142,6 +148,9 @@ def main():
     def one(point):
         corner, vdd, temp = point
         name = f"{corner}_{vdd:g}V_{temp:g}C"
+        kept = logged(args.out / name) if args.reuse else {}
+        if any("dv_model_mv" in values for values in kept.values()):
+            return point, (0, (args.out / f"{name}.txt").read_text(), kept)
         status, output = run(command(corner, args.out / name, vdd, temp), args.out / f"{name}.txt")
         return point, (status, output, logged(args.out / name))
 
@@ -156,7 +165,7 @@ def main():
                              args.out / f"{corner}_samples.txt")
         sample_run = (corner, args.samples, status, output, logged(folder))
 
-    args.doc.write_text(document(grid, sample_run, invocation, args.vdd, args.temp))
+    args.doc.write_text(document(grid, sample_run, invocation, args.vdd, args.temp, args.reuse))
     failed = [point for point, (status, output, runs) in grid.items()
               if status != 0 or not any("dv_model_mv" in values for values in runs.values())]
     for corner, vdd, temp in failed:
