@@ -4,6 +4,7 @@ import argparse
 import re
 import shlex
 import subprocess
+import textwrap
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -74,7 +75,7 @@ def table(header, rows):
     return lines + [rule]
 
 
-def document(grid, sample_run, invocation, vdds, temps, reuse=False):
+def document(grid, sample_run, invocation, vdds, temps, reuse=False, note=""):
     lines = [
         "Model records",
         "=============",
@@ -96,6 +97,8 @@ def document(grid, sample_run, invocation, vdds, temps, reuse=False):
         + ", ".join(f"{vdd:g} V" for vdd in vdds) + ". Temperatures: " + ", ".join(f"{temp:g} C" for temp in temps) + ".",
         "",
     ]
+    if note:
+        lines += [textwrap.fill(note, 95), ""]
     lines += table(["corner", "VDD (V)", "T (C)", "dv model (mV)", "dv transistor (mV)", "error (%)",
                     "fail_per_bit", "CPU (s)"], grid_rows(grid))
     if sample_run:
@@ -137,6 +140,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", type=Path, default=Path("build/records"))
     parser.add_argument("--doc", type=Path, default=Path("doc/model_records.rst"))
+    parser.add_argument("--note", default="", help="a paragraph on how the records came about")
     parser.add_argument("--reuse", action="store_true",
                         help="keep grid points whose folder already holds the model's figures")
     args = parser.parse_args()
@@ -165,7 +169,7 @@ def main():
                              args.out / f"{corner}_samples.txt")
         sample_run = (corner, args.samples, status, output, logged(folder))
 
-    args.doc.write_text(document(grid, sample_run, invocation, args.vdd, args.temp, args.reuse))
+    args.doc.write_text(document(grid, sample_run, invocation, args.vdd, args.temp, args.reuse, args.note))
     failed = [point for point, (status, output, runs) in grid.items()
               if status != 0 or not any("dv_model_mv" in values for values in runs.values())]
     for corner, vdd, temp in failed:
