@@ -92,7 +92,7 @@ crossing:
 
 # The model over supply and temperature at every corner, and a few mismatch samples of the
 # transistor read beside the model's sigma, outside CI. Each point is one model run of about
-# 65 CPU seconds; three run at a time. The records are written to doc/model_records.rst.
+# 150 CPU seconds; three run at a time. The records are written to doc/model_records.rst.
 RECORD_VDD ?= 0.9 1.08 1.2 1.32
 RECORD_TEMP ?= -40 27 85
 RECORD_SAMPLES ?= 8

@@ -104,7 +104,9 @@ minutes, and 6.70 after it, both on the schematic slice. The drawn slice needs a
 tolerance (1e-15 C) against timestep failures at ff, -40 C and sf, 85 C, which costs about 1.7
 times; the run is above the plan's 6 minutes and stands in signoff/pending (the design failures,
 "Pattern runs that stopped on a timestep"). The whole CI run (.ci/run: install, build, tests, both
-sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores.
+sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores, before the model bench (about 2.5 CPU
+minutes at each of five corners) and the early_sae fault (ten read runs) were added. It has not
+been timed with them, which stands in signoff/pending.
 
 ## Model
 
@@ -141,13 +143,13 @@ in turn (1 mV in the sense amplifier). The linearised quantities are:
 | Margin | Devices | From |
 |---|---|---|
 | differential at SAE | cell 15's six devices, through its read current | the model's own integration |
-| sense amplifier offset | the 16 devices of its first stage, latch and threshold inverters, fingers by width | OA minus OB of the extracted slice, read in the latch's linear growth |
+| sense amplifier offset | the 16 devices of its first stage, latch and threshold inverters, fingers by width | OA minus OB of the extracted slice from the latch's balance point, read in its linear growth |
 | read lobes | the bitcell's six devices | the rnm bench's sweep (arasnap.margins) |
 | write margins | cell 15's six devices in the slice | the wm bench's sweeps through the write path (arasnap.wm) |
 
 Mobility, width and length mismatch, which the kit also draws, are left out, and so are the
-timing block's and the leg's devices. At tt, ss and ff the linearised offset sigma is 6.61, 6.25
-and 8.99 mV, against 6.24, 6.00 and 8.95 mV from 30 mismatch samples of the offset bench. The
+timing block's and the leg's devices. At tt, ss and ff the linearised offset sigma is 6.56, 6.22
+and 8.88 mV, against 6.24, 6.00 and 8.95 mV from 30 mismatch samples of the offset bench. The
 failure rates below lie 11.8 sigma or further out on every margin (the write margin at sf is the
 nearest), far beyond anything that a Gaussian tail can be trusted for or a sample run could check.
 They rank the corners, no more.
@@ -157,11 +159,11 @@ supply and temperature, on the extracted slice.
 
 | Corner | dv model | dv transistor | error | t_dev (transistor) | I_read at VDD | sigma dv | sigma offset | fail_per_bit | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 214.5 mV | 213.0 mV | 0.75 % | 232.9 ps (228.6) | 60.0 uA | 10.2 mV | 6.61 mV | 3.5e-67 | 117 s |
-| ss, 1.08 V, -40 C | 172.9 mV | 172.6 mV | 0.19 % | 351.5 ps (347.2) | 32.8 uA | 11.7 mV | 6.25 mV | 3.2e-37 | 123 s |
-| ff, 1.32 V, 85 C | 249.8 mV | 247.8 mV | 0.80 % | 177.0 ps (172.2) | 87.3 uA | 8.8 mV | 8.99 mV | 1.1e-47 | 116 s |
-| sf, 1.08 V, -40 C | 172.0 mV | 171.6 mV | 0.23 % | 286.6 ps (282.5) | 37.6 uA | 11.3 mV | 6.26 mV | 2.3e-32 | 115 s |
-| fs, 1.08 V, 85 C | 207.4 mV | 207.3 mV | 0.06 % | 300.5 ps (295.3) | 46.6 uA | 10.2 mV | 7.12 mV | 9.9e-41 | 116 s |
+| tt, 1.20 V, 27 C | 214.5 mV | 213.0 mV | 0.75 % | 232.9 ps (228.6) | 60.0 uA | 10.2 mV | 6.56 mV | 3.5e-67 | 148 s |
+| ss, 1.08 V, -40 C | 172.9 mV | 172.6 mV | 0.19 % | 351.5 ps (347.2) | 32.8 uA | 11.7 mV | 6.22 mV | 3.2e-37 | 157 s |
+| ff, 1.32 V, 85 C | 249.8 mV | 247.8 mV | 0.80 % | 177.0 ps (172.2) | 87.3 uA | 8.8 mV | 8.88 mV | 1.1e-47 | 146 s |
+| sf, 1.08 V, -40 C | 172.0 mV | 171.6 mV | 0.23 % | 286.6 ps (282.5) | 37.6 uA | 11.3 mV | 6.24 mV | 2.3e-32 | 144 s |
+| fs, 1.08 V, 85 C | 207.4 mV | 207.3 mV | 0.06 % | 300.5 ps (295.3) | 46.6 uA | 10.2 mV | 7.05 mV | 9.9e-41 | 143 s |
 
 The planted fault early_sae (tests/faults/model_early_sae.patch) gates SAE with the replica
 wordline in place of the replica's discharged tap. On a patched copy at ss, 1.08 V, -40 C it moved
