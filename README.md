@@ -174,7 +174,12 @@ The CPU time is the model's own figure (model_cpu_s, its process and every ngspi
 started), with two or three runs sharing the machine. Each run writes its block runs under its
 sign-off folder (cell, leg, capacitance, precharge, timing, read, rnm, wm, offset). `make records`
 runs the model over supply and temperature at every corner, and a few mismatch samples of the
-transistor read beside the model's sigma, outside CI; doc/model_records.rst holds the result.
+transistor read beside the model's sigma, outside CI; doc/model_records.rst holds the result. Over
+the 60 points of 0.9 to 1.32 V and -40 to 85 C the model agreed within 1.58 % (tt, 1.32 V, -40 C),
+and the smallest differential was 134 mV, with the highest failure rate a bit of 4.1e-12 (sf,
+0.9 V, -40 C). Eight mismatch samples of the transistor read at tt spread by 12.6 mV (one
+standard deviation) against the model's linearised 10.2 mV, which counts cell 15 alone and
+leaves out the replica timing, the leg and every other device.
 
 ## Use
 
