@@ -326,7 +326,10 @@ def simulate(folder, name, deck, outputs=()):
 def read_columns(path, names):
     """Columns NAMES of a wrdata file, checked against its header."""
     try:
-        header = path.read_text().split("\n", 1)[0].split()
+        rows = path.read_text().splitlines()
+        if len(rows) < 2:
+            raise ValueError("no rows under the header")
+        header = rows[0].split()
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError, IndexError) as error:
         raise BenchError(f"no data in {path}: {error}") from None

@@ -172,7 +172,8 @@ bench and the pattern checker, and led to the drawn slice.
      - The rows of the first finding.
      - sense_differential, and the planted fault early_sae (SAE gated by the replica wordline in
        place of its tap). On a patched copy, ``signoff sim signoff/arasnap.toml read --corner
-       ss_1p08V_m40C`` missed the row with 34.2 mV at -40 C and 38.8 mV at 85 C.
+       ss_1p08V_m40C`` missed the row with 34.2 mV at -40 C and 38.8 mV at 85 C, and at fs
+       with 49.8 and 57.0 mV.
 
 Left as they are: the wordline's fall leads the precharge's return by 0.49 ns at sf, -40 C, the
 thinnest timing margin; write wordlines stay up for the whole high phase although the cell flips
