@@ -67,17 +67,17 @@ says which netlist each figure came from.
 | sense offset sigma (30 samples) | at most 12 mV | 6.24 mV | tt, 1.2 V, 27 C | extracted |
 | standby leakage a bit | at most 5 nA | 1.72 nA | ff, 1.32 V, 85 C | schematic cell |
 | read power at 50 MHz | at most 0.3 mW | 0.216 mW | tt, 1.2 V, 27 C | extracted |
-| model against transistors | at most 15 % | not built | | |
+| model against transistors | at most 15 % | 0.80 % | ff, 1.32 V, 85 C | model and extracted |
 | logic bench failures | 0 | 0 | RTL and gate netlist, Icarus | |
 | unknown outputs after reset | 0 | 0 | RTL and gate netlist, Icarus | |
 | flow: route violations, setup and hold slack | 0, at least 0 ns | 0, 0.0327 ns, 0.0914 ns | slow and fast Liberty, 5 % derate | routed |
 | pattern errors at 0.9 V (stretch) | 0 bits | 0 (access 4.63 ns) | tt, 0.9 V, 27 C | extracted |
-| data-line differential at SAE (our row) | 120 to 400 mV | 173.4 mV (highest 237.1 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
-| the same at 1.32 V (our row) | 120 to 400 mV | 294.2 to 298.3 mV | ff at -40 and 85 C | extracted |
+| data-line differential at SAE (our row) | 120 to 400 mV | 172.6 mV (highest 210.5 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
+| the same at 1.32 V (our row) | 120 to 400 mV | 247.8 to 251.4 mV | ff at -40 and 85 C | extracted |
 | write margin at 1.32 V (our row) | at least 200 mV | 454.6 mV | ff at -40 and 85 C | extracted |
 | slice DRC, LVS, extraction | clean | 0 DRC errors, LVS match, both faults caught | build/layout/arasnap_slice.gds | drawn |
 
-The sense offset row runs at the typical corner in CI. Run by hand at every corner (`signoff sim
+The model row comes from runs of the model bench at each corner, not from that CI run (see Model below). The sense offset row runs at the typical corner in CI. Run by hand at every corner (`signoff sim
 signoff/arasnap.toml offset --corner NAME --samples 30`, extracted slice), it gave 6.24 mV at tt,
 6.00 mV at ss, 5.96 mV at sf, 6.78 mV at fs and 8.95 mV at ff. The read-power figure is the
 supply's mean power over four reads (160 to 240 ns of the power bench); on the first macro,
@@ -88,9 +88,13 @@ failures, "Read power above the plan's budget").
 
 The differential at SAE is taken at DL, the node that the sense amplifier sees, when SAE crosses
 VDD/2 in the read bench (benches/read.sp: a write and a read of cell (15, 15) against 15 cells
-holding the opposing data). Per corner at 1.08 V, -40 and 85 C, from the run above: ss 203.5 and
-179.0 mV, sf 173.4 and 173.9 mV, fs 203.8 and 210.2 mV, tt 188.7 and 191.3 mV, ff 237.1 and 235.9
-mV (-40 C first). The read bench's own access at ss, 1.08 V, 85 C is 3.91 ns. Read access in the
+holding the opposing data, with column 14's row-15 cell set so that BL14 falls beside DL). The
+bench has set column 14's cell since the model was built, so these two rows come from `signoff sim
+signoff/arasnap.toml read --corner NAME` at each corner rather than from the CI run above. Per
+corner at 1.08 V, -40 and 85 C: ss 172.6 and 176.4 mV, sf 173.5 and 173.9 mV, fs 203.8 and 210.5
+mV, tt 186.0 and 188.4 mV, ff 200.2 and 199.0 mV (-40 C first). In the CI run, with column 14's
+cell left to the operating point, ss at -40 C gave 203.5 mV and ff 237.1 mV (the design failures,
+"Model against transistors off by 7 to 8 %"). The read bench's own access at ss, 1.08 V, 85 C is 3.91 ns. Read access in the
 pattern run is 3.90 ns at ss, 1.08 V, 85 C: within the 5 ns limit, but above the plan's 3.0 ns;
 the sense amplifier takes about 2.1 ns from SAE to Q there, because each of its internal nets
 carries 10 to 14 fF of drawn wire and its latch devices are long for matching (the design
@@ -108,7 +112,82 @@ minutes, and 6.70 after it, both on the schematic slice. The drawn slice needs a
 tolerance (1e-15 C) against timestep failures at ff, -40 C and sf, 85 C, which costs about 1.7
 times; the run is above the plan's 6 minutes and stands in signoff/pending (the design failures,
 "Pattern runs that stopped on a timestep"). The whole CI run (.ci/run: install, build, tests, both
-sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores.
+sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores, before the model bench (about 2.5 CPU
+minutes at each of five corners) and the early_sae fault (ten read runs) were added. It has not
+been timed with them, which stands in signoff/pending.
+
+## Model
+
+The error budget in arasnap/model.py predicts the data-line differential at SAE for a read of
+cell (15, 15), and the failure rate a bit. It is the bench model in signoff/arasnap.toml, and the
+row model_agreement holds it to the transistors within 15 % at every corner. Every figure in this
+section comes from the model (marked model), apart from the transistor read set beside it. One
+run at one corner simulates these blocks through the sign-off's header and netlists, so the slice
+is its extraction:
+
+| Block run | Gives |
+|---|---|
+| DC sweeps of the bitcell over wordline and line voltage | the cell's current from its low and high sides; with the wordline low, the leakage of the 15 cells holding the opposing data |
+| DC sweep of the selected mux leg over bitline and data-line voltage | the leg's current, and its resistance near VDD, where only its PMOS conducts |
+| transient of the extracted slice with column 14 on its ports, each line falling 200 mV in turn | the capacitance matrix of BL, BLB, DL, DLB, BL14 and BLB14, devices and wire, and the leg's channel |
+| transient of the same as PCH_N rises | the levels the lines start from, about 30 mV above VDD |
+| transient of timing, row decoder, row 15's 16 cells and wire, and eight sense amplifiers on SAE | the far-end wordline of row 15, and t_dev from its VDD/2 crossing to SAE's |
+| the read bench's deck (benches/read.sp) on the same blocks | the transistor differential at DL and DLB |
+
+The network has a bitline and a data line on each side of the pair, joined by the leg, and
+column 14's bitlines, whose read couples onto DL through the drawn wire and the off leg. It
+integrates C dV/dt = I(V_WL(t), V) from the moment the wordline leaves ground until SAE, with C
+the capacitance matrix and the cells' currents following the simulated wordline. For example, at
+ss the cell draws 32.8 uA at VDD, each bitline carries 16.4 fF and each data line 25.3 fF, and the
+leg is 2.02 kOhm near VDD. The model puts BLB 238.8 mV below BL and DLB 172.9 mV below DL when SAE
+crosses VDD/2, 351.5 ps after the wordline.
+
+The failure rate combines five Gaussian margins, taken as independent: the differential at SAE
+against the sense amplifier's offset, both lobes of the read butterfly and both write directions.
+Each sigma is linearised in the kit's threshold mismatch, A / sqrt(W L) a device with A from the
+kit's mismatch library (3.9 mV um for NMOS, 2.2 mV um for PMOS), by a 10 mV shift of each device
+in turn (1 mV in the sense amplifier). The linearised quantities are:
+
+| Margin | Devices | From |
+|---|---|---|
+| differential at SAE | cell 15's six devices, through its read current | the model's own integration |
+| sense amplifier offset | the 16 devices of its first stage, latch and threshold inverters, fingers by width | OA minus OB of the extracted slice from the latch's balance point, read in its linear growth |
+| read lobes | the bitcell's six devices | the rnm bench's sweep (arasnap.margins) |
+| write margins | cell 15's six devices in the slice | the wm bench's sweeps through the write path (arasnap.wm) |
+
+Mobility, width and length mismatch, which the kit also draws, are left out, and so are the
+timing block's and the leg's devices. At tt, ss and ff the linearised offset sigma is 6.56, 6.22
+and 8.88 mV, against 6.24, 6.00 and 8.95 mV from 30 mismatch samples of the offset bench. The
+failure rates below lie 11.8 sigma or further out on every margin (the write margin at sf is the
+nearest), far beyond anything that a Gaussian tail can be trusted for or a sample run could check.
+They rank the corners, no more.
+
+The figures come from `signoff sim signoff/arasnap.toml model --corner NAME` at each corner's own
+supply and temperature, on the extracted slice.
+
+| Corner | dv model | dv transistor | error | t_dev (transistor) | I_read at VDD | sigma dv | sigma offset | fail_per_bit | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 214.5 mV | 213.0 mV | 0.75 % | 232.9 ps (228.6) | 60.0 uA | 10.2 mV | 6.56 mV | 3.5e-67 | 148 s |
+| ss, 1.08 V, -40 C | 172.9 mV | 172.6 mV | 0.19 % | 351.5 ps (347.2) | 32.8 uA | 11.7 mV | 6.22 mV | 3.2e-37 | 157 s |
+| ff, 1.32 V, 85 C | 249.8 mV | 247.8 mV | 0.80 % | 177.0 ps (172.2) | 87.3 uA | 8.8 mV | 8.88 mV | 1.1e-47 | 146 s |
+| sf, 1.08 V, -40 C | 172.0 mV | 171.6 mV | 0.23 % | 286.6 ps (282.5) | 37.6 uA | 11.3 mV | 6.24 mV | 2.3e-32 | 144 s |
+| fs, 1.08 V, 85 C | 207.4 mV | 207.3 mV | 0.06 % | 300.5 ps (295.3) | 46.6 uA | 10.2 mV | 7.05 mV | 9.9e-41 | 143 s |
+
+The planted fault early_sae (tests/faults/model_early_sae.patch) gates SAE with the replica
+wordline in place of the replica's discharged tap. On a patched copy at ss, 1.08 V, -40 C it moved
+t_dev from 351.5 to 133.1 ps, dv_model_mv from 172.9 to 34.4 mV and fail_per_bit from 3.2e-37 to
+9.3e-7, and the read bench gave 34.2 mV, so the row sense_differential (at least 120 mV) fails.
+
+The CPU time is the model's own figure (model_cpu_s, its process and every ngspice run it
+started), with two or three runs sharing the machine. Each run writes its block runs under its
+sign-off folder (cell, leg, capacitance, precharge, timing, read, rnm, wm, offset). `make records`
+runs the model over supply and temperature at every corner, and a few mismatch samples of the
+transistor read beside the model's sigma, outside CI; doc/model_records.rst holds the result. Over
+the 60 points of 0.9 to 1.32 V and -40 to 85 C the model agreed within 1.58 % (tt, 1.32 V, -40 C),
+and the smallest differential was 134 mV, with the highest failure rate a bit of 4.1e-12 (sf,
+0.9 V, -40 C). Eight mismatch samples of the transistor read at tt spread by 12.6 mV (one
+standard deviation) against the model's linearised 10.2 mV, which counts cell 15 alone and
+leaves out the replica timing, the leg and every other device.
 
 ## Control logic
 
@@ -136,6 +215,7 @@ final NAND gates 0.132 ns after the last predecoder output at worst (fs, 1.08 V,
     make flow     # the control logic through the stock OpenROAD flow
     make check    # build from source, unit tests, signoff run on both configurations
     make plots    # the datasheet's plots and typical figures, outside CI (about half an hour with 2 jobs)
+    make records  # the model over supply and temperature at every corner, outside CI
 
 `make check` is what CI runs (`.ci/run`). It installs the Python packages of requirements.txt
 (once, stamped in build/), builds the control logic from its SystemVerilog with Yosys, draws the
@@ -169,7 +249,7 @@ that every failing item is on the pending list.
 | rtl/, synth/ | control logic, the behavioural macro, synthesis and netlist scripts |
 | flow/ | the flow's configuration and constraints for the control logic |
 | benches/ | ngspice decks of the pattern, offset, leakage, power and read benches, the WLEN tap and routed-read decks, and the logic testbenches (benches/logic) |
-| arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker |
+| arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker, the error-budget model and its records, the logic and flow benches |
 | layout/ | the slice's layout script (kit PCells, `make layout`) and the script of doc/slice_layout.png |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its plots (doc/plots.py), design review, design failures, the crossings' record and the slice's layout plot |
