@@ -106,10 +106,10 @@ wlen-tap: all
 # The datasheet's plots and typical figures, outside CI: the read bench at every corner, the cell
 # margins at their worst corners, the offset's 30 samples, the short benches at tt, 1.2 V, 27 C,
 # then doc/plots.py draws doc/*.png from the runs and prints the typical figures.
-# doc/plots.py exits non-zero while the model's failure-rate records are missing.
+# The failure-rate plot reads the table that make records leaves in build/records.
 PLOTS = build/plots
 PLOT_JOBS ?= 2
-FAILURE_RECORDS ?= $(PLOTS)/model/failure_rate.csv
+FAILURE_RECORDS ?= build/records/failure_rate.csv
 
 plots: all build/requirements.done
 	$(SIGNOFF) sim signoff/arasnap.toml read -j $(PLOT_JOBS) --out $(PLOTS)/read

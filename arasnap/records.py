@@ -1,6 +1,7 @@
 """Model records over supply and temperature at each corner, and a few mismatch samples of the read."""
 
 import argparse
+import csv
 import re
 import shlex
 import subprocess
@@ -65,6 +66,18 @@ def grid_rows(results):
         else:
             rows.append([corner, f"{vdd:g}", f"{temp:g}", "failed", "", "", failure(output, status), ""])
     return rows
+
+
+def write_failure_table(grid, path):
+    """corner, vdd, temp, fail_per_bit, dv_model_mv of every grid point that ran, for the datasheet's plot."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "vdd", "temp", "fail_per_bit", "dv_model_mv"])
+        for (corner, vdd, temp), (status, output, runs) in grid.items():
+            values = next(iter(runs.values()), {})
+            if "dv_model_mv" in values and "fail_per_bit" in values:
+                writer.writerow([corner, f"{vdd:g}", f"{temp:g}", f"{values['fail_per_bit']:.6g}",
+                                 f"{values['dv_model_mv']:.2f}"])
 
 
 def table(header, rows):
@@ -169,6 +182,7 @@ def main():
                              args.out / f"{corner}_samples.txt")
         sample_run = (corner, args.samples, status, output, logged(folder))
 
+    write_failure_table(grid, args.out / "failure_rate.csv")
     args.doc.write_text(document(grid, sample_run, invocation, args.vdd, args.temp, args.reuse, args.note))
     failed = [point for point, (status, output, runs) in grid.items()
               if status != 0 or not any("dv_model_mv" in values for values in runs.values())]
