@@ -87,7 +87,7 @@ glitch.
 On a read, each cell of the selected row pulls one bitline of its column down. The selected mux
 leg passes the pair to the sense amplifier's data lines DL and DLB. A replica row (a wordline
 driver, a row's gate load and two copies of the cell's read stack) fires SAE once the data lines
-have split by 173 to 237 mV at 1.08 V (about 300 mV at 1.32 V). SAE opens the mux leg and
+have split by 171 to 207 mV at 1.08 V (about 250 mV at 1.32 V). SAE opens the mux leg and
 drops the wordline at once, so the latch's kickback stays off the bitlines and the bitline swing
 stays small. The latch resolves, and the output latch updates Q 0.9 to 2.1 ns after SAE,
 depending on the corner. SAE stays high until CLK falls.
@@ -146,10 +146,10 @@ slowest read (CI run).
 .. figure:: read_differential.png
    :alt: CLK, wordline 15 and SAE above, and the bitline and data-line differentials below
 
-   The read at the weakest corner (sf, 1.08 V, -40 C, read bench, extracted slice, corners run).
+   The read at the weakest corner (sf, 1.08 V, 85 C, read bench, extracted slice, corners run).
    The grey band is the window of 120 to 400 mV that SAE must fire in. The bench prints figures
    only, so ``doc/plots.py`` reruns that run's deck with its saved nodes written out, and checks
-   that the rerun gives the same differential at SAE (173.4 mV).
+   that the rerun gives the same differential at SAE (171.4 mV).
 
 Results
 -------
@@ -158,7 +158,7 @@ Every figure comes from transistor simulation in ngspice with the PDK's corner m
 means that the drawn slice (column 15 with its 16 cells, precharge, both mux legs, write driver
 and sense amplifier) is simulated from its extraction, inside the whole macro where the bench
 runs the macro. "Schematic" means the hand-written netlists of the blocks that the bench reaches.
-No figure below comes from the model yet. The report of ``signoff sim`` and ``signoff run`` says
+Rows marked model come from the error-budget model, whose transistor read is the read bench's deck. The report of ``signoff sim`` and ``signoff run`` says
 "met on the schematic" for several rows whose benches reach the extracted slice. The netlist
 column gives what the bench's deck held. For the read, write-margin, offset and leakage runs made
 here it was read from each run folder's ``cells.spice`` (the slice's flat extraction, or only the
@@ -229,9 +229,9 @@ column is at tt, 1.2 V, 27 C. The runs are named in the next section.
      - CI
    * - data-line differential at SAE (our own row)
      - 120 to 400 mV
-     - 215.9 mV
-     - 173.4 mV lowest, 298.3 mV highest
-     - sf, 1.08 V, -40 C; ff, 1.32 V, -40 C
+     - 212.9 mV
+     - 171.4 mV lowest, 251.4 mV highest
+     - sf, 1.08 V, 85 C; ff, 1.32 V, -40 C
      - extracted
      - CI, corners, typical
    * - write margin at 1.32 V (our own row)
@@ -257,25 +257,25 @@ column is at tt, 1.2 V, 27 C. The runs are named in the next section.
      - CI
    * - differential at SAE predicted by the model
      -
-     - not yet run
-     - not yet run
-     -
+     - 214.5 mV
+     - 172.0 mV
+     - sf, 1.08 V, -40 C
      - model
-     -
+     - model
    * - model against transistors, differential at SAE
      - at most 15 %
-     - not yet run
-     - not yet run
-     -
+     - 0.75 %
+     - 0.80 %
+     - ff, 1.32 V, 85 C
      - model and extracted
-     -
-   * - failure rate a bit
-     -
-     - not yet run
-     - not yet run
-     -
      - model
+   * - failure rate a bit, at each corner's own supply and temperature
      -
+     - 3.5e-67
+     - 2.3e-32
+     - sf, 1.08 V, -40 C
+     - model
+     - model
    * - logic bench, failures
      - 0
      - 0
@@ -305,9 +305,11 @@ column is at tt, 1.2 V, 27 C. The runs are named in the next section.
      - routed logic
      - flow
 
-The corners run gave the same figures as the CI run wherever both ran (the differential at SAE
-at every point, the read noise margin, the write margin and the offset sigma at tt). The hold
-margin, which has no limit, is at least 365.4 mV over the 30 samples at ff, 1.08 V, 85 C. At each
+The read bench sets the row-15 cell of column 14, which shares the data lines through its off
+leg, to the state whose falling bitline couples against the read. The differentials below are
+with it, and they are lower than those of the earlier read bench, most at ff (200 against
+237 mV at 1.08 V). The hold margin, which has no limit, is at least 365.4 mV over the 30 samples
+at ff, 1.08 V, 85 C. At each
 corner point the read bench gives these differentials at SAE and read access times (corners
 run):
 
@@ -321,39 +323,39 @@ run):
      - access, -40 C
      - access, 85 C
    * - ss, 1.08 V
-     - 203.5 mV
-     - 179.0 mV
+     - 172.6 mV
+     - 176.4 mV
      - 3.50 ns
      - 3.91 ns
    * - sf, 1.08 V
-     - 173.4 mV
-     - 173.9 mV
+     - 171.6 mV
+     - 171.4 mV
      - 2.89 ns
      - 3.23 ns
    * - tt, 1.08 V
-     - 188.7 mV
-     - 191.3 mV
-     - 2.86 ns
+     - 186.0 mV
+     - 188.4 mV
+     - 2.85 ns
      - 3.19 ns
    * - fs, 1.08 V
-     - 203.8 mV
-     - 210.2 mV
+     - 201.7 mV
+     - 207.3 mV
      - 2.83 ns
      - 3.18 ns
    * - ff, 1.08 V
-     - 237.1 mV
-     - 235.9 mV
+     - 200.2 mV
+     - 199.0 mV
      - 2.33 ns
-     - 2.64 ns
+     - 2.65 ns
    * - ff, 1.32 V
-     - 298.3 mV
-     - 294.2 mV
+     - 251.4 mV
+     - 247.8 mV
      - 1.64 ns
-     - 1.99 ns
+     - 2.00 ns
 
 At tt, 1.2 V, 27 C the typical run also drew 30 mismatch samples of the read, write-margin and
-leakage benches. Over them the differential at SAE spans 187.8 to 290.0 mV, the read access 2.44
-to 2.53 ns and the write margin 406.6 to 459.7 mV, and every read returned the right data. The
+leakage benches. Over them the differential at SAE spans 184.9 to 254.5 mV, the read access 2.43
+to 2.54 ns and the write margin 406.6 to 459.7 mV, and every read returned the right data. The
 offset's 30 samples at tt have a mean of 5.24 mV besides their 6.24 mV sigma (corners run).
 
 Runs
@@ -370,7 +372,7 @@ Runs
        signoff/arasnap.toml (verdict SIGNOFF OPEN, every failing item pending) and on
        signoff/arasnap_slice.toml (SIGNOFF PASS), as recorded in the README.
    * - corners
-     - the simulations of ``make plots``, run on 95c391a, whose circuits are those of f4cb999:
+     - the simulations of ``make plots``, run on c594a1b:
        ``signoff sim signoff/arasnap.toml read`` at every corner point of its rows, ``rnm`` at
        ff models, 1.08 V, 85 C with 30 samples, ``wm`` at sf, 1.08 V, -40 C, and ``offset`` at
        tt with 30 samples, each with ``--out build/plots/BENCH``.
@@ -379,6 +381,11 @@ Runs
        tt_1p20V_27C --at vdd=1.2 --at temp=27 --samples 30``.
    * - offset-ff
      - ``signoff sim signoff/arasnap.toml offset --corner ff_1p32V_85C --samples 30`` on 95c391a.
+   * - model
+     - ``signoff sim signoff/arasnap.toml model --corner NAME`` at each corner's own supply and
+       temperature, on a tree whose circuits and benches are those of c594a1b. The failure-rate
+       plot is from ``make records`` (the model over 0.9 to 1.32 V and -40 to 85 C at every
+       corner, doc/model_records.rst).
    * - logic
      - ``signoff sim signoff/arasnap.toml logic --corner tt_1p20V_27C`` on 79e91f4: the
        self-checking testbench (directed sequences and three seeded random runs with resets in
@@ -428,10 +435,13 @@ those runs' output. It is not part of CI.
    mismatch samples at tt, 1.2 V, 27 C, extracted slice, corners run. The curve is the normal
    distribution of the same mean and sigma.
 
-The failure rate a bit over supply comes from the error-budget model, which is not built yet, so
-that plot is not drawn. ``doc/plots.py`` draws it from a table with the columns corner, vdd,
-temp, fail_per_bit and dv_model_mv once the model's runs have written one, and ``make plots``
-fails until then.
+.. figure:: failure_rate.png
+   :alt: failure rate a bit against supply at every corner and temperature
+
+   Failure rate a bit from the error-budget model over supply, at every corner and -40, 27 and
+   85 C (model run). Every margin lies 6 sigma or more out at 0.9 V and far more at 1.08 V and
+   above, so these are Gaussian extrapolations of linearised sigmas. They rank the corners and
+   supplies and are not checked by any sample run.
 
 .. figure:: slice_layout.png
    :alt: layout of the drawn slice

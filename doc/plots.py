@@ -378,16 +378,21 @@ def plot_offset(offset_out):
 def plot_failure_rate(path):
     rows = load_failure_records(path)
     figure_object, axes = new_figure(width=6.0, height=3.4)
+    processes = sorted({row["corner"].split("_")[0] for row in rows})
+    colours = dict(zip(processes, ["C0", "C1", "C2", "C3", "C4", "C5"]))
+    styles = {-40.0: ":", 27.0: "-", 85.0: "--"}
     for corner in sorted({(row["corner"], row["temp"]) for row in rows}):
         points = sorted((row["vdd"], row["fail_per_bit"]) for row in rows
                         if (row["corner"], row["temp"]) == corner)
         supply, rate = zip(*points)
-        axes.semilogy(supply, np.maximum(rate, 1e-30), marker="o", markersize=3,
-                      label=f"{corner[0].split('_')[0]}, {corner[1]:g} C")
+        process = corner[0].split("_")[0]
+        axes.semilogy(supply, np.maximum(rate, 1e-100), marker="o", markersize=3,
+                      color=colours[process], linestyle=styles.get(corner[1], "-."),
+                      label=f"{process}, {corner[1]:g} C")
     axes.set_xlabel("supply (V)")
     axes.set_ylabel("failure rate a bit")
-    axes.set_title("failure rate a bit from the error-budget model")
-    axes.legend(loc="upper right", ncol=2)
+    axes.set_title("failure rate a bit from the error-budget model (Gaussian tails)")
+    axes.legend(loc="upper right", ncol=3, fontsize=6)
     save(figure_object, "failure_rate.png")
 
 

@@ -177,6 +177,9 @@ The planted fault early_sae (tests/faults/model_early_sae.patch) gates SAE with 
 wordline in place of the replica's discharged tap. On a patched copy at ss, 1.08 V, -40 C it moved
 t_dev from 351.5 to 133.1 ps, dv_model_mv from 172.9 to 34.4 mV and fail_per_bit from 3.2e-37 to
 9.3e-7, and the read bench gave 34.2 mV, so the row sense_differential (at least 120 mV) fails.
+The fault is judged in CI on the row sense_differential_high_supply, which takes two read runs
+where sense_differential takes ten; a patched copy gave 69.2 and 73.9 mV there (ff, 1.32 V,
+-40 and 85 C, `signoff sim signoff/arasnap.toml read --corner ff_1p32V_85C`).
 
 The CPU time is the model's own figure (model_cpu_s, its process and every ngspice run it
 started), with two or three runs sharing the machine. Each run writes its block runs under its
@@ -252,5 +255,5 @@ that every failing item is on the pending list.
 | arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker, the error-budget model and its records, the logic and flow benches |
 | layout/ | the slice's layout script (kit PCells, `make layout`) and the script of doc/slice_layout.png |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | datasheet and its plots (doc/plots.py), design review, design failures, the crossings' record and the slice's layout plot |
+| doc/ | datasheet and its plots (doc/plots.py), the model's records, the control logic's timing, design review, design failures, the crossings' record and the slice's layout plot |
 | tests/ | unit tests; tests/cases holds inputs written here |
