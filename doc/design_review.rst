@@ -177,7 +177,8 @@ bench and the pattern checker, and led to the drawn slice.
      - sense_differential, and the planted fault early_sae (SAE gated by the replica wordline in
        place of its tap). On a patched copy, ``signoff sim signoff/arasnap.toml read --corner
        ss_1p08V_m40C`` missed the row with 34.2 mV at -40 C and 38.8 mV at 85 C, and at fs
-       with 49.8 and 57.0 mV.
+       with 49.8 and 57.0 mV. CI judges the fault on sense_differential_high_supply, where the
+       patched copy gave 69.2 and 73.9 mV (ff, 1.32 V, -40 and 85 C).
 
 Left as they are: the wordline's fall leads the precharge's return by 0.49 ns at sf, -40 C, the
 thinnest timing margin; write wordlines stay up for the whole high phase although the cell flips
