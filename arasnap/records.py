@@ -158,7 +158,12 @@ def main():
                         help="keep grid points whose folder already holds the model's figures")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    invocation = "python3 -m arasnap.records " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    # the note is printed as its own paragraph, so the command is shown without it
+    words = list(sys.argv[1:])
+    if "--note" in words:
+        at = words.index("--note")
+        del words[at:at + 2]
+    invocation = "python3 -m arasnap.records " + " ".join(shlex.quote(word) for word in words)
 
     points = [(corner, vdd, temp) for corner in args.corners for vdd in args.vdd for temp in args.temp]
 
@@ -178,8 +183,12 @@ def main():
     if args.samples:
         corner = args.sample_corner
         folder = args.out / f"{corner}_samples"
-        status, output = run(command(corner, folder, samples=args.samples, cores=args.jobs),
-                             args.out / f"{corner}_samples.txt")
+        kept = logged(folder) if args.reuse else {}
+        if sum("_sample_" in name and "dv_transistor_mv" in values for name, values in kept.items()) == args.samples:
+            status, output = 0, (args.out / f"{corner}_samples.txt").read_text()
+        else:
+            status, output = run(command(corner, folder, samples=args.samples, cores=args.jobs),
+                                 args.out / f"{corner}_samples.txt")
         sample_run = (corner, args.samples, status, output, logged(folder))
 
     write_failure_table(grid, args.out / "failure_rate.csv")

@@ -368,9 +368,10 @@ Runs
    * - Run
      - What was run
    * - CI
-     - ``make check`` on a clean clone of f4cb999, which runs ``signoff run`` whole on
-       signoff/arasnap.toml (verdict SIGNOFF OPEN, every failing item pending) and on
-       signoff/arasnap_slice.toml (SIGNOFF PASS), as recorded in the README.
+     - ``.ci/run`` (``make check``) on a clean clone of 63e9850, which runs ``signoff run`` whole
+       on signoff/arasnap.toml and on signoff/arasnap_slice.toml (SIGNOFF PASS for both), as
+       recorded in the README. The model, logic and flow figures of the results table are
+       the same in this run as in the model, logic and flow runs below.
    * - corners
      - the simulations of ``make plots``, run on c594a1b:
        ``signoff sim signoff/arasnap.toml read`` at every corner point of its rows, ``rnm`` at

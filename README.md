@@ -48,13 +48,12 @@ both its bitlines and its wordline.
 The figures below are simulated on transistors in ngspice with the kit's corner models. Those
 marked extracted use the drawn slice as extracted by the sign-off (column 15 and its periphery: 16
 cells, precharge, both mux legs, write driver and sense amplifier), inside the whole macro where
-the bench runs the macro; those marked schematic use the hand-written netlists. The table is from
-the CI run of `make check` on a clean clone of f4cb999 (`signoff run signoff/arasnap.toml`, and
-signoff/arasnap_slice.toml for the slice), which ended SIGNOFF OPEN for signoff/arasnap.toml
-(every failing item is on the pending list) and SIGNOFF PASS for signoff/arasnap_slice.toml.
-signoff prints "met on the schematic" for every row that names no cell, although the pattern,
-power and read decks include the macro netlist that carries the extracted slice; the column below
-says which netlist each figure came from.
+the bench runs the macro; those marked schematic use the hand-written netlists, and those marked
+model come from the error budget. The table is from the CI run of `.ci/run` on a clean clone of
+63e9850 with an empty HOME (`signoff run signoff/arasnap.toml`, and signoff/arasnap_slice.toml
+for the slice), which ended SIGNOFF PASS for both configurations. `signoff sim` prints "met on
+the schematic" for rows whose decks reach the extracted slice through the macro netlist, so the
+column below says which netlist each figure came from.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -72,12 +71,12 @@ says which netlist each figure came from.
 | unknown outputs after reset | 0 | 0 | RTL and gate netlist, Icarus | |
 | flow: route violations, setup and hold slack | 0, at least 0 ns | 0, 0.0327 ns, 0.0914 ns | slow and fast Liberty, 5 % derate | routed |
 | pattern errors at 0.9 V (stretch) | 0 bits | 0 (access 4.63 ns) | tt, 0.9 V, 27 C | extracted |
-| data-line differential at SAE (our row) | 120 to 400 mV | 172.6 mV (highest 210.5 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
+| data-line differential at SAE (our row) | 120 to 400 mV | 171.4 mV (highest 207.3 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
 | the same at 1.32 V (our row) | 120 to 400 mV | 247.8 to 251.4 mV | ff at -40 and 85 C | extracted |
 | write margin at 1.32 V (our row) | at least 200 mV | 454.6 mV | ff at -40 and 85 C | extracted |
 | slice DRC, LVS, extraction | clean | 0 DRC errors, LVS match, both faults caught | build/layout/arasnap_slice.gds | drawn |
 
-The model row comes from runs of the model bench at each corner, not from that CI run (see Model below). The sense offset row runs at the typical corner in CI. Run by hand at every corner (`signoff sim
+The sense offset row runs at the typical corner in CI. Run by hand at every corner (`signoff sim
 signoff/arasnap.toml offset --corner NAME --samples 30`, extracted slice), it gave 6.24 mV at tt,
 6.00 mV at ss, 5.96 mV at sf, 6.78 mV at fs and 8.95 mV at ff. The read-power figure is the
 supply's mean power over four reads (160 to 240 ns of the power bench); on the first macro,
@@ -88,13 +87,12 @@ failures, "Read power above the plan's budget").
 
 The differential at SAE is taken at DL, the node that the sense amplifier sees, when SAE crosses
 VDD/2 in the read bench (benches/read.sp: a write and a read of cell (15, 15) against 15 cells
-holding the opposing data, with column 14's row-15 cell set so that BL14 falls beside DL). The
-bench has set column 14's cell since the model was built, so these two rows come from `signoff sim
-signoff/arasnap.toml read --corner NAME` at each corner rather than from the CI run above. Per
-corner at 1.08 V, -40 and 85 C: ss 172.6 and 176.4 mV, sf 173.5 and 173.9 mV, fs 203.8 and 210.5
-mV, tt 186.0 and 188.4 mV, ff 200.2 and 199.0 mV (-40 C first). In the CI run, with column 14's
-cell left to the operating point, ss at -40 C gave 203.5 mV and ff 237.1 mV (the design failures,
-"Model against transistors off by 7 to 8 %"). The read bench's own access at ss, 1.08 V, 85 C is 3.91 ns. Read access in the
+holding the opposing data, with column 14's row-15 cell set so that BL14 falls beside DL). Per
+corner at 1.08 V, -40 and 85 C: ss 172.6 and 176.4 mV, sf 171.6 and 171.4 mV, fs 201.7 and 207.3
+mV, tt 186.0 and 188.4 mV, ff 200.2 and 199.0 mV (-40 C first), from the read runs of `make plots`
+on c594a1b, whose circuits and benches are those of the CI run; the CI run's lowest and highest
+figures are the same. Before column 14's cell was set, ss at -40 C gave 203.5 mV and ff 237.1 mV
+(the design failures, "Model against transistors off by 7 to 8 %"). The read bench's own access at ss, 1.08 V, 85 C is 3.91 ns. Read access in the
 pattern run is 3.90 ns at ss, 1.08 V, 85 C: within the 5 ns limit, but above the plan's 3.0 ns;
 the sense amplifier takes about 2.1 ns from SAE to Q there, because each of its internal nets
 carries 10 to 14 fF of drawn wire and its latch devices are long for matching (the design
@@ -112,9 +110,12 @@ minutes, and 6.70 after it, both on the schematic slice. The drawn slice needs a
 tolerance (1e-15 C) against timestep failures at ff, -40 C and sf, 85 C, which costs about 1.7
 times; the run is above the plan's 6 minutes and stands in signoff/pending (the design failures,
 "Pattern runs that stopped on a timestep"). The whole CI run (.ci/run: install, build, tests, both
-sign-offs) took 25.6 minutes (150 CPU minutes) on 8 cores, before the model bench (about 2.5 CPU
-minutes at each of five corners) and the early_sae fault (ten read runs) were added. It has not
-been timed with them, which stands in signoff/pending.
+sign-offs) of 63e9850 took 27.4 minutes of wall time and 171 CPU minutes on 8 cores, with the
+model bench at five corners and all four planted faults.
+
+signoff/pending holds one row, pattern_cpu_time: the plan's 6 CPU minutes a pattern run, which
+four recorded attempts show out of reach (the design failures, "Pattern run above the plan's CPU
+time").
 
 ## Model
 
@@ -162,8 +163,9 @@ failure rates below lie 11.8 sigma or further out on every margin (the write mar
 nearest), far beyond anything that a Gaussian tail can be trusted for or a sample run could check.
 They rank the corners, no more.
 
-The figures come from `signoff sim signoff/arasnap.toml model --corner NAME` at each corner's own
-supply and temperature, on the extracted slice.
+The figures are those of the model bench in the CI run above, at each corner's own supply and
+temperature, on the extracted slice (`signoff sim signoff/arasnap.toml model --corner NAME` gives
+the same).
 
 | Corner | dv model | dv transistor | error | t_dev (transistor) | I_read at VDD | sigma dv | sigma offset | fail_per_bit | CPU |
 |---|---|---|---|---|---|---|---|---|---|
@@ -205,8 +207,7 @@ fast Liberty corners and a 5 % derate. Its outputs are held to 0.64 ns after CLK
 WLEN after the last predecoder output. The document "Control logic" gives the measurement
 behind that number.
 
-The logic rows of the table above are from `signoff sim signoff/arasnap.toml logic` and `flow`
-at tt_1p20V_27C on this branch, not from a CI run. The flow took 37 s of wall time and 44 s of
+The logic rows of the table above are from the CI run. Run alone, the flow took 37 s of wall time and 44 s of
 CPU on two cores. On transistors, with the routed netlist and its wire loads, WLEN reaches the
 final NAND gates 0.132 ns after the last predecoder output at worst (fs, 1.08 V, -40 C), against
 0.270 ns with the synthesised netlist (`make wlen-tap`, outside CI).
