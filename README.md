@@ -89,9 +89,8 @@ The differential at SAE is taken at DL, the node that the sense amplifier sees, 
 VDD/2 in the read bench (benches/read.sp: a write and a read of cell (15, 15) against 15 cells
 holding the opposing data, with column 14's row-15 cell set so that BL14 falls beside DL). Per
 corner at 1.08 V, -40 and 85 C: ss 172.6 and 176.4 mV, sf 171.6 and 171.4 mV, fs 201.7 and 207.3
-mV, tt 186.0 and 188.4 mV, ff 200.2 and 199.0 mV (-40 C first), from the read runs of `make plots`
-on c594a1b, whose circuits and benches are those of the CI run; the CI run's lowest and highest
-figures are the same. Before column 14's cell was set, ss at -40 C gave 203.5 mV and ff 237.1 mV
+mV, tt 186.0 and 188.4 mV, ff 200.2 and 199.0 mV (-40 C first), from the release run of 63e9850
+below, whose lowest and highest figures are those of the CI run. Before column 14's cell was set, ss at -40 C gave 203.5 mV and ff 237.1 mV
 (the design failures, "Model against transistors off by 7 to 8 %"). The read bench's own access at ss, 1.08 V, 85 C is 3.91 ns. Read access in the
 pattern run is 3.90 ns at ss, 1.08 V, 85 C: within the 5 ns limit, but above the plan's 3.0 ns;
 the sense amplifier takes about 2.1 ns from SAE to Q there, because each of its internal nets
@@ -116,6 +115,11 @@ model bench at five corners and all four planted faults.
 signoff/pending holds one row, pattern_cpu_time: the plan's 6 CPU minutes a pattern run, which
 four recorded attempts show out of reach (the design failures, "Pattern run above the plan's CPU
 time").
+
+In the same clean clone of 63e9850, with a copy of the locked limits beside it so that the lock
+was compared, `signoff run signoff/arasnap.toml --release` and `signoff run
+signoff/arasnap_slice.toml --release` both ended SIGNOFF PASS (lock passed, every row and both
+faults of each configuration passed). The release run's figures were those of the CI run.
 
 ## Model
 
