@@ -3,7 +3,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -16,7 +15,8 @@ from scipy.stats import norm
 from arasnap import margins, wm
 from arasnap.loopcut import (CELL, OPEN_SUFFIX, SLICE, LoopCutError, find_subckt, open_cell,
                              open_loop, parse_device, tokens)
-from arasnap.rnm import FAILURE, BenchError, environment, rotated, run_sweeps, sweeps_deck
+from arasnap.rnm import BenchError, environment, rotated, run_sweeps, sweeps_deck
+from arasnap.rnm import run_ngspice as simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 READ_DECK = ROOT / "benches" / "read.sp"
@@ -190,21 +190,30 @@ def kit_mismatch(pdk_root):
     return coefficients
 
 
+SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(value, what, suffixes):
+    """A SPICE number such as 0.2u or 2e-7, scaled by its suffix, which must be one of SUFFIXES."""
+    found = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([a-zA-Z]*)", value)
+    unit = found[2].lower()[:1] if found else None
+    if unit not in suffixes:
+        raise BenchError(f"unreadable {what} {value}")
+    return float(found[1]) * SUFFIXES[unit]
+
+
 def size(value):
     """A SPICE length such as 0.2u or 2e-7, in metres."""
-    found = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([a-zA-Z]*)", value.strip("'{} "))
-    if not found:
-        raise BenchError(f"unreadable size {value}")
-    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-    unit = found[2].lower()[:1]
-    if unit not in scale:
-        raise BenchError(f"unreadable size {value}")
-    return float(found[1]) * scale[unit]
+    return spice_number(value.strip("'{} "), "size", ("", "m", "u", "n", "p"))
+
+
+def device_params(device):
+    return dict(field.lower().split("=", 1) for field in tokens(device.rest) if "=" in field)
 
 
 def vth_sigma(device, coefficients):
     """Threshold sigma of one device, A / sqrt(W L m)."""
-    params = dict(field.lower().split("=", 1) for field in tokens(device.rest) if "=" in field)
+    params = device_params(device)
     try:
         area = size(params["w"]) * size(params["l"]) * float(params.get("m", "1"))
     except KeyError:
@@ -277,14 +286,7 @@ def extracted_wire(netlist_text, net):
 
 
 def capacitance_value(value):
-    found = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([a-zA-Z]*)", value)
-    if not found:
-        raise BenchError(f"unreadable capacitance {value}")
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    unit = found[2].lower()[:1]
-    if unit not in scale:
-        raise BenchError(f"unreadable capacitance {value}")
-    return float(found[1]) * scale[unit]
+    return spice_number(value, "capacitance", tuple(SUFFIXES))
 
 
 def cell_node(netlist_text, row, node):
@@ -297,31 +299,6 @@ def cell_node(netlist_text, row, node):
 
 
 # simulation
-
-def simulate(folder, name, deck, outputs=()):
-    """Run DECK in FOLDER; return ngspice's output, after checking it and each file in OUTPUTS."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_file = folder / f"{name}.sp"
-    deck_file.write_text(deck)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error}") from None
-    log = folder / f"{name}.log"
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}; see {log}")
-    failure = FAILURE.search(result.stdout)
-    if failure:
-        raise BenchError(f"{name}: ngspice reported '{failure[0].strip()}'; see {log}")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise BenchError(f"{name}: ngspice wrote no {output}; see {log}")
-    return result.stdout
-
 
 def read_columns(path, names):
     """Columns NAMES of a wrdata file, checked against its header."""
@@ -526,6 +503,26 @@ def neighbour_column(vdd, precharge):
     return lines
 
 
+def slice_run(env, name, **controls):
+    """Folder, netlist text and port nodes of a run of the probed slice with column 14.
+
+    CONTROLS override the slice's control ports, which otherwise sit as in a read with the
+    legs off: wordlines low, precharge off, no write and no sense.
+    """
+    folder = env["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = Path(env["netlist"]).read_text()
+    probe, ports = probe_slice(netlist_text)
+    (folder / "slice_probe.sp").write_text(probe)
+    (folder / "macro_levels.sp").write_text(macro_levels())
+    nodes = {f"WL{row}": "0" for row in range(ROWS)}
+    nodes.update({"BL": "bl", "BLB": "blb", "BL14": "bl14", "BLB14": "blb14", "PCH_N": "vdd",
+                  "SEL0": "0", "SELB0": "vdd", "SEL1": "0", "SELB1": "vdd", "WEN": "0", "D": "0",
+                  "SAE": "0", "RST_N": "vdd", "Q": "dout", "VDD": "vdd", "VSS": "0"})
+    nodes.update(controls)
+    return folder, netlist_text, slice_ports(ports, nodes)
+
+
 def capacitance_matrix(env):
     """Maxwell capacitance matrix over NODES of the extracted slice, biased as in a read, in farads.
 
@@ -533,20 +530,11 @@ def capacitance_matrix(env):
     matrix. Then each side falls with its bitline and data line together and its leg on;
     the charge beyond the matrix's is the leg's channel, shared between the two nodes.
     """
-    folder = env["folder"] / "capacitance"
-    folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
-    netlist_text = Path(env["netlist"]).read_text()
-    probe, ports = probe_slice(netlist_text)
-    (folder / "slice_probe.sp").write_text(probe)
-    (folder / "macro_levels.sp").write_text(macro_levels())
+    folder, netlist_text, slice_nodes = slice_run(env, "capacitance", SEL1="sel", SELB1="selb")
 
     on = f"PWL(0 0 {LEG_ON_NS}n 0 {LEG_ON_NS + 0.1}n {vdd})"
     off = f"PWL(0 {vdd} {LEG_ON_NS}n {vdd} {LEG_ON_NS + 0.1}n 0)"
-    nodes = {f"WL{row}": "0" for row in range(ROWS)}
-    nodes.update({"BL": "bl", "BLB": "blb", "BL14": "bl14", "BLB14": "blb14", "PCH_N": "vdd",
-                  "SEL0": "0", "SELB0": "vdd", "SEL1": "sel", "SELB1": "selb", "WEN": "0", "D": "0",
-                  "SAE": "0", "RST_N": "vdd", "Q": "dout", "VDD": "vdd", "VSS": "0"})
     sources, windows = line_sources(vdd)
     stop = windows[-1] + WINDOW_NS
     deck = "\n".join([
@@ -557,7 +545,7 @@ def capacitance_matrix(env):
         f"VSELB selb 0 {off}",
         *sources,
         "CQ dout 0 12f",
-        "XSLICE " + " ".join(slice_ports(ports, nodes)) + f" dl dlb {SLICE}_probe",
+        "XSLICE " + " ".join(slice_nodes) + f" dl dlb {SLICE}_probe",
         *storage_ic(netlist_text, "xslice", vdd),
         *neighbour_column(vdd, "vdd"),
         ".option method=gear",
@@ -607,24 +595,15 @@ def precharge_level(env):
     The precharge gates couple the floating lines above VDD as PCH_N rises, over a rise
     time like the timing block's driver gives with the macro's load.
     """
-    folder = env["folder"] / "precharge"
-    folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
-    netlist_text = Path(env["netlist"]).read_text()
-    probe, ports = probe_slice(netlist_text)
-    (folder / "slice_probe.sp").write_text(probe)
-    (folder / "macro_levels.sp").write_text(macro_levels())
-    nodes = {f"WL{row}": "0" for row in range(ROWS)}
-    nodes.update({"BL": "bl", "BLB": "blb", "BL14": "bl14", "BLB14": "blb14", "PCH_N": "pch_n",
-                  "SEL0": "0", "SELB0": "vdd", "SEL1": "vdd", "SELB1": "0", "WEN": "0", "D": "0",
-                  "SAE": "0", "RST_N": "vdd", "Q": "dout", "VDD": "vdd", "VSS": "0"})
+    folder, netlist_text, slice_nodes = slice_run(env, "precharge", PCH_N="pch_n", SEL1="vdd", SELB1="0")
     deck = "\n".join([
         "* arasnap model: bitline and data-line levels after the precharge is released",
         *includes(env, "slice_probe.sp", "macro_levels.sp"),
         f"VDD vdd 0 {vdd}",
         f"VPCH pch_n 0 PWL(0 0 1n 0 {1 + PCH_RISE_NS:g}n {vdd})",
         "CQ dout 0 12f",
-        "XSLICE " + " ".join(slice_ports(ports, nodes)) + f" dl dlb {SLICE}_probe",
+        "XSLICE " + " ".join(slice_nodes) + f" dl dlb {SLICE}_probe",
         *storage_ic(netlist_text, "xslice", vdd),
         *neighbour_column(vdd, "pch_n"),
         ".option method=gear",
@@ -881,8 +860,7 @@ def parallel_groups(devices):
 
 
 def width(device):
-    params = dict(field.lower().split("=", 1) for field in tokens(device.rest) if "=" in field)
-    return size(params["w"])
+    return size(device_params(device)["w"])
 
 
 def offset_sigma(env, coefficients):

@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
+from arasnap.model import FIGURE
+
 CORNERS = ["tt_1p20V_27C", "ss_1p08V_m40C", "ff_1p32V_85C", "sf_1p08V_m40C", "fs_1p08V_85C"]
 CONFIG = "signoff/arasnap.toml"
-FIGURE = re.compile(r"(?m)^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def command(corner, out, vdd=None, temp=None, samples=None, cores=1):

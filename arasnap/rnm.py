@@ -113,14 +113,14 @@ def read_sweep(path):
     return rotated(u, q, qb, str(path))
 
 
-def run_sweeps(folder, name, deck, sweep_names, probes=()):
-    """Run DECK with ngspice in FOLDER and return {sweep name: columns U, Q, QB, probes}."""
+def run_ngspice(folder, name, deck, outputs=()):
+    """Run DECK with ngspice in FOLDER; return its output, after checking it and each file in OUTPUTS."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_file = folder / f"{name}.sp"
     deck_file.write_text(deck)
-    for sweep_name in sweep_names:
-        (folder / f"{sweep_name}.dat").unlink(missing_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
 
     log = folder / f"{name}.log"
     try:
@@ -130,11 +130,20 @@ def run_sweeps(folder, name, deck, sweep_names, probes=()):
         raise BenchError(f"ngspice did not start: {error}") from None
     log.write_text(result.stdout)
     if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}; see {log}")
+        raise BenchError(f"{name}: ngspice exited {result.returncode}; see {log}")
     failure = FAILURE.search(result.stdout)
     if failure:
-        raise BenchError(f"ngspice reported '{failure[0].strip()}'; see {log}")
-    return {sweep_name: read_table(folder / f"{sweep_name}.dat", probes) for sweep_name in sweep_names}
+        raise BenchError(f"{name}: ngspice reported '{failure[0].strip()}'; see {log}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise BenchError(f"{name}: ngspice wrote no {output}; see {log}")
+    return result.stdout
+
+
+def run_sweeps(folder, name, deck, sweep_names, probes=()):
+    """Run DECK with ngspice in FOLDER and return {sweep name: columns U, Q, QB, probes}."""
+    run_ngspice(folder, name, deck)
+    return {sweep_name: read_table(Path(folder) / f"{sweep_name}.dat", probes) for sweep_name in sweep_names}
 
 
 def cell_sweeps(env, name, sweeps):
