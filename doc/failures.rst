@@ -405,3 +405,14 @@ With the cell set, the read bench at tt, 1.08 V, -40 C stopped with "timestep to
 0.9 ns on node rst_n, before anything switched. A copy of that deck with the cell's state given
 by .nodeset ran, but the cell came up at Q = 1 regardless. The charge tolerance of 1e-15 C that
 the pattern bench uses cured it (186.0 mV), so the read bench sets it too.
+
+Offset linearisation that left its linear range
+-----------------------------------------------
+
+The model's offset sigma first shifted each sense-amplifier device by 1 mV from a zero input and
+read OA minus OB at one time. Under mismatch (``signoff sim signoff/arasnap.toml model --corner
+tt_1p20V_27C --samples 8``) two of the eight sample runs stopped, because the sample's own offset
+had driven OA minus OB out of its linear growth before it was read. The model now first finds
+the latch's balance point by bisection, as the offset bench does, and shifts each device from
+there. Without mismatch this moved sigma_offset_mv from 6.61 to 6.56 mV at tt, 1.2 V, 27 C
+(doc/model_records.rst), and every sample run then finished.
