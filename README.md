@@ -110,9 +110,12 @@ tolerance (1e-15 C) against timestep failures at ff, -40 C and sf, 85 C, which c
 times; the run is above the plan's 6 minutes and stands in signoff/pending (the design failures,
 "Pattern runs that stopped on a timestep"). The whole CI run (.ci/run: install, build, tests, both
 sign-offs) of 63e9850 took 27.4 minutes of wall time and 171 CPU minutes on 8 cores, with the
-model bench at five corners and all four planted faults.
+model bench at five corners and all four planted faults. Two later runs on clean clones, of
+3b37322 and 64e6a39, took 27.4 minutes (166 CPU minutes) and 32.0 minutes (189 CPU minutes),
+with identical figures; the last is over the 30 minutes that CI aims at and stands in
+signoff/pending.
 
-signoff/pending holds one row, pattern_cpu_time: the plan's 6 CPU minutes a pattern run, which
+signoff/pending also holds pattern_cpu_time: the plan's 6 CPU minutes a pattern run, which
 four recorded attempts show out of reach (the design failures, "Pattern run above the plan's CPU
 time").
 
