@@ -447,9 +447,9 @@ def leg_resistance(i_leg, v):
 # capacitance of the extracted slice
 
 def probe_slice(netlist_text):
-    """The slice with its data lines brought out as two more ports, named arasnap_slice_probe."""
+    """The slice under the name arasnap_slice_probe, so the run's own copy never meets the sign-off's."""
     top = find_subckt(netlist_text, SLICE)
-    header = " ".join([".subckt", f"{SLICE}_probe", *top.ports, "DL", "DLB"])
+    header = " ".join([".subckt", f"{SLICE}_probe", *top.ports])
     return "\n".join([header, *top.body, f".ends {SLICE}_probe", ""]), top.ports
 
 
@@ -494,7 +494,7 @@ def line_sources(vdd):
 
 def neighbour_column(vdd, precharge):
     """Column 14 as the macro has it on the slice's BL14 and BLB14: its column block, wire estimate and state."""
-    lines = [f"XCOLUMN14 bl14 blb14 0 {precharge} vdd 0 arasnap_column"]
+    lines = [f"XCOLUMN14 bl14 blb14 0 vdd 0 arasnap_column"]
     for net in ("BL14", "BLB14"):
         for capacitor in core_capacitors(net):
             fields = tokens(capacitor)
@@ -516,8 +516,8 @@ def slice_run(env, name, **controls):
     (folder / "slice_probe.sp").write_text(probe)
     (folder / "macro_levels.sp").write_text(macro_levels())
     nodes = {f"WL{row}": "0" for row in range(ROWS)}
-    nodes.update({"BL": "bl", "BLB": "blb", "BL14": "bl14", "BLB14": "blb14", "PCH_N": "vdd",
-                  "SEL0": "0", "SELB0": "vdd", "SEL1": "0", "SELB1": "vdd", "WEN": "0", "D": "0",
+    nodes.update({"BL": "bl", "BLB": "blb", "BL14": "bl14", "BLB14": "blb14", "DL": "dl", "DLB": "dlb", "PCH_N": "vdd",
+                  "SEL0": "0", "SEL1": "0", "WEN": "0", "D": "0",
                   "SAE": "0", "RST_N": "vdd", "Q": "dout", "VDD": "vdd", "VSS": "0"})
     nodes.update(controls)
     return folder, netlist_text, slice_ports(ports, nodes)
@@ -531,7 +531,7 @@ def capacitance_matrix(env):
     the charge beyond the matrix's is the leg's channel, shared between the two nodes.
     """
     vdd = env["vdd"]
-    folder, netlist_text, slice_nodes = slice_run(env, "capacitance", SEL1="sel", SELB1="selb")
+    folder, netlist_text, slice_nodes = slice_run(env, "capacitance", SEL1="sel")
 
     on = f"PWL(0 0 {LEG_ON_NS}n 0 {LEG_ON_NS + 0.1}n {vdd})"
     off = f"PWL(0 {vdd} {LEG_ON_NS}n {vdd} {LEG_ON_NS + 0.1}n 0)"
@@ -545,7 +545,7 @@ def capacitance_matrix(env):
         f"VSELB selb 0 {off}",
         *sources,
         "CQ dout 0 12f",
-        "XSLICE " + " ".join(slice_nodes) + f" dl dlb {SLICE}_probe",
+        "XSLICE " + " ".join(slice_nodes) + f" {SLICE}_probe",
         *storage_ic(netlist_text, "xslice", vdd),
         *neighbour_column(vdd, "vdd"),
         ".option method=gear",
@@ -596,14 +596,14 @@ def precharge_level(env):
     time like the timing block's driver gives with the macro's load.
     """
     vdd = env["vdd"]
-    folder, netlist_text, slice_nodes = slice_run(env, "precharge", PCH_N="pch_n", SEL1="vdd", SELB1="0")
+    folder, netlist_text, slice_nodes = slice_run(env, "precharge", PCH_N="pch_n", SEL1="vdd")
     deck = "\n".join([
         "* arasnap model: bitline and data-line levels after the precharge is released",
         *includes(env, "slice_probe.sp", "macro_levels.sp"),
         f"VDD vdd 0 {vdd}",
         f"VPCH pch_n 0 PWL(0 0 1n 0 {1 + PCH_RISE_NS:g}n {vdd})",
         "CQ dout 0 12f",
-        "XSLICE " + " ".join(slice_nodes) + f" dl dlb {SLICE}_probe",
+        "XSLICE " + " ".join(slice_nodes) + f" {SLICE}_probe",
         *storage_ic(netlist_text, "xslice", vdd),
         *neighbour_column(vdd, "pch_n"),
         ".option method=gear",
@@ -651,8 +651,8 @@ def wordline_edge(env):
 
     The clock, read and address inputs are those of the read bench, a write cycle and then
     the read of row 15. WL15 carries the 16 cells of row 15 over precharged bitlines, the
-    core's wire estimate and the slice's drawn wire. SAE carries eight sense amplifiers and
-    the slice's drawn wire. The other wordlines carry their row loads and wire.
+    core's wire estimate and the slice's drawn wire. SAE carries eight column-pair units, each
+    with its own wire. The other wordlines carry their row loads and wire.
     """
     folder = env["folder"] / "timing"
     vdd = env["vdd"]
@@ -663,7 +663,7 @@ def wordline_edge(env):
         *includes(env),
         f"VDD vdd 0 {vdd}",
         *(line.replace("{vdd}", f"{vdd}") for line in STIMULUS),
-        "XTIMING clk rd wr ca pch_n wlen sae wen sel0 selb0 sel1 selb1 vdd 0 arasnap_timing",
+        "XTIMING clk rd wr ca pch_n wlen sae wen sel0 sel1 vdd 0 arasnap_timing",
         f"XROWDEC ra0 ra1 ra2 ra3 wlen {wordlines} vdd 0 arasnap_rowdec",
         "",
         "* row 15, bitlines precharged",
@@ -679,9 +679,9 @@ def wordline_edge(env):
             fields = tokens(capacitor)
             lines.append(f"{fields[0]} {fields[1].lower()} 0 {fields[3]}")
     lines.append(f"CWL15DRAWN wl15 0 {extracted_wire(netlist_text, 'WL15'):.6g}")
-    lines.append(f"CSAEDRAWN sae 0 {extracted_wire(netlist_text, 'SAE'):.6g}")
-    lines += ["", "* sense amplifiers on SAE, data lines precharged"]
-    lines += [f"XSA{bit} line line sae pch_n rst_n q{bit} vdd 0 arasnap_senseamp" for bit in range(SENSE_AMPLIFIERS)]
+    lines += ["", "* eight column-pair units on SAE, each with its own wire, lines precharged"]
+    lines += [f"XUNIT{bit} line line line line dl{bit} dlb{bit} pch_n sel0 sel1 0 0 sae rst_n q{bit} vdd 0 arasnap_unit"
+              for bit in range(SENSE_AMPLIFIERS)]
     lines += [f"CQ{bit} q{bit} 0 11.6f" for bit in range(SENSE_AMPLIFIERS)]
     lines += [
         "",
@@ -838,7 +838,9 @@ def linearised(values, devices, coefficients):
 
 
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
-AMPLIFIER_NETS = {"xsa_dn", "xsa_dp", "xsa_oa", "xsa_ob", "xsa_tail", "xsa_top"}
+# the sense amplifier sits in the slice as XUNIT/XSA, flat in its extraction
+AMPLIFIER = "xunit_xsa_"
+AMPLIFIER_NETS = {AMPLIFIER + net for net in ("dn", "dp", "oa", "ob", "tail", "top")}
 OFFSET_STEP_V = 1e-3
 OFFSET_SEARCH_V = 0.05
 OFFSET_SEARCH_STEPS = 10
@@ -896,18 +898,18 @@ def offset_sigma(env, coefficients):
     deck = instance.sub(f"{SLICE}_shift", deck)
 
     def run(name):
-        return [f"tran 5p {OFFSET_STOP_NS}n", "let split = v(xslice.xsa_oa) - v(xslice.xsa_ob)",
+        return [f"tran 5p {OFFSET_STOP_NS}n", f"let split = v(xslice.{AMPLIFIER}oa) - v(xslice.{AMPLIFIER}ob)",
                 f"wrdata {name}.dat split", "destroy all"]
 
     # Under mismatch a sample's own offset would drive the latch out of its linear growth
     # before the 1 mV step is read, so every run starts from the balance point. Values that
     # must outlive the runs are set while no analysis is current, as in the offset bench.
-    lines = [".control", "option method=gear", "save v(xslice.xsa_oa) v(xslice.xsa_ob)",
+    lines = [".control", "option method=gear", f"save v(xslice.{AMPLIFIER}oa) v(xslice.{AMPLIFIER}ob)",
              f"let lo = {-OFFSET_SEARCH_V}", f"let hi = {OFFSET_SEARCH_V}", "let step = 0",
              f"while step < {OFFSET_SEARCH_STEPS}",
              "let mid = 0.5*(lo + hi)", "alterparam diff=$&mid", "reset",
              f"tran 5p {OFFSET_STOP_NS}n", "let npt = length(time)",
-             "if v(xslice.xsa_oa)[npt-1] > v(xslice.xsa_ob)[npt-1]", "let hi = mid", "else", "let lo = mid", "end",
+             f"if v(xslice.{AMPLIFIER}oa)[npt-1] > v(xslice.{AMPLIFIER}ob)[npt-1]", "let hi = mid", "else", "let lo = mid", "end",
              "destroy all", "let step = step + 1", "end",
              "let balance = 0.5*(lo + hi)", f"let stepped = balance + {OFFSET_STEP_V}",
              "alterparam diff=$&balance", "reset", *run("nominal")]

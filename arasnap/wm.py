@@ -23,11 +23,11 @@ RELEASED_OHM = 1e12
 SAG_LIMIT_V = 0.010
 
 SLICE_PORTS = {f"WL{row}" for row in range(16)} | {
-    "BL", "BLB", "BL14", "BLB14", "PCH_N", "SEL0", "SELB0", "SEL1", "SELB1",
+    "BL", "BLB", "BL14", "BLB14", "DL", "DLB", "PCH_N", "SEL0", "SEL1",
     "WEN", "D", "SAE", "RST_N", "Q", "VDD", "VSS"}
 
 # the slice's own Q is the sense amplifier's output, kept apart from the cell's storage node
-PORT_NODES = {"Q": "dout", "VSS": "0"}
+PORT_NODES = {"Q": "dout", "DL": "dl", "DLB": "dlb", "VSS": "0"}
 
 # D = 0 turns on the pull-down stack of DL, which reaches BL through the leg, so Q is written 0
 SWEEPS = [
@@ -57,7 +57,7 @@ def slice_circuit(ports, vdd):
         raise BenchError(f"opened {SLICE} ends in {' '.join(added)}, not the storage nets and INA INB")
     nodes = [PORT_NODES.get(name, name.lower()) for name in names]
 
-    high = {WORDLINE, "SEL1", "SELB0", "PCH_N", "RST_N"}
+    high = {WORDLINE, "SEL1", "PCH_N", "RST_N"}
     lines = [
         f"VDD vdd 0 {vdd}",
         f"VHIGH high 0 {vdd}",
@@ -68,7 +68,7 @@ def slice_circuit(ports, vdd):
         "* controls",
     ]
     for name in names:
-        if name.startswith("WL") or name in {"SEL0", "SELB0", "SEL1", "SELB1", "PCH_N", "SAE", "RST_N"}:
+        if name.startswith("WL") or name in {"SEL0", "SEL1", "PCH_N", "SAE", "RST_N"}:
             source = "high" if name in high else "0"
             lines.append(f"R{name} {source} {name.lower()} {SOURCE_OHM}")
     lines += [

@@ -11,19 +11,15 @@
 VDD VDD 0 PWL(0 0 0.5n {vdd})
 VRST RSTs 0 PWL(0 0 1n 0 1.1n {vdd})
 VPCH PCHs 0 PWL(0 0 2n 0 2.1n {vdd})
-* leg 15 opens as SAE rises, as the timing block does, so the data lines float
-* from there on and the latch's kickback lands on them as in a read
-VSEL1 SEL1s 0 PWL(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0)
-VSELB1 SELB1s 0 PWL(0 0 0.5n {vdd} 2n {vdd} 2.1n 0 3.05n 0 3.15n {vdd})
+* leg 15 is selected from the precharge on; its unit opens it locally as SAE rises, so the data
+* lines float from there on and the latch's kickback lands on them as in a read
+VSEL1 SEL1s 0 PWL(0 0 2n 0 2.1n {vdd})
 VSAE SAEs 0 PWL(0 0 3n 0 3.1n {vdd})
 RRST RSTs RST_N 100
 RPCH PCHs PCH_N 100
 RSEL1 SEL1s SEL1 100
-RSELB1 SELB1s SELB1 100
 RSAE SAEs SAE 100
 RSEL0 SEL0 0 100
-RSELB0 SELB0s SELB0 100
-VSELB0 SELB0s 0 PWL(0 0 0.5n {vdd})
 RWEN WEN 0 100
 RD D 0 100
 
@@ -57,7 +53,7 @@ RWL14 WL14 0 100
 RWL15 WL15 0 100
 
 XSLICE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BL BLB BL14 BLB14 PCH_N SEL0 SELB0 SEL1 SELB1 WEN D SAE RST_N Q VDD 0 arasnap_slice
++ BL BLB BL14 BLB14 DL DLB PCH_N SEL0 SEL1 WEN D SAE RST_N Q VDD 0 arasnap_slice
 
 * flip-flop input and wire
 CQ Q 0 12f

@@ -76,7 +76,7 @@ CQ7 q7 0 11.6f
 * (node rst_n) before anything switched. The pattern bench's charge tolerance cures it.
 .option chgtol=1e-15
 .save v(vdd) v(clk) v(q7) v(xcore.wl15) v(xcore.sae) v(xcore.bl15) v(xcore.blb15)
-+ v(xcore.xslice.dl) v(xcore.xslice.dlb) v(xcore.xslice.xcell0_q) v(xcore.xslice.xcell15_q)
++ v(xcore.dl7) v(xcore.dlb7) v(xcore.xslice.xcell0_q) v(xcore.xslice.xcell15_q)
 .tran 10p 40n 0 100p
 
 .control
@@ -95,8 +95,8 @@ meas tran t_clk when v(clk)=$&half rise=1 td=24n
 meas tran t_wl when v(xcore.wl15)=$&half rise=1 td=24n
 meas tran t_sae when v(xcore.sae)=$&half rise=1 td=24n
 meas tran t_q when v(q7)=$&half rise=1 td=24n
-meas tran dl_sae find v(xcore.xslice.dl) when v(xcore.sae)=$&half rise=1 td=24n
-meas tran dlb_sae find v(xcore.xslice.dlb) when v(xcore.sae)=$&half rise=1 td=24n
+meas tran dl_sae find v(xcore.dl7) when v(xcore.sae)=$&half rise=1 td=24n
+meas tran dlb_sae find v(xcore.dlb7) when v(xcore.sae)=$&half rise=1 td=24n
 meas tran bl_sae find v(xcore.bl15) when v(xcore.sae)=$&half rise=1 td=24n
 meas tran blb_sae find v(xcore.blb15) when v(xcore.sae)=$&half rise=1 td=24n
 meas tran bl_low min v(xcore.bl15) from=$&t_sae to=35n

@@ -8,11 +8,10 @@ COLUMNS = 16
 BITS = 8
 
 # Wire of what is not drawn, taken from the extraction of the drawn slice (a wordline's share
-# of one 5.24 um cell, one bitline, one data line). Column 15 and its share of every wordline
-# come with that extraction, so the estimates cover only the other columns and bits.
+# of one 5.24 um cell, one bitline). Column 15 and its share of every wordline come with that
+# extraction, and every bit's data lines and control nets with its unit's.
 WORDLINE_WIRE_FF_PER_CELL = 1.15
 BITLINE_WIRE_FF = 10.4
-DATALINE_WIRE_FF = 15.6
 
 
 def macro():
@@ -22,7 +21,7 @@ def macro():
     wordlines = " ".join(f"WL{r}" for r in range(ROWS))
     row_address = " ".join(f"RA{i}" for i in range(4))
     write_data = " ".join(f"WD{i}" for i in range(BITS))
-    strobes = "PCH_N WLEN SAE WEN SEL0 SELB0 SEL1 SELB1"
+    strobes = "PCH_N WLEN SAE WEN SEL0 SEL1"
 
     lines = [
         "* arasnap: the macro as simulated",
@@ -33,6 +32,8 @@ def macro():
         ".include arasnap_slice.sp",
         ".include arasnap_column.sp",
         ".include arasnap_wl_load.sp",
+        ".include arasnap_unit.sp",
+        ".include arasnap_precharge.sp",
         ".include arasnap_colmux.sp",
         ".include arasnap_wdrv.sp",
         ".include arasnap_senseamp.sp",
@@ -58,32 +59,25 @@ def macro():
         "",
         "* column 15 with bit 7's periphery",
         f"XSLICE {wordlines}",
-        f"+ BL15 BLB15 BL14 BLB14 PCH_N SEL0 SELB0 SEL1 SELB1 WEN WD{BITS - 1} SAE RST_N Q{BITS - 1} VDD VSS arasnap_slice",
+        f"+ BL15 BLB15 BL14 BLB14 DL7 DLB7 PCH_N SEL0 SEL1 WEN WD{BITS - 1} SAE RST_N Q{BITS - 1} VDD VSS arasnap_slice",
         "",
         "* rows 0 to 14, one real cell each",
     ]
     lines += [f"XWLLOAD{r} WL{r} VDD VSS arasnap_wl_load" for r in range(ROWS - 1)]
 
     lines += ["", "* columns 0 to 14, the real cell of row 15 each"]
-    lines += [f"XCOLUMN{c} BL{c} BLB{c} WL{ROWS - 1} PCH_N VDD VSS arasnap_column" for c in range(COLUMNS - 1)]
+    lines += [f"XCOLUMN{c} BL{c} BLB{c} WL{ROWS - 1} VDD VSS arasnap_column" for c in range(COLUMNS - 1)]
 
-    lines += ["", "* bits 0 to 6"]
+    lines += ["", "* bits 0 to 6, each a column-pair unit"]
     for bit in range(BITS - 1):
         even, odd = 2 * bit, 2 * bit + 1
-        lines += [
-            f"XMUX{even} BL{even} BLB{even} DL{bit} DLB{bit} SEL0 SELB0 VDD VSS arasnap_colmux",
-            f"XMUX{odd} BL{odd} BLB{odd} DL{bit} DLB{bit} SEL1 SELB1 VDD VSS arasnap_colmux",
-            f"XWDRV{bit} DL{bit} DLB{bit} WD{bit} WEN VDD VSS arasnap_wdrv",
-            f"XSA{bit} DL{bit} DLB{bit} SAE PCH_N RST_N Q{bit} VDD VSS arasnap_senseamp",
-        ]
+        lines += [f"XUNIT{bit} BL{even} BLB{even} BL{odd} BLB{odd} DL{bit} DLB{bit} PCH_N SEL0 SEL1 WEN WD{bit} SAE RST_N Q{bit} VDD VSS arasnap_unit"]
 
-    lines += ["", "* estimated wire of columns 0 to 14 and of bits 0 to 6"]
+    lines += ["", "* estimated wire of columns 0 to 14, which are not drawn"]
     wordline = WORDLINE_WIRE_FF_PER_CELL * (COLUMNS - 1)
     lines += [f"CWL{r} WL{r} VSS {wordline:g}f" for r in range(ROWS)]
     for c in range(COLUMNS - 1):
         lines += [f"CBL{c} BL{c} VSS {BITLINE_WIRE_FF:g}f", f"CBLB{c} BLB{c} VSS {BITLINE_WIRE_FF:g}f"]
-    for bit in range(BITS - 1):
-        lines += [f"CDL{bit} DL{bit} VSS {DATALINE_WIRE_FF:g}f", f"CDLB{bit} DLB{bit} VSS {DATALINE_WIRE_FF:g}f"]
     lines += [".ends arasnap_core", ""]
     return "\n".join(lines)
 

@@ -1,5 +1,5 @@
 * Arasnap sense amplifier, double-tail latch with output latch and Q driver
-.subckt arasnap_senseamp DL DLB SAE PCH_N RST_N Q VDD VSS
+.subckt arasnap_senseamp DL DLB SAE SEL0 SEL1 PCH_N RST_N LSEL0 LSELB0 LSEL1 LSELB1 Q VDD VSS
 
 * data-line precharge and equaliser
 * 0.4 um restores the data lines in about 0.35 ns at ss and adds little junction to DL
@@ -10,8 +10,30 @@ XPDEQ DL PCH_N DLB VDD sg13_lv_pmos w=0.3u l=0.13u
 * local SAE buffers, sized for the 6 um second tail and about 11 fF of drawn wire on each
 XPSB SAEB SAE VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNSB SAEB SAE VSS VSS sg13_lv_nmos w=2u l=0.13u
-XPSD SAED SAEB VDD VDD sg13_lv_pmos w=3u l=0.13u
-XNSD SAED SAEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* local leg selects, LSEL = SEL & !SAE
+* The selected leg opens as SAE rises, and the first tail fires from SAED = !(SAEB | LSEL0 | LSEL1),
+* so it comes only once both legs are off: the order holds by logic, not by a race of wires.
+XPLS0A LSELB0 SEL0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPLS0B LSELB0 SAEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNLS0A LSELB0 SEL0 NLS0 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNLS0B NLS0 SAEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPLS0 LSEL0 LSELB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNLS0 LSEL0 LSELB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPLS1A LSELB1 SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPLS1B LSELB1 SAEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNLS1A LSELB1 SEL1 NLS1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNLS1B NLS1 SAEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPLS1 LSEL1 LSELB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNLS1 LSEL1 LSELB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* first-tail enable, NOR3 of SAEB and both local selects
+XPSDA SDA SAEB VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XPSDB SDB LSEL0 SDA VDD sg13_lv_pmos w=1.5u l=0.13u
+XPSDC SAED LSEL1 SDB VDD sg13_lv_pmos w=1.5u l=0.13u
+XNSDA SAED SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNSDB SAED LSEL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNSDC SAED LSEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * The first tail is deliberately weak. It lets the common source rise, so the input pair
 * runs at low overdrive and high gm/I although its gates sit near VDD. It is fired from

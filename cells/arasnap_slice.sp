@@ -1,6 +1,6 @@
-* arasnap_slice: column 15 with its periphery, the drawn core
+* arasnap_slice: column 15's 16 cells over bit 7's column-pair unit, the drawn core
 .subckt arasnap_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BL BLB BL14 BLB14 PCH_N SEL0 SELB0 SEL1 SELB1 WEN D SAE RST_N Q VDD VSS
++ BL BLB BL14 BLB14 DL DLB PCH_N SEL0 SEL1 WEN D SAE RST_N Q VDD VSS
 
 * column 15, row 15 farthest from the periphery
 XCELL0 BL BLB WL0 VDD VSS arasnap_bitcell
@@ -20,13 +20,6 @@ XCELL13 BL BLB WL13 VDD VSS arasnap_bitcell
 XCELL14 BL BLB WL14 VDD VSS arasnap_bitcell
 XCELL15 BL BLB WL15 VDD VSS arasnap_bitcell
 
-* precharge and mux legs
-XPRE BL BLB PCH_N VDD arasnap_precharge
-XMUX15 BL BLB DL DLB SEL1 SELB1 VDD VSS arasnap_colmux
-* column 14's leg, a load on the data lines here
-XMUX14 BL14 BLB14 DL DLB SEL0 SELB0 VDD VSS arasnap_colmux
-
-* write and read
-XWDRV DL DLB D WEN VDD VSS arasnap_wdrv
-XSA DL DLB SAE PCH_N RST_N Q VDD VSS arasnap_senseamp
+* column 14 reaches the unit through its bitline ports
+XUNIT BL14 BLB14 BL BLB DL DLB PCH_N SEL0 SEL1 WEN D SAE RST_N Q VDD VSS arasnap_unit
 .ends arasnap_slice

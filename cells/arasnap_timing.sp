@@ -1,5 +1,5 @@
 * arasnap_timing: delay line from CLK and the phase gates of the array periphery
-.subckt arasnap_timing CLK RD WR CA PCH_N WLEN SAE WEN SEL0 SELB0 SEL1 SELB1 VDD VSS
+.subckt arasnap_timing CLK RD WR CA PCH_N WLEN SAE WEN SEL0 SEL1 VDD VSS
 
 * delay line, wordline tap
 * One long-channel inverter sets the delay and a short-channel one restores the edge.
@@ -53,27 +53,17 @@ XNAC ACC ACC_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPCA CA_N CA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNCA CA_N CA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* leg selects, SEL = ACC & leg & !SAE
-* The selected leg opens when SAE rises, so the latch's kickback stays on the data lines
-* and never reaches the bitline or the cell while the wordline is still up.
-* SEL drives the NMOS of eight mux legs (about 25 fF with wire), so the NOR3 has 2.5u series PMOS
-* SELB drives their PMOS, 9.6 um of gate, from a 1.6u/0.8u inverter
-XPS1A SEL1M ACC_N VDD VDD sg13_lv_pmos w=2.5u l=0.13u
-XPS1B SEL1K CA_N SEL1M VDD sg13_lv_pmos w=2.5u l=0.13u
-XPS1C SEL1 SAE SEL1K VDD sg13_lv_pmos w=2.5u l=0.13u
-XNS1A SEL1 ACC_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XNS1B SEL1 CA_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XNS1C SEL1 SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XPSB1 SELB1 SEL1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XNSB1 SELB1 SEL1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XPS0A SEL0M ACC_N VDD VDD sg13_lv_pmos w=2.5u l=0.13u
-XPS0B SEL0K CA SEL0M VDD sg13_lv_pmos w=2.5u l=0.13u
-XPS0C SEL0 SAE SEL0K VDD sg13_lv_pmos w=2.5u l=0.13u
-XNS0A SEL0 ACC_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XNS0B SEL0 CA VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XNS0C SEL0 SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XPSB0 SELB0 SEL0 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XNSB0 SELB0 SEL0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+* leg selects, SEL = ACC & leg
+* Each unit opens its selected leg locally when SAE rises. SEL drives one NAND2 input in each
+* of the eight units and about 90 um of wire.
+XPS1A SEL1M ACC_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPS1B SEL1 CA_N SEL1M VDD sg13_lv_pmos w=1.2u l=0.13u
+XNS1A SEL1 ACC_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XNS1B SEL1 CA_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XPS0A SEL0M ACC_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPS0B SEL0 CA SEL0M VDD sg13_lv_pmos w=1.2u l=0.13u
+XNS0A SEL0 ACC_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XNS0B SEL0 CA VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * precharge release, PCH_N = (RD | WR) & (CLK | TAPW)
 * OAI22 of 2u series PMOS and 1u NMOS into the 6 um driver input

@@ -189,7 +189,7 @@ def test_sag_limit():
 # bench circuit
 
 SLICE_PORTS = ([f"WL{row}" for row in range(16)]
-               + "BL BLB BL14 BLB14 PCH_N SEL0 SELB0 SEL1 SELB1 WEN D SAE RST_N Q VDD VSS".split())
+               + "BL BLB BL14 BLB14 DL DLB PCH_N SEL0 SEL1 WEN D SAE RST_N Q VDD VSS".split())
 
 
 def source_of(lines, node):
@@ -203,13 +203,14 @@ def test_controls_select_cell_15_and_leg_15():
     lines = wm.slice_circuit(SLICE_PORTS + ["XCELL15_Q", "XCELL15_QB", "INA", "INB"], 1.08)
     assert source_of(lines, "wl15") == "high"
     assert all(source_of(lines, f"wl{row}") == "0" for row in range(15))
-    assert [source_of(lines, node) for node in ("sel1", "selb1", "sel0", "selb0")] == ["high", "0", "0", "high"]
+    assert [source_of(lines, node) for node in ("sel1", "sel0")] == ["high", "0"]
     assert [source_of(lines, node) for node in ("pch_n", "sae", "rst_n")] == ["high", "0", "high"]
     assert source_of(lines, "d") == "d_source" and source_of(lines, "wen") == "wen_source"
     assert [source_of(lines, node) for node in ("bl14", "blb14")] == ["high", "high"]
 
     instance = [line for line in lines if line.startswith("XSLICE")][0].split()
     assert instance[17:19] == ["bl", "blb"]
+    assert instance[21:23] == ["dl", "dlb"]
     assert instance[30] == "dout"
     assert instance[-5:] == ["q", "qb", "ina", "inb", "arasnap_slice_open"]
 
