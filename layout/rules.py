@@ -141,6 +141,10 @@ def wide_spacing(layout, metal, wider, run, space):
     The wide parts are found by shrinking and regrowing by half the width, so a line of
     exactly `wider` vanishes. One database unit is added to the run so that it must exceed
     the rule's figure, as in the kit's deck.
+
+    The check runs unshielded. KLayout's default lets a wide line hide the metal behind
+    it, which passed two wide lines facing each other and the notch of a U-shaped line.
+    Two wide edges then come back once from each side, so each pair is kept once.
     """
     half = round(um(wider / 2, layout))
     wide = metal.sized(-half).sized(half) & metal
@@ -149,9 +153,15 @@ def wide_spacing(layout, metal, wider, run, space):
     pairs = metal.separation_check(
         wide, round(um(space, layout)),
         min_projection=round(um(run, layout)) + 1,
+        shielded=False,
     )
     found = []
+    seen = set()
     for pair in pairs.each():
+        edges = frozenset(str(edge if edge.p1 < edge.p2 else edge.swapped_points()) for edge in (pair.first, pair.second))
+        if edges in seen:
+            continue
+        seen.add(edges)
         found.append(f"at {place(pair.bbox(), layout)} space {pair.distance() * layout.dbu:.3f} um, "
                      f"run {run_length(pair.normalized()) * layout.dbu:.3f} um")
     return found

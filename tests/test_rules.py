@@ -84,6 +84,17 @@ def test_places_are_printed(python, cases):
     assert re.search(r"N\+ at \(20\.975, -1\.000\) to \(21\.200, -0\.500\) is more than 20 um", output), output
 
 
+@pytest.mark.parametrize("case, rule, place", [
+    ("facing_lines", "M2.e", r"at \(160\.000, 40\.500\) to \(163\.000, 40\.720\) space 0\.220 um, run 3\.000 um"),
+    ("notch", "M1.e", r"at \(160\.500, 20\.000\) to \(160\.700, 23\.000\) space 0\.200 um, run 3\.000 um"),
+])
+def test_wide_metal_facing_wide_metal_is_caught_once(python, cases, case, rule, place):
+    code, output = run(python, cases / f"{case}.gds")
+    assert code == 1, output
+    assert counts(output) == {name: int(name == rule) for name in RULES}, output
+    assert re.search(place, output), output
+
+
 def test_tie_without_contact_does_not_count(python, cases):
     code, output = run(python, cases / "tie_without_contact.gds")
     assert code == 1

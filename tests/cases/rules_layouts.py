@@ -66,6 +66,10 @@ def clean(drawing):
         drawing.box(layer, 50.3, y, 50.5, y + 12)
         y += 20
 
+    # facing wide lines and a notch at the rule's space
+    facing_lines(drawing, 0.24)
+    notch(drawing, 0.22)
+
     # TopMetal2: 6 um line at 5 um over 60 um and at 3 um over exactly 50 um, and a line of
     # exactly 5 um at 3 um over 60 um
     drawing.box(METALS["TopMetal2"], 0, 200, 60, 206)
@@ -95,6 +99,21 @@ def plate_violation(drawing, name, y):
 def top_metal_violation(drawing):
     drawing.box(METALS["TopMetal2"], 0, 250, 55, 255.5)
     drawing.box(METALS["TopMetal2"], 0, 260, 55, 262)
+
+
+# Two wide lines facing each other and the notch of a U-shaped wide line, each at a space
+# (Metal2 and Metal1, 3 um run). A shielded separation check passes both.
+
+def facing_lines(drawing, space, x=150, y=40):
+    drawing.box(METALS["Metal2"], x, y, x + 3, y + 0.5)
+    drawing.box(METALS["Metal2"], x, y + 0.5 + space, x + 3, y + 1 + space)
+
+
+def notch(drawing, space, x=150, y=20):
+    layer = METALS["Metal1"]
+    drawing.box(layer, x, y, x + 0.5, y + 3)
+    drawing.box(layer, x + 0.5 + space, y, x + 1 + space, y + 3)
+    drawing.box(layer, x, y - 0.5, x + 1 + space, y)
 
 
 def violation(drawing, rule):
@@ -129,6 +148,16 @@ def draw_all(folder):
     for rule in RULES:
         violation(drawing, rule)
     drawing.write(folder / "every_rule.gds")
+
+    drawing = Drawing()
+    clean(drawing)
+    facing_lines(drawing, 0.22, x=160)
+    drawing.write(folder / "facing_lines.gds")
+
+    drawing = Drawing()
+    clean(drawing)
+    notch(drawing, 0.2, x=160)
+    drawing.write(folder / "notch.gds")
 
     # no Activ at all
     drawing = Drawing()
