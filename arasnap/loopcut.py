@@ -116,17 +116,23 @@ def _positional(fields):
 
 
 def find_subckt(text, name):
+    """The subcircuit NAME of TEXT. A netlist that includes a block twice may repeat it
+    word for word, which is taken as one definition; two that differ are refused."""
     lines = logical_lines(text)
-    start = None
+    starts = []
     for index, line in enumerate(lines):
         fields = tokens(line)
         if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
-            if start is not None:
-                raise LoopCutError(f"subcircuit {name} is defined twice")
-            start = index
-    if start is None:
+            starts.append(index)
+    if not starts:
         raise LoopCutError(f"subcircuit {name} not found in the netlist")
+    found = [_subckt_at(lines, start, name) for start in starts]
+    if any(other != found[0] for other in found[1:]):
+        raise LoopCutError(f"subcircuit {name} is defined twice")
+    return found[0]
 
+
+def _subckt_at(lines, start, name):
     ports, params = _positional(tokens(lines[start])[2:])
     depth = 0
     body = []

@@ -199,3 +199,14 @@ def test_inlined_instance_takes_flat_names():
     assert ports == ["a", "b", "w", "vdd", "vss", "x1_Q", "x1_QB", "INA", "INB"]
     assert (cell["xx1_xpdq"].drain, cell["xx1_xpdq"].gate, cell["xx1_xpdq"].source) == ("x1_q", "INA", "vss")
     assert (cell["xx1_xpgb"].drain, cell["xx1_xpgb"].gate, cell["xx1_xpgb"].source) == ("b", "w", "x1_qb")
+
+
+def test_a_block_repeated_word_for_word_is_one_definition():
+    block = ".subckt inv A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.2u l=0.13u\n.ends inv\n"
+    assert find_subckt(block + block, "inv").body == ["XN Y A VSS VSS sg13_lv_nmos w=0.2u l=0.13u"]
+
+
+def test_two_different_definitions_are_refused():
+    block = ".subckt inv A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.2u l=0.13u\n.ends inv\n"
+    with pytest.raises(LoopCutError, match="defined twice"):
+        find_subckt(block + block.replace("0.2u", "0.3u"), "inv")
