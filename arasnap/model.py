@@ -15,8 +15,9 @@ from scipy.stats import norm
 from arasnap import margins, wm
 from arasnap.loopcut import (CELL, OPEN_SUFFIX, SLICE, LoopCutError, find_subckt, open_cell,
                              open_loop, parse_device, tokens)
-from arasnap.rnm import BenchError, environment, rotated, run_sweeps, sweeps_deck
-from arasnap.rnm import run_ngspice as simulate
+from arasnap.rnm import environment, rotated, run_sweeps, sweeps_deck
+from arasnap.spice import BenchError, crossings, read_wrdata
+from arasnap.spice import run_ngspice as simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 READ_DECK = ROOT / "benches" / "read.sp"
@@ -300,23 +301,10 @@ def cell_node(netlist_text, row, node):
 
 # simulation
 
-def read_columns(path, names):
+def read_columns(path, names, min_rows=4):
     """Columns NAMES of a wrdata file, checked against its header."""
-    try:
-        rows = path.read_text().splitlines()
-        if len(rows) < 2:
-            raise ValueError("no rows under the header")
-        header = rows[0].split()
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError, IndexError) as error:
-        raise BenchError(f"no data in {path}: {error}") from None
-    if [name.lower() for name in header[1:]] != [name.lower() for name in names]:
-        raise BenchError(f"{path} holds {' '.join(header)}, expected the scale and {' '.join(names)}")
-    if table.shape[1] != len(names) + 1 or table.shape[0] < 4:
-        raise BenchError(f"{path} has shape {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path} holds values that are not numbers")
-    return {name: table[:, index + 1] for index, name in enumerate(names)}
+    columns = list(read_wrdata(path, names, min_rows).values())[1:]
+    return dict(zip(names, columns))
 
 
 def grid(x, y, values, where):
@@ -555,13 +543,9 @@ def capacitance_matrix(env):
         "quit", ".endc", ".end", ""])
     simulate(folder, "capacitance", deck, ["charge.dat"])
 
-    table = np.loadtxt(folder / "charge.dat", skiprows=1, ndmin=2)
-    header = (folder / "charge.dat").read_text().split("\n", 1)[0].split()
-    expected = [f"i(v{node})" for node in NODES]
-    if [name.lower() for name in header[1:]] != expected or table.shape[1] != len(NODES) + 1:
-        raise BenchError(f"charge.dat holds {' '.join(header)}, expected time and {' '.join(expected)}")
-    t = table[:, 0] * 1e9
-    currents = table[:, 1:]
+    columns = read_wrdata(folder / "charge.dat", [f"i(v{node})" for node in NODES], min_rows=4)
+    t = columns["time"] * 1e9
+    currents = np.column_stack([columns[f"i(v{node})"] for node in NODES])
 
     def charge(start):
         # charge delivered into each node while it falls, and a little after
@@ -694,19 +678,16 @@ def wordline_edge(env):
         "quit", ".endc", ".end", ""]
     simulate(folder, "timing", "\n".join(lines), ["edge.dat"])
 
-    table = np.loadtxt(folder / "edge.dat", skiprows=1, ndmin=2)
-    if table.ndim != 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
-        raise BenchError("edge.dat is not time, WL15 and SAE")
-    return edge_from(table[:, 0], table[:, 1], table[:, 2], vdd, READ_EDGE_NS * 1e-9)
+    columns = read_wrdata(folder / "edge.dat", ["v(wl15)", "v(sae)"], min_rows=4)
+    return edge_from(columns["time"], columns["v(wl15)"], columns["v(sae)"], vdd, READ_EDGE_NS * 1e-9)
 
 
 def crossing(t, v, level, after):
     """First rising crossing of LEVEL after time AFTER, interpolated."""
-    index = np.flatnonzero((t[:-1] >= after) & (v[:-1] < level) & (v[1:] >= level))
-    if index.size == 0:
+    rising = [time for time, up in crossings(t, v, level, after) if up]
+    if not rising:
         raise BenchError(f"no rising crossing of {level:.3f} V after {after * 1e9:.2f} ns")
-    i = index[0]
-    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    return rising[0]
 
 
 def edge_from(t, wordline, sae, vdd, after):
@@ -899,7 +880,7 @@ def offset_sigma(env, coefficients):
 
     def run(name):
         return [f"tran 5p {OFFSET_STOP_NS}n", f"let split = v(xslice.{AMPLIFIER}oa) - v(xslice.{AMPLIFIER}ob)",
-                f"wrdata {name}.dat split", "destroy all"]
+                "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat split", "destroy all"]
 
     # Under mismatch a sample's own offset would drive the latch out of its linear growth
     # before the 1 mV step is read, so every run starts from the balance point. Values that
@@ -926,10 +907,8 @@ def offset_sigma(env, coefficients):
 
     splits = {}
     for name in names:
-        table = np.loadtxt(folder / f"{name}.dat", ndmin=2)
-        if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
-            raise BenchError(f"{name}.dat is not time and OA minus OB")
-        splits[name] = table
+        columns = read_wrdata(folder / f"{name}.dat", ["split"], min_rows=10)
+        splits[name] = np.column_stack([columns["time"], columns["split"]])
     t = splits["nominal"][:, 0]
 
     def at(name, time):

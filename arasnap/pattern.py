@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from arasnap.spice import BenchError, crossings, read_wrdata
+
 PERIOD = 20e-9
 EDGE = 100e-12
 SUPPLY_RAMP = (5e-9, 45e-9)
@@ -212,33 +214,15 @@ def read_waveform(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise PatternError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != WAVE_COLUMNS:
-            raise PatternError(f"{path}: columns {header}, expected {WAVE_COLUMNS}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise PatternError(f"{path}: unreadable row ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != len(WAVE_COLUMNS):
-        raise PatternError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise PatternError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    try:
+        wave = read_wrdata(path, WAVE_COLUMNS[1:])
+    except BenchError as error:
+        raise PatternError(str(error)) from None
+    if list(wave) != WAVE_COLUMNS:
+        raise PatternError(f"{path}: columns {list(wave)}, expected {WAVE_COLUMNS}")
+    if np.any(np.diff(wave["time"]) <= 0):
         raise PatternError(f"{path}: time does not increase")
-    return {name: data[:, i] for i, name in enumerate(WAVE_COLUMNS)}
-
-
-def crossings(time, signal, level, start, stop):
-    """Every crossing of level between start and stop, as (time, rising)."""
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.interp(t, time, signal)
-    above = v > level
-    found = []
-    for i in np.nonzero(above[1:] != above[:-1])[0]:
-        found.append((t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]), bool(above[i + 1])))
-    return found
+    return wave
 
 
 def check(wave, cycles):

@@ -1,8 +1,6 @@
 """Hold and read noise margins of the bitcell, Seevinck's rotated-coordinate bench."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,16 +8,9 @@ import numpy as np
 
 from arasnap import margins
 from arasnap.loopcut import CELL, OPEN_SUFFIX, open_loop
+from arasnap.spice import BenchError, read_wrdata, run_ngspice
 
 STEP_V = 0.002
-
-FAILURE = re.compile(r"(?mi)^\s*(error\b.*|.*interrupted due to error.*|.*timestep too small.*|"
-                     r".*singular matrix.*|.*no convergence.*|.*unable to find definition.*|"
-                     r".*no such (command|vector|variable).*|undefined parameter.*)$")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def environment():
@@ -77,17 +68,10 @@ def read_table(path, probes=()):
     """Columns U, Q, QB and PROBES of a wrdata file, checked against its header."""
     names = ["v(q)", "v(qb)", *(f"v({node})" for node in probes)]
     try:
-        header = Path(path).read_text().split("\n", 1)[0].split()
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError, IndexError) as error:
+        columns = read_wrdata(path, names, min_rows=10)
+    except BenchError as error:
         raise BenchError(f"no sweep in {path}: {error}") from None
-    if [name.lower() for name in header[1:]] != names:
-        raise BenchError(f"sweep {path} holds {' '.join(header)}, expected the sweep and {' '.join(names)}")
-    if table.shape[1] != len(names) + 1 or table.shape[0] < 10:
-        raise BenchError(f"sweep {path} has shape {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"sweep {path} holds values that are not numbers")
-    return table.T
+    return np.array(list(columns.values()))
 
 
 def rotated(u, q, qb, where="sweep"):
@@ -111,33 +95,6 @@ def rotated(u, q, qb, where="sweep"):
 def read_sweep(path):
     u, q, qb = read_table(path)
     return rotated(u, q, qb, str(path))
-
-
-def run_ngspice(folder, name, deck, outputs=()):
-    """Run DECK with ngspice in FOLDER; return its output, after checking it and each file in OUTPUTS."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_file = folder / f"{name}.sp"
-    deck_file.write_text(deck)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-
-    log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error}") from None
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}; see {log}")
-    failure = FAILURE.search(result.stdout)
-    if failure:
-        raise BenchError(f"{name}: ngspice reported '{failure[0].strip()}'; see {log}")
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise BenchError(f"{name}: ngspice wrote no {output}; see {log}")
-    return result.stdout
 
 
 def run_sweeps(folder, name, deck, sweep_names, probes=()):

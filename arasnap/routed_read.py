@@ -7,12 +7,12 @@ arasnap.wlen_tap. Prints Q7 after each read and the WLEN margin after the last p
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from arasnap.wlen_tap import FAILURE, TapError, edge_timing, parse_point, read_table
+from arasnap.spice import BenchError, kit_spiceinit, read_wrdata, run_ngspice
+from arasnap.wlen_tap import edge_timing, parse_point
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/routed_read.sp"
@@ -32,23 +32,16 @@ def run_point(ctrl, folder, point):
     work = (Path(folder) / name).resolve()
     work.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    (work / ".spiceinit").write_text(
-        f"osdi '{pdk}/libs.tech/ngspice/osdi/psp103.osdi'\nset num_threads=1\n")
+    kit_spiceinit(work)
     (work / "macro.sp").write_text(macro_text(ctrl))
     title, body = DECK.read_text().split("\n", 1)
     body = body.replace(".include ../cells/arasnap.sp", f".include {work / 'macro.sp'}")
     header = [f".lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}",
               f".include {pdk}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
               f".param vdd={vdd}", f".temp {temp}"]
-    (work / "routed_read.sp").write_text("\n".join([title] + header + [body]))
-    run = subprocess.run(["ngspice", "-b", "routed_read.sp"], cwd=work, capture_output=True, text=True,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = run.stdout + run.stderr
-    (work / "ngspice.log").write_text(log)
-    if run.returncode != 0 or FAILURE.search(log):
-        raise TapError(f"{name}: ngspice failed, see {work / 'ngspice.log'}")
+    run_ngspice(work, "routed_read", "\n".join([title] + header + [body]), ["routed_read.dat"])
 
-    table = read_table(work / "routed_read.dat")
+    table = read_wrdata(work / "routed_read.dat")
     table = {re.sub(r"^v\(xmacro\.(xcore\.)?", "v(", key): value for key, value in table.items()}
     results = []
     for edge_ns, label, expected in READS:
@@ -72,7 +65,7 @@ def main(argv=None):
         for job in [pool.submit(run_point, args.ctrl, args.out, p) for p in points]:
             try:
                 name, results = job.result()
-            except TapError as error:
+            except BenchError as error:
                 print(error, file=sys.stderr)
                 failed = True
                 continue

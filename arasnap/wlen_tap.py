@@ -7,12 +7,11 @@ with POINT as PROCESS,VDD,TEMP (for example ss,1.08,-40). Runs two points at a t
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
+from arasnap.spice import BenchError, crossings, kit_spiceinit, read_wrdata, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/wlen_tap.sp"
@@ -28,35 +27,8 @@ ADDRESS = [f"v(ra{k})" for k in range(4)]
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 POINTS = [(process, vdd, temp) for process in CORNERS for vdd in (1.08, 1.32) for temp in (-40, 85)]
 
-FAILURE = re.compile(r"(?mi)^\s*(error\b.*|.*timestep too small.*|.*singular matrix.*|"
-                     r".*no convergence.*|.*unable to find definition.*|.*no such vector.*)$")
-
-
-class TapError(RuntimeError):
+class TapError(BenchError):
     pass
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 3:
-        raise TapError(f"{path}: no data")
-    names = lines[0].split()
-    try:
-        rows = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise TapError(f"{path}: unreadable row ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise TapError(f"{path}: {len(names)} names against rows of other length")
-    return {name: rows[:, i] for i, name in enumerate(names)}
-
-
-def crossings(t, v, level):
-    """Times where v crosses level, linearly interpolated, with +1 rising and -1 falling."""
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-    return times, np.where(above[index + 1], 1, -1)
 
 
 def edge_timing(table, edge_s, vdd):
@@ -65,19 +37,16 @@ def edge_timing(table, edge_s, vdd):
     half = vdd / 2
     stop = edge_s + WINDOW_NS * 1e-9
 
-    def inside(name, want=None):
-        times, signs = crossings(t, table[name], half)
-        keep = (times > edge_s - 2e-9) & (times < stop)
-        if want is not None:
-            keep &= signs == want
-        return times[keep]
+    def inside(name, rising=None):
+        return [time for time, up in crossings(t, table[name], half, edge_s - 2e-9, stop)
+                if rising is None or up == rising]
 
-    clock = inside("v(clk)", +1)
+    clock = inside("v(clk)", True)
     if len(clock) != 1:
         raise TapError(f"CLK crosses {len(clock)} times rising near {edge_s * 1e9:.0f} ns")
     t_clk = clock[0]
 
-    wlen = [x for x in inside("v(wlen)", +1) if x > t_clk]
+    wlen = [x for x in inside("v(wlen)", True) if x > t_clk]
     if not wlen:
         raise TapError(f"WLEN does not rise after the edge at {edge_s * 1e9:.0f} ns")
 
@@ -125,17 +94,9 @@ def run_point(ctrl, folder, point):
     name = f"{process}_{vdd:.2f}V_{temp}C".replace("-", "m")
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-    (work / ".spiceinit").write_text(f"osdi '{osdi}'\nset num_threads=1\n")
-    (work / "wlen_tap.sp").write_text(deck_text(ctrl, process, vdd, temp))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "wlen_tap.sp"], cwd=work, env=env,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (work / "ngspice.log").write_text(log)
-    if run.returncode != 0 or FAILURE.search(log):
-        raise TapError(f"{name}: ngspice failed, see {work / 'ngspice.log'}")
-    return name, margins(read_table(work / "wlen_tap.dat"), vdd)
+    kit_spiceinit(work)
+    run_ngspice(work, "wlen_tap", deck_text(ctrl, process, vdd, temp), ["wlen_tap.dat"])
+    return name, margins(read_wrdata(work / "wlen_tap.dat"), vdd)
 
 
 def parse_point(text):
@@ -160,7 +121,7 @@ def main(argv=None):
         for job in jobs:
             try:
                 name, results = job.result()
-            except TapError as error:
+            except BenchError as error:
                 print(f"{error}", file=sys.stderr)
                 failed = True
                 continue

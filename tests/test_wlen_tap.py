@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from arasnap import wlen_tap
+from arasnap import spice, wlen_tap
 
 VDD = 1.0
 
@@ -58,8 +58,8 @@ def test_falling_clock_is_not_the_edge():
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "bad.dat"
     path.write_text("time v(clk)\n0 0\n1e-9 abc\n2e-9 1\n")
-    with pytest.raises(wlen_tap.TapError):
-        wlen_tap.read_table(path)
+    with pytest.raises(spice.BenchError):
+        spice.read_wrdata(path)
     path.write_text("time v(clk)\n")
-    with pytest.raises(wlen_tap.TapError):
-        wlen_tap.read_table(path)
+    with pytest.raises(spice.BenchError):
+        spice.read_wrdata(path)

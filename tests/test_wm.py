@@ -73,7 +73,7 @@ def test_cut_off_sweep_fails(tmp_path):
     rows = (CASES / "wm_read.dat").read_text().splitlines()
     path = tmp_path / "read.dat"
     path.write_text("\n".join(rows[:6]) + "\n")
-    with pytest.raises(BenchError, match="shape"):
+    with pytest.raises(BenchError, match="at least 10"):
         read_sweep(path)
 
 
