@@ -226,11 +226,13 @@ def read_waveform(path):
 
 
 def check(wave, cycles):
-    """Bit errors over every checked read and the slowest clock-to-Q.
+    """Bit errors over every checked read, every write and idle cycle, and the slowest clock-to-Q.
 
     A checked bit is an error unless Q crossed VDD/2 towards the written value after the
     clock edge of its read and sits beyond 10 % of either rail at the sample. The access
-    is taken at the last crossing, so an early glitch does not shorten it.
+    is taken at the last crossing, so an early glitch does not shorten it. Through a write
+    or an idle cycle, from its clock edge to the next, every bit of Q must stay beyond 10 %
+    of the rail that it held at the edge (the idle cycles up to their sample time).
     """
     unmoved = unmoved_bits(cycles)
     if unmoved:
@@ -238,9 +240,9 @@ def check(wave, cycles):
         raise PatternError(f"cycle {index} reads q{bit} after a read that left the same value, so Q need not move")
 
     time = wave["time"]
-    needed = edge_time(len(cycles))
+    needed = edge_time(len(cycles) + SETTLE_CYCLES) - SAMPLE_LEAD
     if time[-1] < needed:
-        raise PatternError(f"waveform ends at {time[-1]:.3e} s, before the last read at {needed:.3e} s")
+        raise PatternError(f"waveform ends at {time[-1]:.3e} s, before the end of the last cycle at {needed:.3e} s")
 
     def level_at(name, when):
         return float(np.interp(when, time, wave[name]))
@@ -283,6 +285,29 @@ def check(wave, cycles):
                 misses.append(f"{where}{bit} did not move in its cycle, wrote {expected}")
             else:
                 access.append(moves[-1][0] - edge)
+    # writes and idle cycles
+    for index in range(len(cycles) + SETTLE_CYCLES):
+        if index < len(cycles) and not cycles[index].write:
+            continue
+        # the idle cycles are the last of the run, so they are read up to the sample time
+        kind = "write" if index < len(cycles) else "idle"
+        start, stop = edge_time(index), edge_time(index + 1) - (SAMPLE_LEAD if kind == "idle" else 0)
+        inside = (time > start) & (time < stop)
+        for bit in range(BITS):
+            name = f"v(q{bit})"
+            levels = np.concatenate(([level_at(name, start)], wave[name][inside], [level_at(name, stop)]))
+            held = levels[0]
+            if held > HIGH * vdd:
+                moved = levels.min() <= HIGH * vdd
+            elif held < LOW * vdd:
+                moved = levels.max() >= LOW * vdd
+            else:
+                moved = True
+            if moved:
+                errors += 1
+                misses.append(f"cycle {index} ({kind}) q{bit} did not hold: {held:.3f} V at the edge, "
+                              f"{levels.min():.3f} to {levels.max():.3f} V in the cycle")
+
     if not access:
         raise PatternError("no read moved Q, so the access time is unknown")
     return errors, max(access), misses

@@ -63,7 +63,7 @@ def build_wave(cycles, events):
 
     knots = {t for t, _ in clock} | {t for points in outputs.values() for t, _ in points}
     # on a 0.1 ps grid, so that no two rows share a time once written to a file
-    time = np.unique(np.round(np.concatenate((np.arange(0.0, end, 1e-9), [k for k in knots if k <= end])), 13))
+    time = np.unique(np.round(np.concatenate((np.arange(0.0, end, 1e-9), [end], [k for k in knots if k <= end])), 13))
 
     def sample(points):
         return np.interp(time, [t for t, _ in points], [v for _, v in points])
@@ -480,3 +480,114 @@ def test_dead_supply_fails():
     wave["v(vdd)"] = np.zeros_like(wave["v(vdd)"])
     with pytest.raises(PatternError, match="supply"):
         pattern.check(wave, cycles)
+
+
+# Q holds through writes and idle cycles
+
+def with_pulse(wave, bit, start, length, level):
+    """WAVE with q<bit> forced to LEVEL from START for LENGTH, on its own breakpoints."""
+    time = wave["time"]
+    edges = np.array([start - 50e-12, start, start + length, start + length + 50e-12])
+    merged = np.unique(np.concatenate((time, edges)))
+    out = {name: np.interp(merged, time, values) for name, values in wave.items()}
+    out["time"] = merged
+    inside = (merged >= start) & (merged <= start + length)
+    out[f"v(q{bit})"] = np.where(inside, level, out[f"v(q{bit})"])
+    return out
+
+
+def write_after_read(cycles):
+    return next(i for i in range(1, len(cycles)) if cycles[i].write and not cycles[i - 1].write)
+
+
+@pytest.mark.parametrize("bit", [0, BITS - 1])
+def test_q_swinging_in_a_write_cycle_is_an_error(bit):
+    cycles = pattern.pattern_cycles()
+    index = write_after_read(cycles)
+    wave = ideal_wave(cycles, 2e-9)
+    held = np.interp(pattern.edge_time(index), wave["time"], wave[f"v(q{bit})"])
+    swung = with_pulse(wave, bit, pattern.edge_time(index) + 5e-9, 3e-9, VDD - held)
+    errors, _, misses = pattern.check(swung, cycles)
+    assert errors == 1, misses
+    assert misses[0].startswith(f"cycle {index} (write) q{bit} did not hold")
+
+
+@pytest.mark.parametrize("high", [True, False])
+@pytest.mark.parametrize("step, counted", [(0.05, False), (0.15, True)])
+def test_q_moving_inside_its_band_holds(high, step, counted):
+    # bit 7 is the only real bit of the column reads; the checkerboard alternates it
+    cycles = pattern.pattern_cycles()
+    wave = ideal_wave(cycles, 2e-9)
+    index = next(i for i in range(1, len(cycles)) if cycles[i].write and not cycles[i - 1].write
+                 and (np.interp(pattern.edge_time(i), wave["time"], wave["v(q7)"]) > VDD / 2) == high)
+    level = VDD * (1 - step) if high else VDD * step
+    errors, _, misses = pattern.check(with_pulse(wave, 7, pattern.edge_time(index) + 5e-9, 3e-9, level), cycles)
+    assert errors == int(counted), misses
+
+
+def test_q_moving_in_the_idle_cycle_is_an_error():
+    cycles = pattern.pattern_cycles()
+    wave = ideal_wave(cycles, 2e-9)
+    errors, _, misses = pattern.check(with_pulse(wave, 3, pattern.edge_time(len(cycles)) + 8e-9, 1e-9, VDD / 2),
+                                      cycles)
+    assert errors == 1
+    assert misses[0].startswith(f"cycle {len(cycles)} (idle) q3 did not hold")
+
+
+def test_q_at_mid_rail_entering_a_write_is_an_error():
+    cycles = pattern.pattern_cycles()
+    index = write_after_read(cycles)
+    wave = ideal_wave(cycles, 2e-9)
+    start = pattern.edge_time(index) - 1e-9
+    wave = with_pulse(wave, 5, start, pattern.edge_time(index + 1) - start, 0.5 * VDD)
+    errors, _, misses = pattern.check(wave, cycles)
+    assert any(line.startswith(f"cycle {index} (write) q5") for line in misses), misses
+
+
+def test_run_that_stops_in_the_idle_cycle_fails():
+    cycles = pattern.pattern_cycles()
+    wave = ideal_wave(cycles, 2e-9)
+    keep = wave["time"] < pattern.edge_time(len(cycles)) + 10e-9
+    with pytest.raises(PatternError, match="ends at"):
+        pattern.check({name: values[keep] for name, values in wave.items()}, cycles)
+
+
+# stimulus levels of the unequal word, against literals
+
+def levels_at_edge(found, index):
+    edge = pattern.edge_time(index)
+    return {name: int(np.interp(edge, [t for t, _ in found[name.lower()]], [v for _, v in found[name.lower()]]))
+            for name in pattern.INPUTS}
+
+
+def test_unequal_word_and_its_address_on_the_stimulus():
+    cycles = pattern.pattern_cycles()
+    found = sources(pattern.stimulus(cycles))
+    writes = [i for i in range(69, len(cycles)) if cycles[i].write]
+    assert [cycles[i].address for i in writes] == [30, 31]
+    # address 30 = 11110, 0x55 = 01010101 (D7 first); address 31 = 11111, 0xAA
+    expected = [
+        {"CE": 1, "WE": 1, "A4": 1, "A3": 1, "A2": 1, "A1": 1, "A0": 0,
+         "D7": 0, "D6": 1, "D5": 0, "D4": 1, "D3": 0, "D2": 1, "D1": 0, "D0": 1},
+        {"CE": 1, "WE": 1, "A4": 1, "A3": 1, "A2": 1, "A1": 1, "A0": 1,
+         "D7": 1, "D6": 0, "D5": 1, "D4": 0, "D3": 1, "D2": 0, "D1": 1, "D0": 0},
+    ]
+    for index, levels in zip(writes, expected):
+        assert levels_at_edge(found, index) == levels, index
+
+
+def test_read_after_row_14_on_the_stimulus():
+    # address 29 = 11101 then 31 = 11111, both reads with D held low
+    cycles = pattern.pattern_cycles()
+    found = sources(pattern.stimulus(cycles))
+    index = next(i for i in range(69, len(cycles) - 1) if cycles[i].address == 29)
+    low_data = {f"D{bit}": 0 for bit in range(BITS)}
+    assert levels_at_edge(found, index) == {"CE": 1, "WE": 0, "A4": 1, "A3": 1, "A2": 1, "A1": 0, "A0": 1, **low_data}
+    assert levels_at_edge(found, index + 1) == {"CE": 1, "WE": 0, "A4": 1, "A3": 1, "A2": 1, "A1": 1, "A0": 1,
+                                                **low_data}
+
+
+def test_inputs_fall_idle_after_the_last_cycle():
+    cycles = pattern.pattern_cycles()
+    found = sources(pattern.stimulus(cycles))
+    assert set(levels_at_edge(found, len(cycles)).values()) == {0}
