@@ -59,13 +59,16 @@ def grid_rows(results):
     for (corner, vdd, temp), (status, output, runs) in results.items():
         values = next(iter(runs.values()), {})
         if "dv_model_mv" in values:
-            rows.append([corner, f"{vdd:g}", f"{temp:g}", f"{values['dv_model_mv']:.1f}",
-                         f"{values.get('dv_transistor_mv', float('nan')):.1f}",
+            rows.append([corner, f"{vdd:g}", f"{temp:g}",
+                         f"{values.get('dv_bl_model_mv', float('nan')):.1f}",
+                         f"{values.get('dv_bl_transistor_mv', float('nan')):.1f}",
                          f"{values.get('dv_error_pct', float('nan')):.2f}",
+                         f"{values['dv_model_mv']:.1f}",
+                         f"{values.get('dv_transistor_mv', float('nan')):.1f}",
                          f"{values.get('fail_per_bit', float('nan')):.3g}",
                          f"{values.get('model_cpu_s', float('nan')):.0f}"])
         else:
-            rows.append([corner, f"{vdd:g}", f"{temp:g}", "failed", "", "", failure(output, status), ""])
+            rows.append([corner, f"{vdd:g}", f"{temp:g}", "failed", "", "", "", "", failure(output, status), ""])
     return rows
 
 
@@ -98,11 +101,12 @@ def document(grid, sample_run, invocation, vdds, temps, reuse=False, note=""):
         "",
         "The error-budget model (arasnap/model.py) was run at each corner over the supply and",
         "temperature points below, each run with its own block simulations and its own transistor",
-        "read of cell (15, 15) on the extracted slice. dv is the data-line differential at SAE,",
-        "the error is the model's against the transistors, and fail_per_bit combines the sense",
-        "margin, both read lobes and both write directions, each with its sigma linearised in the",
-        "kit's threshold mismatch. The CPU time is that of one model run. A failed run is listed",
-        "with the last error it printed.",
+        "read of cell (15, 15) on the extracted slice. BL is the bitline differential at SAE, and",
+        "the error is the model's against the transistors on it. DL is the data-line differential",
+        "that the sense amplifier sees. fail_per_bit combines the sense margin, both read lobes",
+        "and both write directions, each with its sigma linearised in the kit's threshold",
+        "mismatch. The CPU time is that of one model run. A failed run is listed with the last",
+        "error it printed.",
         "",
         f"The records were made by ``{invocation}``, which ran ``signoff sim {CONFIG} model --corner",
         "CORNER --at vdd=V --at temp=T`` for each point"
@@ -113,8 +117,8 @@ def document(grid, sample_run, invocation, vdds, temps, reuse=False, note=""):
     ]
     if note:
         lines += [textwrap.fill(note, 95), ""]
-    lines += table(["corner", "VDD (V)", "T (C)", "dv model (mV)", "dv transistor (mV)", "error (%)",
-                    "fail_per_bit", "CPU (s)"], grid_rows(grid))
+    lines += table(["corner", "VDD (V)", "T (C)", "BL model (mV)", "BL transistor (mV)", "error (%)",
+                    "DL model (mV)", "DL transistor (mV)", "fail_per_bit", "CPU (s)"], grid_rows(grid))
     if sample_run:
         corner, samples, status, output, runs = sample_run
         nominal = runs.get(corner, {})
