@@ -1,4 +1,4 @@
-"""Read error budget of cell (15, 15): the data-line differential at SAE and the failure rate a bit."""
+"""Read error budget of cell (15, 15): the bitline and data-line differentials at SAE and the failure rate a bit."""
 
 import os
 import re
@@ -544,8 +544,17 @@ def capacitance_matrix(env):
     simulate(folder, "capacitance", deck, ["charge.dat"])
 
     columns = read_wrdata(folder / "charge.dat", [f"i(v{node})" for node in NODES], min_rows=4)
-    t = columns["time"] * 1e9
-    currents = np.column_stack([columns[f"i(v{node})"] for node in NODES])
+    return capacitance_from(columns["time"], np.column_stack([columns[f"i(v{node})"] for node in NODES]),
+                            windows)
+
+
+def capacitance_from(time, currents, windows):
+    """The Maxwell matrix and the legs' channel from the source currents of the capacitance run.
+
+    CURRENTS has a column a node of NODES. WINDOWS are the ramp starts in ns, one a node
+    with the legs off and then one a side with its leg on.
+    """
+    t = time * 1e9
 
     def charge(start):
         # charge delivered into each node while it falls, and a little after
@@ -909,6 +918,15 @@ def offset_sigma(env, coefficients):
     for name in names:
         columns = read_wrdata(folder / f"{name}.dat", ["split"], min_rows=10)
         splits[name] = np.column_stack([columns["time"], columns["split"]])
+    return offset_from(splits, groups, coefficients), len(groups)
+
+
+def offset_from(splits, groups, coefficients):
+    """Offset sigma from OA minus OB of the balanced run, the 1 mV input step and each group's 1 mV shift.
+
+    SPLITS holds time and OA minus OB by run name (nominal, input, device0, ...), GROUPS the
+    fingers of each shifted device in the same order.
+    """
     t = splits["nominal"][:, 0]
 
     def at(name, time):
@@ -929,84 +947,121 @@ def offset_sigma(env, coefficients):
         total = sum(width(device) for device in group)
         variance += sum((per_volt * width(device) / total * vth_sigma(device, coefficients)) ** 2
                         for device in group)
-    return float(np.sqrt(variance)), len(groups)
+    return float(np.sqrt(variance))
 
 
 # figures
 
-def main():
-    started = time.process_time()
-    try:
-        env = environment()
-        vdd = env["vdd"]
-        coefficients = kit_mismatch(os.environ.get("PDK_ROOT", "/opt/pdk"))
-        i_read, i_high, shifted_read, cell_sigmas = cell_currents(env, coefficients)
-        i_leg = leg_current(env)
-        capacitance, channel = capacitance_matrix(env)
-        levels = precharge_level(env)
-        edge = wordline_edge(env)
-        read = transistor_read(env)
-        lobes, lobe_sigmas = read_margin_sensitivity(env, coefficients)
-        write, write_sigmas = write_margin_sensitivity(env, coefficients)
-        offset, offset_devices = offset_sigma(env, coefficients)
+@dataclass
+class Blocks:
+    """What the block runs of one corner give the budget."""
+    vdd: float
+    i_read: Table2D
+    i_high: Table2D
+    shifted_read: dict
+    cell_sigmas: dict
+    i_leg: Table2D
+    capacitance: np.ndarray
+    channel: dict
+    levels: np.ndarray
+    edge: Edge
+    read: dict
+    lobes: np.ndarray
+    lobe_sigmas: np.ndarray
+    write: np.ndarray
+    write_sigmas: np.ndarray
+    offset: float
+    offset_devices: int
 
-        network = ReadNetwork(capacitance, i_read, i_high, i_leg, vdd)
-        lines = differential_at_sae(network, edge, levels)
-        dv_model = lines["dl"] - lines["dlb"]
-        dv_transistor = read["dv_sae_mv"] * 1e-3
-        if not dv_transistor > 0:
-            raise BenchError(f"the transistor read gives {dv_transistor * 1e3:.1f} mV at SAE")
 
-        # Linearised in threshold mismatch alone: the differential in cell 15's six devices,
-        # through its read current; the sense offset in the amplifier's devices; the read lobes
-        # in the bitcell's and the write margins in cell 15's. The kit's mobility, width and
-        # length draws and every other block's devices are left out.
-        sensitivities, sigmas = [], []
-        for name, table in shifted_read.items():
-            moved = differential_at_sae(ReadNetwork(capacitance, table, i_high, i_leg, vdd), edge, levels)
-            sensitivities.append((moved["dl"] - moved["dlb"] - dv_model) / SHIFT_V)
-            sigmas.append(cell_sigmas[name])
-        sigma_dv = sigma_from(sensitivities, sigmas)
-        sigma_sense = float(np.hypot(sigma_dv, offset))
-        fail = failure_rate([(dv_model, sigma_sense),
-                             *zip(lobes, lobe_sigmas), *zip(write, write_sigmas)])
-    except (BenchError, ValueError, OSError, LoopCutError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
+def run_blocks(env):
+    coefficients = kit_mismatch(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    i_read, i_high, shifted_read, cell_sigmas = cell_currents(env, coefficients)
+    i_leg = leg_current(env)
+    capacitance, channel = capacitance_matrix(env)
+    levels = precharge_level(env)
+    edge = wordline_edge(env)
+    read = transistor_read(env)
+    lobes, lobe_sigmas = read_margin_sensitivity(env, coefficients)
+    write, write_sigmas = write_margin_sensitivity(env, coefficients)
+    offset, offset_devices = offset_sigma(env, coefficients)
+    return Blocks(env["vdd"], i_read, i_high, shifted_read, cell_sigmas, i_leg, capacitance, channel, levels,
+                  edge, read, lobes, lobe_sigmas, write, write_sigmas, offset, offset_devices)
 
-    figures = {
+
+def budget(blocks):
+    """The model's figures from the block results of one corner."""
+    vdd = blocks.vdd
+    capacitance = blocks.capacitance
+    network = ReadNetwork(capacitance, blocks.i_read, blocks.i_high, blocks.i_leg, vdd)
+    lines = differential_at_sae(network, blocks.edge, blocks.levels)
+    dv_model = lines["dl"] - lines["dlb"]
+    dv_bl_model = lines["bl"] - lines["blb"]
+    dv_transistor = blocks.read["dv_sae_mv"] * 1e-3
+    dv_bl_transistor = blocks.read["dv_bl_mv"] * 1e-3
+    if not (dv_transistor > 0 and dv_bl_transistor > 0):
+        raise BenchError(f"the transistor read gives {dv_bl_transistor * 1e3:.1f} mV on the bitlines and "
+                         f"{dv_transistor * 1e3:.1f} mV on the data lines at SAE")
+
+    # Linearised in threshold mismatch alone: the differential in cell 15's six devices,
+    # through its read current; the sense offset in the amplifier's devices; the read lobes
+    # in the bitcell's and the write margins in cell 15's. The kit's mobility, width and
+    # length draws and every other block's devices are left out.
+    sensitivities, sigmas = [], []
+    for name, table in blocks.shifted_read.items():
+        moved = differential_at_sae(ReadNetwork(capacitance, table, blocks.i_high, blocks.i_leg, vdd),
+                                    blocks.edge, blocks.levels)
+        sensitivities.append((moved["dl"] - moved["dlb"] - dv_model) / SHIFT_V)
+        sigmas.append(blocks.cell_sigmas[name])
+    sigma_dv = sigma_from(sensitivities, sigmas)
+    sigma_sense = float(np.hypot(sigma_dv, blocks.offset))
+    fail = failure_rate([(dv_model, sigma_sense),
+                         *zip(blocks.lobes, blocks.lobe_sigmas), *zip(blocks.write, blocks.write_sigmas)])
+
+    # the agreement is judged on the bitlines; the data lines, which the amplifier sees, are printed beside
+    return {
         "dv_model_mv": dv_model * 1e3,
         "dv_transistor_mv": dv_transistor * 1e3,
-        "dv_error_pct": 100 * abs(dv_model - dv_transistor) / dv_transistor,
-        "dv_bl_model_mv": (lines["bl"] - lines["blb"]) * 1e3,
-        "dv_bl_transistor_mv": read["dv_bl_mv"],
-        "i_read_ua": i_read(vdd, vdd) * 1e6,
-        "i_leak_na": UNSELECTED * i_read(0.0, vdd) * 1e9,
+        "dv_dl_error_pct": 100 * abs(dv_model - dv_transistor) / dv_transistor,
+        "dv_bl_model_mv": dv_bl_model * 1e3,
+        "dv_bl_transistor_mv": dv_bl_transistor * 1e3,
+        "dv_error_pct": 100 * abs(dv_bl_model - dv_bl_transistor) / dv_bl_transistor,
+        "i_read_ua": blocks.i_read(vdd, vdd) * 1e6,
+        "i_leak_na": UNSELECTED * blocks.i_read(0.0, vdd) * 1e9,
         "c_bl_ff": capacitance[0, 0] * 1e15,
         "c_blb_ff": capacitance[1, 1] * 1e15,
         "c_dl_ff": capacitance[2, 2] * 1e15,
         "c_dlb_ff": capacitance[3, 3] * 1e15,
         "c_dl_bl14_ff": -capacitance[2, 4] * 1e15,
-        "c_leg_channel_ff": channel["bl"] * 1e15,
-        "r_leg_ohm": leg_resistance(i_leg, vdd),
-        "v_precharge_bl_mv": (levels[0] - vdd) * 1e3,
-        "v_precharge_dl_mv": (levels[2] - vdd) * 1e3,
-        "t_dev_ps": edge.t_dev * 1e12,
-        "t_dev_transistor_ps": read["wl_to_sae_ns"] * 1e3,
+        "c_leg_channel_ff": blocks.channel["bl"] * 1e15,
+        "r_leg_ohm": leg_resistance(blocks.i_leg, vdd),
+        "v_precharge_bl_mv": (blocks.levels[0] - vdd) * 1e3,
+        "v_precharge_dl_mv": (blocks.levels[2] - vdd) * 1e3,
+        "t_dev_ps": blocks.edge.t_dev * 1e12,
+        "t_dev_transistor_ps": blocks.read["wl_to_sae_ns"] * 1e3,
         "sigma_dv_mv": sigma_dv * 1e3,
-        "sigma_offset_mv": offset * 1e3,
-        "offset_devices": offset_devices,
-        "rnm_lobe1_mv": lobes[0] * 1e3,
-        "rnm_lobe2_mv": lobes[1] * 1e3,
-        "sigma_rnm_lobe1_mv": lobe_sigmas[0] * 1e3,
-        "sigma_rnm_lobe2_mv": lobe_sigmas[1] * 1e3,
-        "wm_q0_mv": write[0] * 1e3,
-        "wm_q1_mv": write[1] * 1e3,
-        "sigma_wm_q0_mv": write_sigmas[0] * 1e3,
-        "sigma_wm_q1_mv": write_sigmas[1] * 1e3,
+        "sigma_offset_mv": blocks.offset * 1e3,
+        "offset_devices": blocks.offset_devices,
+        "rnm_lobe1_mv": blocks.lobes[0] * 1e3,
+        "rnm_lobe2_mv": blocks.lobes[1] * 1e3,
+        "sigma_rnm_lobe1_mv": blocks.lobe_sigmas[0] * 1e3,
+        "sigma_rnm_lobe2_mv": blocks.lobe_sigmas[1] * 1e3,
+        "wm_q0_mv": blocks.write[0] * 1e3,
+        "wm_q1_mv": blocks.write[1] * 1e3,
+        "sigma_wm_q0_mv": blocks.write_sigmas[0] * 1e3,
+        "sigma_wm_q1_mv": blocks.write_sigmas[1] * 1e3,
         "fail_per_bit": fail,
-        "model_cpu_s": time.process_time() - started + children_cpu(),
     }
+
+
+def main():
+    started = time.process_time()
+    try:
+        figures = budget(run_blocks(environment()))
+    except (BenchError, ValueError, OSError, LoopCutError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    figures["model_cpu_s"] = time.process_time() - started + children_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,3 +1,6 @@
+import json
+import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -274,3 +277,213 @@ def test_fingers_group_whichever_way_drain_and_source_are_named():
              "X4 xsa_tail dl xsa_dn VDD sg13_lv_pmos w=1u l=0.2u"]
     groups = model.parallel_groups([model.parse_device(line) for line in lines])
     assert sorted(sorted(device.name for device in group) for group in groups) == [["X1", "X2"], ["X3"], ["X4"]]
+
+
+# kit mismatch coefficients, read back against the kit's mismatch library
+
+def test_kit_mismatch_matches_the_kit_file():
+    # sg13g2_moslv_mismatch.lib: delvto_mm 0.0039 (NMOS) and 0.0022 (PMOS), in V um
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set")
+    coefficients = model.kit_mismatch(pdk_root)
+    assert coefficients["n"] == pytest.approx(3.9e-9, rel=1e-6)
+    assert coefficients["p"] == pytest.approx(2.2e-9, rel=1e-6)
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(BenchError, match="not readable"):
+        model.kit_mismatch(tmp_path / "nokit")
+
+
+def test_kit_file_without_the_coefficient_fails(tmp_path):
+    library = tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+    with pytest.raises(BenchError, match="pmos_delvto_mm"):
+        model.kit_mismatch(tmp_path)
+
+
+# capacitance run, from source currents of a known matrix
+
+def ramp_currents(time, capacitance, windows, channels):
+    """Source currents of the capacitance run for a Maxwell matrix and a channel a side."""
+    slope = -model.RAMP_V / (model.RAMP_NS * 1e-9)
+    t = time * 1e9
+    rates = np.zeros((time.size, len(model.NODES)))
+    for node, start in enumerate(windows[:len(model.NODES)]):
+        rates[(t >= start) & (t < start + model.RAMP_NS), node] = slope
+    sides = [(0, 2), (1, 3)]
+    extra = np.zeros_like(rates)
+    for (bitline, dataline), start, channel in zip(sides, windows[len(model.NODES):], channels):
+        falling = (t >= start) & (t < start + model.RAMP_NS)
+        rates[falling, bitline] = rates[falling, dataline] = slope
+        extra[falling, bitline] = extra[falling, dataline] = channel / 2 * slope
+    # the charge into a node is minus the integral of its source current
+    return -(rates @ capacitance.T + extra)
+
+
+def test_capacitance_matrix_and_leg_channel_known_answer():
+    coupling = {(0, 2): 0.4, (1, 3): 0.4, (2, 4): 0.9, (3, 5): 0.2, (0, 1): 0.3}
+    capacitance = np.diag([16.4, 16.3, 25.3, 25.1, 16.2, 16.5]) * 1e-15
+    for (i, j), value in coupling.items():
+        capacitance[i, j] = capacitance[j, i] = -value * 1e-15
+    _, windows = model.line_sources(1.2)
+    time = np.arange(0, windows[-1] + model.WINDOW_NS, 0.002) * 1e-9
+    matrix, channel = model.capacitance_from(time, ramp_currents(time, capacitance, windows, [0.8e-15, 0.6e-15]),
+                                             windows)
+    expected = capacitance.copy()
+    expected[0, 0] += 0.4e-15
+    expected[2, 2] += 0.4e-15
+    expected[1, 1] += 0.3e-15
+    expected[3, 3] += 0.3e-15
+    assert channel["bl"] == pytest.approx(0.8e-15, rel=2e-3)
+    assert channel["blb"] == pytest.approx(0.6e-15, rel=2e-3)
+    assert matrix == pytest.approx(expected, abs=2e-18)
+
+
+def test_capacitance_run_with_a_dead_node_fails():
+    _, windows = model.line_sources(1.2)
+    time = np.arange(0, windows[-1] + model.WINDOW_NS, 0.002) * 1e-9
+    currents = ramp_currents(time, np.diag([16e-15] * 6), windows, [0.0, 0.0])
+    currents[:, 3] = 0.0
+    with pytest.raises(BenchError, match="not positive"):
+        model.capacitance_from(time, currents, windows)
+
+
+# offset from the latch's linear growth
+
+def offset_splits(per_volt):
+    """OA minus OB growing as 10 exp(t / 1 ns) times the input, for a 1 mV step and 1 mV shifts."""
+    t = np.linspace(0, 6e-9, 601)
+    growth = 10 * np.exp(t / 1e-9)
+    splits = {"nominal": np.column_stack([t, 0 * t]), "input": np.column_stack([t, growth * 1e-3])}
+    for index, value in enumerate(per_volt):
+        splits[f"device{index}"] = np.column_stack([t, growth * value * 1e-3])
+    return splits
+
+
+def test_offset_sigma_known_answer():
+    # The step is read where the growth is 20, so a gain of 20 V/V. An NMOS of two fingers
+    # (1 and 3 um by 0.5 um) moves the offset by 0.8 V/V, shared 1:3, and a PMOS of 2 um by
+    # 0.5 um by -1.3 V/V: 0.8 x 0.25 x 5.515 mV, 0.8 x 0.75 x 3.184 mV and 1.3 x 2.2 mV.
+    lines = ["XA1 oa dl tail VSS sg13_lv_nmos w=1u l=0.5u", "XA2 tail dl oa VSS sg13_lv_nmos w=3u l=0.5u",
+             "XP ob oa top VDD sg13_lv_pmos w=2u l=0.5u"]
+    groups = model.parallel_groups([model.parse_device(line) for line in lines])
+    assert [len(group) for group in groups] == [2, 1]
+    coefficients = {"n": 3.9e-9, "p": 2.2e-9}
+    sigma = model.offset_from(offset_splits([0.8, -1.3]), groups, coefficients)
+    expected = np.sqrt((0.8 * 0.25 * 3.9e-3 / np.sqrt(0.5)) ** 2 + (0.8 * 0.75 * 3.9e-3 / np.sqrt(1.5)) ** 2
+                       + (1.3 * 2.2e-3) ** 2)
+    assert expected == pytest.approx(3.612e-3, rel=1e-3)
+    assert sigma == pytest.approx(expected, rel=1e-3)
+
+
+def test_offset_step_that_never_grows_fails():
+    splits = offset_splits([0.5])
+    splits["input"][:, 1] = 1e-3
+    device = model.parse_device("XA oa dl tail VSS sg13_lv_nmos w=1u l=0.5u")
+    with pytest.raises(BenchError, match="never moves"):
+        model.offset_from(splits, [[device]], {"n": 3.9e-9, "p": 2.2e-9})
+
+
+# timing run deck
+
+def test_wordline_edge_carries_the_drawn_wordline_wire(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt arasnap_slice WL15 SAE VSS\nC1 WL15 VSS 3.5f\nC2 WL15 SAE 1f\n"
+                       "C3 SAE VSS 9f\n.ends arasnap_slice\n")
+    decks = []
+
+    def simulate(folder, name, deck, outputs=()):
+        decks.append(deck)
+        t = np.linspace(24e-9, 28e-9, 401)
+        wordline = np.clip((t - 25.5e-9) / 0.2e-9, 0, 1) * 1.2
+        sae = np.clip((t - 25.9e-9) / 0.1e-9, 0, 1) * 1.2
+        rows = "\n".join(f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, wordline, sae))
+        (folder / "edge.dat").write_text(" time v(wl15) v(sae)\n" + rows + "\n")
+        return ""
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    (tmp_path / "timing").mkdir()
+    env = {"header": "h.spice", "netlist": str(netlist), "folder": tmp_path, "vdd": 1.2}
+    edge = model.wordline_edge(env)
+    assert re.search(r"(?m)^CWL15DRAWN wl15 0 4\.5e-15$", decks[0]), decks[0]
+    # WL15 crosses 0.6 V at 25.6 ns and SAE at 25.95 ns
+    assert edge.t_dev == pytest.approx(0.35e-9, abs=1e-12)
+
+
+# known answers from the block results of one run
+
+BLOCKS = CASES / "model_blocks_tt.json"
+# the transistor read and the offset run need the extracted slice, so their figures are typed in
+READ = {"dv_sae_mv": 480.0, "dv_bl_mv": 720.0, "wl_to_sae_ns": 0.2}
+OFFSET_V = 6.56e-3
+
+
+def table(stored):
+    return model.Table2D(np.array(stored["x"]), np.array(stored["y"]), np.array(stored["values"]))
+
+
+def stored_blocks():
+    data = json.loads(BLOCKS.read_text())
+    edge = data["edge"]
+    return model.Blocks(
+        data["vdd"], table(data["i_read"]), table(data["i_high"]),
+        {name: table(stored) for name, stored in data["shifted_read"].items()}, data["cell_sigmas"],
+        table(data["i_leg"]), np.array(data["capacitance"]), data["channel"], np.array(data["levels"]),
+        model.Edge(np.array(edge["time"]), np.array(edge["wordline"]), edge["t_dev"]), dict(READ),
+        np.array(data["lobes"]), np.array(data["lobe_sigmas"]), np.array(data["write"]),
+        np.array(data["write_sigmas"]), OFFSET_V, 16)
+
+
+@pytest.fixture(scope="module")
+def figures():
+    return model.budget(stored_blocks())
+
+
+# The expected values are the figures of the same run on its full grids (0.02 V of wordline,
+# 0.01 V of line), which the every-third-point tables move by under 0.1 %.
+@pytest.mark.parametrize("name, expected, tolerance", [
+    ("dv_model_mv", 489.569, 2e-3),
+    ("dv_bl_model_mv", 685.322, 1e-3),
+    ("dv_transistor_mv", 480.0, 1e-9),
+    ("dv_bl_transistor_mv", 720.0, 1e-9),
+    ("sigma_dv_mv", 15.5084, 1e-2),
+    ("sigma_offset_mv", 6.56, 1e-9),
+    ("t_dev_ps", 209.158, 1e-5),
+    ("t_dev_transistor_ps", 200.0, 1e-9),
+    ("i_read_ua", 60.0275, 1e-5),
+    ("i_leak_na", 0.0548877, 1e-3),
+    ("c_dl_ff", 10.016, 1e-4),
+    ("c_leg_channel_ff", 1.01473, 1e-4),
+    ("r_leg_ohm", 1607.85, 3e-3),
+    ("v_precharge_bl_mv", 59.27, 1e-4),
+    ("rnm_lobe2_mv", 240.116, 1e-5),
+    ("sigma_wm_q0_mv", 13.0228, 1e-5),
+    ("fail_per_bit", 3.51103e-67, 1e-3),
+])
+def test_budget_known_answer(figures, name, expected, tolerance):
+    assert figures[name] == pytest.approx(expected, rel=tolerance)
+
+
+def test_agreement_is_judged_on_the_bitlines(figures):
+    # |685.3 - 720| / 720 = 4.82 % on the bitlines, |489.6 - 480| / 480 = 1.99 % on the data lines
+    assert figures["dv_error_pct"] == pytest.approx(4.816, abs=0.02)
+    assert figures["dv_dl_error_pct"] == pytest.approx(1.994, abs=0.1)
+
+
+def test_sense_margin_counts_in_the_failure_rate():
+    # with the read and write margins far out, the sense margin of 489.6 mV against
+    # hypot(15.5, offset) mV sets the rate: 4 sigma of offset alone is 2.8e-5 a bit at 122.4 mV
+    blocks = stored_blocks()
+    blocks.lobes = blocks.write = np.array([1.0, 1.0])
+    blocks.offset = np.sqrt((489.569e-3 / 4) ** 2 - 15.5084e-3 ** 2)
+    assert model.budget(blocks)["fail_per_bit"] == pytest.approx(3.167e-5, rel=0.05)
+
+
+def test_budget_refuses_a_read_without_a_differential():
+    blocks = stored_blocks()
+    blocks.read = dict(READ, dv_bl_mv=0.0)
+    with pytest.raises(BenchError, match="bitlines"):
+        model.budget(blocks)
