@@ -1,8 +1,4 @@
-"""Flow bench: arasnap_ctrl through the kit's stock OpenROAD flow, then its routed timing.
-
-Prints route_violations, setup_slack_ns and hold_slack_ns (worst of the slow and fast
-corners, with the derate of flow/constraint.sdc). Works in build/flow.
-"""
+"""Flow bench: arasnap_ctrl through the kit's stock OpenROAD flow, then its routed timing at each corner."""
 
 import json
 import os
@@ -23,21 +19,21 @@ NUM_CORES = 2
 # The whole flow takes under a minute here; this only stops a hung tool.
 TIMEOUT_S = 1800
 
+LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+
+# One corner a session, so that the SDC gives each corner its own output budget.
 STA_SCRIPT = """\
 read_db {odb}
-define_corners slow fast
-foreach lib {{{slow}}} {{ read_liberty -corner slow $lib }}
-foreach lib {{{fast}}} {{ read_liberty -corner fast $lib }}
+read_liberty {liberty}
 set ::clock_tree_built 1
+set ::arasnap_corner {corner}
 read_sdc {sdc}
-read_spef -corner slow {spef}
-read_spef -corner fast {spef}
+read_spef {spef}
+puts "budget [format %.4f $output_budget]"
 puts "setup [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold [sta::format_time [sta::worst_slack_cmd min] 4]"
-report_checks -path_delay max -format full_clock_expanded -corner slow
-report_checks -path_delay max -format full_clock_expanded -corner fast
-report_checks -path_delay min -format full_clock_expanded -corner slow
-report_checks -path_delay min -format full_clock_expanded -corner fast
+report_checks -path_delay max -format full_clock_expanded
+report_checks -path_delay min -format full_clock_expanded
 """
 
 
@@ -62,14 +58,14 @@ def route_violations(metrics_path, report_path):
 
 
 def slacks(text):
-    """Worst setup and hold slack in ns from the STA script's output."""
+    """Output budget and worst setup and hold slack in ns from the STA script's output."""
     found = {}
-    for name in ("setup", "hold"):
+    for name in ("budget", "setup", "hold"):
         values = re.findall(rf"(?m)^{name} (-?\d+(?:\.\d+)?)\s*$", text)
         if len(values) != 1:
             raise FlowError(f"expected one '{name}' slack line, found {len(values)}")
         found[name] = float(values[0])
-    return found["setup"], found["hold"]
+    return found["budget"], found["setup"], found["hold"]
 
 
 def run_flow(work, env):
@@ -85,21 +81,19 @@ def run_flow(work, env):
         raise FlowError(f"the flow failed (exit {result.returncode}), see {work / 'make.log'}")
 
 
-def run_sta(work, results, env):
+def run_sta(work, results, env, corner):
     libs = Path(os.environ["FLOW_HOME"]) / "platforms" / PLATFORM / "lib"
-    script = STA_SCRIPT.format(
-        odb=results / "6_final.odb", spef=results / "6_final.spef", sdc=SDC,
-        slow=libs / "sg13g2_stdcell_slow_1p08V_125C.lib",
-        fast=libs / "sg13g2_stdcell_fast_1p32V_m40C.lib")
+    script = STA_SCRIPT.format(odb=results / "6_final.odb", spef=results / "6_final.spef", sdc=SDC,
+                               liberty=libs / LIBERTY[corner], corner=corner)
     for needed in (results / "6_final.odb", results / "6_final.spef"):
         if not needed.exists():
             raise FlowError(f"missing {needed}")
-    (work / "sta.tcl").write_text(script)
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "sta.tcl")],
+    (work / f"sta_{corner}.tcl").write_text(script)
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / f"sta_{corner}.tcl")],
                             cwd=work, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
-    (work / "sta.log").write_text(result.stdout + result.stderr)
+    (work / f"sta_{corner}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?m)^\[ERROR", result.stdout + result.stderr):
-        raise FlowError(f"the timing script failed, see {work / 'sta.log'}")
+        raise FlowError(f"the timing script failed at the {corner} corner, see {work / f'sta_{corner}.log'}")
     return slacks(result.stdout)
 
 
@@ -115,7 +109,7 @@ def main():
         paths = folders(WORK)
         violations = route_violations(paths["logs"] / "5_2_route.json",
                                       paths["reports"] / "5_route_drc.rpt")
-        setup, hold = run_sta(WORK, paths["results"], env)
+        timing = {corner: run_sta(WORK, paths["results"], env, corner) for corner in LIBERTY}
     except (FlowError, subprocess.TimeoutExpired, OSError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
@@ -124,8 +118,12 @@ def main():
            + end_cpu.children_system - start_cpu.children_system)
     print(f"flow took {time.monotonic() - start_wall:.0f} s of wall time and {cpu:.0f} s of CPU")
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
+    for corner, (budget, setup, hold) in timing.items():
+        print(f"output_budget_{corner}_ns = {budget:.4f}")
+        print(f"setup_slack_{corner}_ns = {setup:.4f}")
+        print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    print(f"setup_slack_ns = {min(setup for _, setup, _ in timing.values()):.4f}")
+    print(f"hold_slack_ns = {min(hold for _, _, hold in timing.values()):.4f}")
     return 0
 
 

@@ -416,3 +416,32 @@ had driven OA minus OB out of its linear growth before it was read. The model no
 the latch's balance point by bisection, as the offset bench does, and shifts each device from
 there. Without mismatch this moved sigma_offset_mv from 6.61 to 6.56 mV at tt, 1.2 V, 27 C
 (doc/model_records.rst), and every sample run then finished.
+
+Wide-metal spacing hidden by a shielded check
+---------------------------------------------
+
+Our measure of the wide-metal spacing rules (layout/rules.py) passed two 0.5 um Metal2 lines
+0.22 um apart over 3 um, and the notch of a U-shaped wide line. KLayout's separation check is
+shielded by default, so a wide line's own edge hid the metal facing it whenever that metal was
+wide as well. The check now runs unshielded and keeps each pair of edges once, since two wide
+lines are then found from both sides. Test layouts of both cases fail as they should, and the
+slice drawn by layout/arasnap_slice.py at 2221f70 still measures clean.
+
+Model stopped on the schematic netlist
+--------------------------------------
+
+``signoff sim signoff/arasnap.toml model --corner tt_1p20V_27C --schematic`` stopped at once with
+"subcircuit arasnap_bitcell is defined twice". The sign-off's schematic netlist holds each listed
+cell's file, and the files that include others repeat those subcircuits word for word, while our
+netlist reader refused any second definition. It now takes identical repeats as one definition
+and still refuses two that differ. The block runs then ran on the schematic, apart from the
+transistor read, whose probes use the extracted slice's flat names, so the model's figures still
+need the extraction.
+
+Pattern checker blind to Q during writes
+----------------------------------------
+
+The pattern checker looked at Q only in the checked reads, so Q7 swinging to the other rail for
+3 ns in a write cycle passed, although Q must hold through writes. Every bit of Q must now stay
+beyond 10 % of the rail it held at the clock edge through each write and idle cycle, and the
+waveform must run through the idle cycle after the last read.

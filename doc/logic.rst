@@ -101,29 +101,62 @@ the first rising crossing by WLEN.
      - Where
      - Largest margin
      - CLK to RA, ss 1.08 V -40 C
+     - CLK to RA, ff 1.32 V -40 C
    * - synthesised
-     - 0.270 ns
+     - 0.265 ns
      - fs, 1.32 V, -40 C, row 0 to 15
-     - 0.755 ns (ss, 1.08 V, 85 C)
-     - 0.295 ns
+     - 0.752 ns (ss, 1.08 V, 85 C)
+     - 0.298 ns
+     - 0.128 ns
    * - routed (build/flow, wire loads from the SPEF)
      - 0.132 ns
      - fs, 1.08 V, -40 C, row 0 to 15
      - 0.536 ns (ss, 1.08 V, 85 C)
      - 0.512 ns
+     -
 
-The flow's budget on every output is the synthesised netlist's own clock-to-output delay at the
-slow Liberty corner (0.27 ns, ideal clock, 10 fF) plus the smallest margin scaled to the slow
-corner by the ratio of the clock-to-RA delays (0.27 ns at fs, 1.32 V, -40 C becomes 0.37 ns, the
-smallest after scaling, at fs, 1.08 V, -40 C). That is 0.64 ns from CLK to the pin. A routed
-netlist that uses up more than the measured margin fails flow_setup_slack. The number sits in
-flow/constraint.sdc with the same reasoning.
+The synthesised row is from a run of the column-pair unit's timing block, with the deck's timing
+instance on its ports (SEL0 and SEL1, no SELB) in a scratch copy, because benches/wlen_tap.sp
+still places the earlier timing block. The routed row is from the earlier timing block and was
+not repeated.
 
-Two changes were needed to meet it (the design failures, "Routed control logic late for the WLEN
-tap"): the outputs leave their flip-flops without port buffers, and the clock tree is built from
-sg13g2_buf_8. From ``signoff sim signoff/arasnap.toml flow --corner tt_1p20V_27C``: 0 route
-violations, setup slack 0.0327 ns and hold slack 0.0914 ns. The flow took 37 s of wall time and
-44 s of CPU on two cores with the machine otherwise lightly loaded (``python3 -m arasnap.flow``).
+The flow judges each Liberty corner against its own budget, which is the synthesised netlist's
+clock-to-output delay at that corner (ideal clock, 10 fF, from OpenSTA) plus a WLEN margin from
+the tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock to output
+     - WLEN margin
+     - Budget
+   * - slow (1.08 V, 125 C)
+     - 0.272 ns
+     - 0.361 ns
+     - 0.63 ns
+   * - fast (1.32 V, -40 C)
+     - 0.116 ns
+     - 0.268 ns
+     - 0.38 ns
+
+At the slow corner the margin covers every point of the tap. Each point's smallest margin is
+scaled to ss, 1.08 V, -40 C by the ratio of the clock-to-RA delays, and the smallest result is
+taken (0.292 ns at fs, 1.08 V, -40 C becomes 0.361 ns). At the fast corner we take the margin at
+ff, 1.32 V, -40 C, where the fast Liberty sits. The fast check catches an output whose routed
+delay does not shrink with the cells, such as a wire-loaded net, which the slow check can hide.
+Both budgets are rounded down and sit in flow/constraint.sdc. The flow's own sessions load both
+corners at once and repair against the slow budget, so arasnap/flow.py times the routed design
+once a corner, in separate OpenSTA sessions, each with its own budget. A routed netlist that
+uses up more than the measured margin fails flow_setup_slack.
+
+Two changes were needed to meet the budget (the design failures, "Routed control logic late for
+the WLEN tap"): the outputs leave their flip-flops without port buffers, and the clock tree is
+built from sg13g2_buf_8. From ``make flow`` (``python3 -m arasnap.flow``, two cores): 0 route
+violations, setup slack 0.0244 ns at the slow corner and 0.1034 ns at the fast one, and hold
+slack 0.2606 and 0.0915 ns. The flow took 60 s of wall time and 70 s of CPU, with other
+simulations sharing the machine. Held to the earlier single budget of 0.64 ns, the same routed
+design would have had 0.36 ns of setup slack at the fast corner, which could hardly fail.
 
 Routed timing
 -------------
