@@ -2,7 +2,8 @@
 
 Run with the SIGNOFF_* variables of a model run (header, netlist, folder, supply). The
 transistor read and the offset run need the extracted slice, so they are left out and
-the test types their figures in. Tables are kept on every third point of their grids.
+the test types their figures in. Tables are kept on every third point of their grids, and
+numbers to 7 digits.
 """
 
 import json
@@ -22,6 +23,17 @@ def thinned(table):
     columns = list(range(0, table.y.size, EVERY)) + ([table.y.size - 1] if (table.y.size - 1) % EVERY else [])
     return {"x": table.x[rows].tolist(), "y": table.y[columns].tolist(),
             "values": table.values[np.ix_(rows, columns)].tolist()}
+
+
+def rounded(value):
+    """Numbers to 7 significant digits, inside lists and dictionaries."""
+    if isinstance(value, dict):
+        return {name: rounded(item) for name, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item) for item in value]
+    if isinstance(value, (float, np.floating)):
+        return float(f"{value:.7g}")
+    return value
 
 
 def main(output, note):
@@ -52,7 +64,7 @@ def main(output, note):
         "write_sigmas": write_sigmas.tolist(),
     }
     with open(output, "w") as handle:
-        json.dump(blocks, handle, default=float)
+        json.dump(rounded(blocks), handle, separators=(",", ":"))
 
     # figures on the full grids, for the test's known answers
     read = {"dv_sae_mv": 480.0, "dv_bl_mv": 720.0, "wl_to_sae_ns": 0.2}
