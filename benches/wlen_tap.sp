@@ -37,7 +37,7 @@ RD7 d7 0 200
 
 XCTRL clk rst_n ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7
 + rd wr ca ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 vdd 0 arasnap_ctrl
-XTIMING clk rd wr ca pch_n wlen sae wen sel0 selb0 sel1 selb1 vdd 0 arasnap_timing
+XTIMING clk rd wr ca pch_n wlen sae wen sel0 sel1 vdd 0 arasnap_timing
 XROWDEC ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 + wl14 wl15 vdd 0 arasnap_rowdec
 
@@ -47,8 +47,6 @@ CSAE sae 0 45f
 CWEN wen 0 35f
 CSEL0 sel0 0 25f
 CSEL1 sel1 0 25f
-CSELB0 selb0 0 15f
-CSELB1 selb1 0 15f
 * write data into eight write drivers, 3 um of gate and wire each
 CWD0 wd0 0 6f
 CWD1 wd1 0 6f
