@@ -830,7 +830,7 @@ def linearised(values, devices, coefficients):
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
 # the sense amplifier sits in the slice as XUNIT/XSA, flat in its extraction
 AMPLIFIER = "xunit_xsa_"
-AMPLIFIER_NETS = {AMPLIFIER + net for net in ("dn", "dp", "oa", "ob", "tail", "top")}
+AMPLIFIER_NETS = {AMPLIFIER + net for net in ("dn", "dp", "sa", "sb", "oa", "ob", "tail")}
 OFFSET_STEP_V = 1e-3
 OFFSET_SEARCH_V = 0.05
 OFFSET_SEARCH_STEPS = 10

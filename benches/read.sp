@@ -77,6 +77,7 @@ CQ7 q7 0 11.6f
 .option chgtol=1e-15
 .save v(vdd) v(clk) v(q7) v(xcore.wl15) v(xcore.sae) v(xcore.bl15) v(xcore.blb15)
 + v(xcore.dl7) v(xcore.dlb7) v(xcore.xslice.xcell0_q) v(xcore.xslice.xcell15_q)
++ v(xcore.xslice.xunit_xsa_lsel1) v(xcore.xslice.xunit_xsa_lselb1) v(xcore.xslice.xunit_xsa_saed)
 .tran 10p 40n 0 100p
 
 .control
@@ -102,17 +103,30 @@ meas tran blb_sae find v(xcore.blb15) when v(xcore.sae)=$&half rise=1 td=24n
 meas tran bl_low min v(xcore.bl15) from=$&t_sae to=35n
 meas tran q_end find v(q7) at=39.5n
 
+* bit 7's leg 1 closes (its NMOS gate falls, its PMOS gate rises) before the first tail fires
+meas tran t_lsel when v(xcore.xslice.xunit_xsa_lsel1)=$&half fall=1 td=24n
+meas tran t_lselb when v(xcore.xslice.xunit_xsa_lselb1)=$&half rise=1 td=24n
+meas tran t_tail when v(xcore.xslice.xunit_xsa_saed)=$&half rise=1 td=24n
+
 let read_ok = cells_ok * (q_end gt 0.9 * vdd_level)
 let dv_sae_mv = (dl_sae - dlb_sae) * 1e3
 let dv_bl_mv = (bl_sae - blb_sae) * 1e3
 let wl_to_sae_ns = (t_sae - t_wl) * 1e9
 let access_ns = (t_q - t_clk) * 1e9
 let bl_kick_mv = (bl_sae - bl_low) * 1e3
+let sae_to_q_ns = (t_q - t_sae) * 1e9
+let t_close = t_lsel
+if t_lselb gt t_lsel
+  let t_close = t_lselb
+end
+let leg_to_tail_ps = (t_tail - t_close) * 1e12
 echo "read_ok = $&read_ok"
 echo "dv_sae_mv = $&dv_sae_mv"
 echo "dv_bl_mv = $&dv_bl_mv"
 echo "wl_to_sae_ns = $&wl_to_sae_ns"
 echo "read_access_ns = $&access_ns"
 echo "bl_kick_mv = $&bl_kick_mv"
+echo "sae_to_q_ns = $&sae_to_q_ns"
+echo "leg_to_tail_ps = $&leg_to_tail_ps"
 .endc
 .end
