@@ -1,0 +1,367 @@
+# Arasnap column-pair unit, drawn on the pitch of two bitcell columns
+from draw import BIG_PAD, CONT, GATPOLY, METAL, NWELL, VIA_PAD, Sheet, flatten, mos, read_cells, setup, tap, write
+
+# nm, the unit's lower left corner at the origin
+WIDTH = 10480
+CENTRE = WIDTH // 2
+EDGE = 320              # devices keep this far from the sides, so neighbours keep their spacing
+PITCH = 440
+TRACK = 220
+RISER = 200
+STRAP = 200
+GAP = 300               # between two PCells in a row
+WELL_OVER = 310
+GATE_Y = -380           # gate contacts below the Activ
+FIRST_GATE = -760
+FIRST_SD = 320
+ROW_GAP = 520           # from the last S/D track of a row to the first gate track of the next
+
+# bitlines where the bitcell column puts them, 2.1 um either side of each column's axis
+BITLINES = {"BL0": 520, "BLB0": 4720, "BL1": 5760, "BLB1": 9960}
+
+# nets that cross the whole unit, so that abutting units join them
+ACROSS = ("VDD", "VSS", "PCH_N", "SEL0", "SEL1", "WEN", "SAE", "RST_N")
+RAIL = {"nmos": "VSS", "pmos": "VDD"}
+
+
+class Unit:
+    def __init__(self, layout, cells, name):
+        self.layout = layout
+        self.cells = cells
+        self.sheet = Sheet(layout, name)
+        self.devices = flatten(cells, name)
+        self.drawn = {}
+        self.tracks = {}
+        self.straps = {}
+        self.pcells = {}
+        self.risers = []
+
+    # devices
+
+    def pcell(self, kind, w, l, fingers):
+        key = (kind, w, l, fingers)
+        if key not in self.pcells:
+            self.pcells[key] = mos(self.layout, kind, w, l, fingers)
+        return self.pcells[key]
+
+    def chain(self, tokens, fingers):
+        """One PCell of shared diffusion; a token names an instance, "~" puts its source on the left."""
+        specs = [self.devices[token.lstrip("~")] for token in tokens]
+        kinds = {spec["type"] for spec in specs}
+        widths = {spec["w"] // fingers.get(token.lstrip("~"), 1) for spec, token in zip(specs, tokens)}
+        lengths = {spec["l"] for spec in specs}
+        if len(kinds) != 1 or len(widths) != 1 or len(lengths) != 1:
+            raise ValueError(f"{tokens}: fingers differ in type, width or length")
+        kind = kinds.pop()
+        strips, gates = [], []
+        for spec, token in zip(specs, tokens):
+            left, right = (spec["s"], spec["d"]) if token.startswith("~") else (spec["d"], spec["s"])
+            if strips and strips[-1] != left:
+                raise ValueError(f"{tokens}: {token} starts on {left}, its neighbour ends on {strips[-1]}")
+            strips += [left, right] if not strips else [right]
+            gates.append(spec["g"])
+            if spec["b"] != RAIL[kind]:
+                raise ValueError(f"{token}: bulk {spec['b']}")
+            name = token.lstrip("~")
+            self.drawn[name] = self.drawn.get(name, 0) + 1
+        # a node between two fingers that nothing else touches needs no wire
+        names = {token.lstrip("~") for token in tokens}
+        ports = self.cells[self.sheet.cell.name]["ports"]
+        for index, net in enumerate(strips[1:-1], 1):
+            users = {name for name, other in self.devices.items() if net in (other["d"], other["g"], other["s"])}
+            if users <= names and net not in ports and net not in strips[:index] + strips[index + 1:]:
+                strips[index] = None
+        return {"cell": self.pcell(kind, widths.pop(), lengths.pop(), len(tokens)), "strips": strips,
+                "gates": gates, "kind": kind}
+
+    def dummy(self, kind, w, l):
+        rail = RAIL[kind]
+        return {"cell": self.pcell(kind, w, l, 1), "strips": [rail, rail], "gates": [None], "kind": kind}
+
+    def tie(self, kind):
+        return {"cell": tap(self.layout, kind), "strips": [], "gates": [], "kind": kind,
+                "net": "VSS" if kind == "ptap1" else "VDD"}
+
+    # rows
+
+    def row(self, y, placed, sd, gate, well=None, flip=False):
+        """Draws a row of PCells, each (x, item) with its Activ's left edge at x.
+
+        The Activ's edge toward the gates lies at y; the gates are contacted below the row
+        and the S/D band lies above it, or the other way round when flip is set. sd and
+        gate list the track levels, nearest first; a level holds the nets that share its
+        height.
+        """
+        sign = -1 if flip else 1
+        height = max(item["cell"].activ.height() for _, item in placed)
+        sd_y = {net: y + sign * (height + FIRST_SD + index * PITCH)
+                for index, level in enumerate(sd) for net in level}
+        gate_y = {net: y + sign * (FIRST_GATE - index * PITCH) for index, level in enumerate(gate) for net in level}
+        sheet = self.sheet
+        for x, item in placed:
+            cell = item["cell"]
+            origin = x - cell.activ.left
+
+            def at(local):
+                return y + sign * (local - cell.activ.bottom)
+
+            sheet.place(cell.cell, origin, y - sign * cell.activ.bottom, flip=flip)
+            if "net" in item:
+                cx, cy = origin + cell.activ.center().x, at(cell.activ.center().y)
+                sheet.box(METAL[1], cx - 145, cy - 160, cx + 145, cy + 160)
+                self.riser(item["net"], cx, cy, sd_y)
+                continue
+
+            # source and drain up to their tracks
+            for strip, net in zip(cell.strips, item["strips"]):
+                if net is None:
+                    continue
+                sx, pad = origin + strip.center().x, at(strip.top - 145)
+                sheet.box(METAL[1], sx - 105, pad - sign * 145, sx + 105, pad + sign * 295)
+                self.riser(net, sx, pad, sd_y)
+
+            # gates down to theirs, a dummy's gate to its own strip
+            for gate, net in zip(cell.gates, item["gates"]):
+                gx, gy = origin + gate.center().x, y + sign * GATE_Y
+                half = max(150, gate.width() // 2)
+                sheet.box(GATPOLY, origin + gate.left, gy, origin + gate.right, at(gate.bottom))
+                sheet.box(GATPOLY, gx - half, gy - 150, gx + half, gy + 150)
+                sheet.square(CONT, gx, gy, 160)
+                sheet.box(METAL[1], gx - 140, gy - 165, gx + 140, gy + 165)
+                if net is None:
+                    strip = origin + cell.strips[0].center().x
+                    sheet.box(METAL[1], strip - 80, gy - sign * 130, gx, y)
+                    continue
+                self.riser(net, gx, gy, gate_y)
+
+        if well:
+            sheet.box(NWELL, well[0], y - sign * WELL_OVER, well[1], y + sign * (height + WELL_OVER))
+        ys = list(sd_y.values()) + list(gate_y.values())
+        return min(ys) - TRACK // 2, max(ys) + TRACK // 2
+
+    def riser(self, net, x, y, levels):
+        if net not in levels:
+            raise ValueError(f"no track for {net} at y = {y}")
+        track = levels[net]
+        self.sheet.via(1, x, y)
+        low, high = min(y, track) - 145, max(y, track) + 145
+        if high - low < 720:
+            low, high = (low, low + 720) if track >= y else (high - 720, high)
+        self.sheet.box(METAL[2], x - RISER // 2, low, x + RISER // 2, high)
+        self.risers.append((net, x - RISER // 2, x + RISER // 2, low, high))
+
+        # a riser of the same net close by shares its via
+        xs = self.tracks.setdefault((net, track), [])
+        near = [other for other in xs if abs(other - x) < 410]
+        if near:
+            self.sheet.box(METAL[2], min(x, near[0]) - RISER // 2, track - 145, max(x, near[0]) + RISER // 2,
+                           track + 145)
+            return
+        self.sheet.via(2, x, track)
+        xs.append(x)
+
+    # wiring
+
+    def strap(self, net, x, low=None, high=None):
+        """A Metal4 strap at x joining the net's tracks between low and high."""
+        ys = [y for other, y in self.tracks if other == net and (low is None or y >= low)
+              and (high is None or y <= high)]
+        if len(ys) < 1:
+            raise ValueError(f"strap for {net}: no tracks")
+        for y in ys:
+            self.sheet.via(3, x, y)
+            self.tracks[net, y].append(x)
+        self.straps.setdefault(net, []).append((x, min(ys) - 145, max(ys) + 145))
+        return min(ys), max(ys)
+
+    def line(self, net, x, y0, y1):
+        """A Metal4 line that is not a strap, such as a bitline or a port run to an edge."""
+        self.straps.setdefault(net, []).append((x, min(y0, y1), max(y0, y1)))
+
+    def finish(self):
+        """Metal3 tracks from end to end of what they join, Metal4 straps, and the spacing checks."""
+        spans = {}
+        for (net, y), xs in self.tracks.items():
+            if net in ACROSS:
+                x0, x1 = 0, WIDTH
+            else:
+                x0, x1 = min(xs) - 145, max(xs) + 145
+                if x1 - x0 < 700:
+                    middle = (x0 + x1) // 2
+                    x0, x1 = middle - 350, middle + 350
+            spans[net, y] = (x0, x1)
+        for (net, y), (x0, x1) in spans.items():
+            for (other, v), (u0, u1) in spans.items():
+                if other != net and abs(v - y) < TRACK + 210 and u0 < x1 + 210 and x0 < u1 + 210:
+                    raise ValueError(f"Metal3 of {net} and {other} meet near ({x0}, {y})")
+            self.sheet.box(METAL[3], x0, y - TRACK // 2, x1, y + TRACK // 2)
+        for index, (net, x0, x1, y0, y1) in enumerate(self.risers):
+            for other, u0, u1, v0, v1 in self.risers[index + 1:]:
+                if other != net and u0 < x1 + 210 and x0 < u1 + 210 and v0 < y1 + 210 and y0 < v1 + 210:
+                    raise ValueError(f"Metal2 of {net} and {other} meet: {(x0, x1, y0, y1)} {(u0, u1, v0, v1)}")
+        runs = [(net, x, y0, y1) for net, items in self.straps.items() for x, y0, y1 in items]
+        for net, x, y0, y1 in runs:
+            for other, u, v0, v1 in runs:
+                if other != net and abs(u - x) < STRAP + 210 and v0 < y1 + 210 and y0 < v1 + 210:
+                    raise ValueError(f"Metal4 of {net} at x = {x} and {other} at x = {u} meet")
+            self.sheet.box(METAL[4], x - STRAP // 2, y0, x + STRAP // 2, y1)
+
+    def check(self):
+        for name, spec in self.devices.items():
+            if self.drawn.get(name, 0) != FINGERS.get(name, 1):
+                raise ValueError(f"{name}: {self.drawn.get(name, 0)} fingers drawn, {FINGERS.get(name, 1)} meant")
+
+
+def abut(items, start, gap=GAP):
+    """(x, item) for items side by side from start."""
+    placed, x = [], start
+    for item in items:
+        placed.append((x, item))
+        x += item["cell"].activ.width() + gap
+    return placed
+
+
+def centred(items, gap=GAP):
+    width = sum(item["cell"].activ.width() for item in items) + gap * (len(items) - 1)
+    return abut(items, (CENTRE - width // 2) // 10 * 10, gap)
+
+
+def span(items, gap=GAP):
+    return sum(item["cell"].activ.width() for item in items) + gap * (len(items) - 1)
+
+
+# fingers of each device, where more than one
+FINGERS = {
+    "XSA.XNIN": 4, "XSA.XNINB": 4, "XSA.XNLA": 2, "XSA.XNLB": 2, "XSA.XNRA": 2, "XSA.XNRB": 2,
+    "XSA.XPLA": 2, "XSA.XPLB": 2, "XSA.XPT2": 4, "XSA.XNT1": 2,
+}
+
+
+def shared_band(y, levels):
+    """Activ edge of the row above a flipped row at y when the two share a gate band of levels."""
+    return y - 2 * FIRST_GATE + (levels - 1) * PITCH
+
+
+def draw_unit(layout, cells):
+    unit = Unit(layout, cells, "arasnap_unit")
+
+    def chain(*tokens):
+        return unit.chain(tokens, FINGERS)
+
+    def dummy_like(name):
+        spec = unit.devices[name]
+        return unit.dummy(spec["type"], spec["w"] // FINGERS.get(name, 1), spec["l"])
+
+    ptap, ntap = unit.tie("ptap1"), unit.tie("ntap1")
+
+    # output stage: NAND latch, Q driver, latch readers and SAE buffer, NMOS below
+    gates = [["RST_N"], ["SAE"], ["LQB"], ["CLRN", "OA"], ["LQ", "OB"], ["SETN"]]
+    y = 2600
+    unit.row(y, abut([chain("XSA.XNO"), chain("XSA.XNB1", "XSA.XNB2", "XSA.XNB3"),
+                      chain("XSA.XNQ1", "XSA.XNQ2"), chain("XSA.XNSA", "~XSA.XNSB2"), chain("XSA.XNSB"), ptap], EDGE),
+             [["VSS"], ["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"]], gates, flip=True)
+    y = shared_band(y, len(gates))
+    _, top = unit.row(y, abut([chain("XSA.XPO"), chain("~XSA.XPB1", "XSA.XPB2", "~XSA.XPB3"),
+                               chain("~XSA.XPQ1", "XSA.XPQ2"), chain("XSA.XPSA", "~XSA.XPSB2"), chain("XSA.XPSB"), ntap],
+                              EDGE),
+                      [["Q", "SETN"], ["LQB", "SAEB"], ["LQ", "CLRN"], ["VDD"]], gates[::-1], well=(0, WIDTH))
+
+    # local leg selects and the first-tail enable, with the write driver's data inverter
+    gates = [["SEL0"], ["SEL1"], ["SAEB"], ["LSELB0", "LSEL0"], ["LSELB1", "LSEL1", "D"]]
+    sd = [["VSS"], ["LSELB0", "SAED"], ["LSEL0", "DB"], ["LSEL1"], ["LSELB1"]]
+    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + ptap["cell"].activ.height()
+    unit.row(y, abut([chain("XSA.XNLS0A", "XSA.XNLS0B"), chain("XSA.XNLS0", "~XSA.XNLS1"),
+                      chain("~XSA.XNLS1B", "~XSA.XNLS1A"), chain("XSA.XNSDA", "~XSA.XNSDB", "XSA.XNSDC"),
+                      chain("XWDRV.XNDB"), ptap], EDGE), sd, gates, flip=True)
+    y = shared_band(y, len(gates))
+    _, top = unit.row(y, abut([chain("~XSA.XPLS0A", "XSA.XPLS0B"), chain("XSA.XPLS0", "~XSA.XPLS1"),
+                               chain("~XSA.XPLS1B", "XSA.XPLS1A"), chain("~XSA.XPSDA", "~XSA.XPSDB", "~XSA.XPSDC"),
+                               chain("XWDRV.XPDB"), ntap], EDGE),
+                      [["LSELB0", "SAED"], ["LSEL0", "DB"], ["LSEL1"], ["LSELB1"], ["VDD"]], gates[::-1],
+                      well=(0, WIDTH))
+
+    # latch and release NMOS, each pair interleaved between dummies
+    gates = [["OA"], ["OB"], ["DP"], ["DN"]]
+    sd = [["VSS"], ["OA"], ["OB"]]
+    latch = [dummy_like("XSA.XNLA"), chain("XSA.XNLA", "~XSA.XNLB", "XSA.XNLB", "~XSA.XNLA"), dummy_like("XSA.XNLA")]
+    height = max(item["cell"].activ.height() for item in latch)
+    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
+    unit.row(y, centred(latch) + [(EDGE, ptap)], sd, gates, flip=True)
+    y = shared_band(y, len(gates))
+    release = [dummy_like("XSA.XNRA"), chain("XSA.XNRA", "~XSA.XNRB", "XSA.XNRB", "~XSA.XNRA"), dummy_like("XSA.XNRA")]
+    _, top = unit.row(y, centred(release) + [(EDGE, ptap)], sd, gates[::-1])
+
+    # latch PMOS, then the second tail, first-stage resets and data-line precharge, in one well
+    gates = [["OA"], ["OB"], ["SAE"], ["PCH_N"], ["SAEB"]]
+    sd = [["VDD"], ["TOP"], ["OA"], ["OB"]]
+    latch = [dummy_like("XSA.XPLA"), chain("XSA.XPLA", "~XSA.XPLB", "XSA.XPLB", "~XSA.XPLA"), dummy_like("XSA.XPLA")]
+    height = max(item["cell"].activ.height() for item in latch)
+    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
+    well_bottom = y - height - FIRST_SD - (len(sd) - 1) * PITCH - TRACK
+    unit.row(y, centred(latch), sd, gates, flip=True)
+    y = shared_band(y, len(gates))
+    resets = chain("XSA.XPRN", "~XSA.XPRP")
+    middle = CENTRE - resets["cell"].activ.width() // 2
+    tail = resets["cell"].activ.width() + GAP
+    placed = [(middle - 2 * tail, chain("XSA.XPT2", "~XSA.XPT2")), (middle - tail, chain("XSA.XPDL", "~XSA.XPDLB")),
+              (middle, resets), (middle + tail, chain("XSA.XPDEQ")), (middle + tail + 810 + GAP, chain("XSA.XPT2", "~XSA.XPT2"))]
+    placed.append((placed[-1][0] + tail, ntap))
+    _, top = unit.row(y, placed, [["TOP"], ["DN"], ["DP"], ["DL"], ["DLB"], ["VDD"]], gates[::-1])
+    height = max(item["cell"].activ.height() for _, item in placed)
+    unit.sheet.box(NWELL, 0, well_bottom, WIDTH, y + height + WELL_OVER)
+
+    # input pair, two rows in common centroid between dummies, first tail at the ends
+    gates = [["DL"], ["DLB"], ["VSS"], ["SAED"]]
+    sd = [["TAIL"], ["DN"], ["DP"], ["VSS"]]
+    first = [dummy_like("XSA.XNIN"), chain("XSA.XNIN", "~XSA.XNINB", "XSA.XNINB", "~XSA.XNIN"), dummy_like("XSA.XNIN")]
+    second = [dummy_like("XSA.XNIN"), chain("XSA.XNINB", "~XSA.XNIN", "XSA.XNIN", "~XSA.XNINB"), dummy_like("XSA.XNIN")]
+    height = max(item["cell"].activ.height() for item in first)
+    y = top + ROW_GAP + (len(gates) - 1) * PITCH - FIRST_GATE
+    placed = centred(first)
+    unit.row(y, placed + [(EDGE, ptap), (placed[-1][0] + 880 + GAP, chain("XSA.XNT1"))], sd, gates)
+    y = y + 2 * height + 2 * FIRST_SD + (2 * len(sd) - 1) * PITCH
+    placed = centred(second)
+    _, top = unit.row(y, placed + [(WIDTH - EDGE - 500, ptap), (placed[0][0] - 810 - GAP, chain("~XSA.XNT1"))],
+                      sd[::-1], gates, flip=True)
+
+    # column mux legs and write driver pull-downs, the legs mirrored about the centre
+    gates = [["WEN"], ["LSEL0"], ["LSEL1"], ["DB", "D"], ["LSELB0"], ["LSELB1"]]
+    legs = [chain("~XWDRV.XNDLD", "~XWDRV.XNDLE"), chain("XMUX0.XNBL", "~XMUX1.XNBL"),
+            chain("XMUX0.XNBLB", "~XMUX1.XNBLB"), chain("XWDRV.XNDBE", "XWDRV.XNDBD")]
+    height = max(item["cell"].activ.height() for item in legs)
+    sd = [["DL", "DLB"], ["BL0", "BLB1"], ["BL1"], ["BLB0"], ["VSS"]]
+    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
+    placed = centred(legs)
+    unit.row(y, placed + [(EDGE, ptap)], sd, gates, flip=True)
+    y = shared_band(y, len(gates))
+    mux = [chain("XMUX0.XPBL", "~XMUX1.XPBL"), chain("XMUX0.XPBLB", "~XMUX1.XPBLB")]
+    ntap_x = placed[3][0] + 300
+    placed = [(placed[1][0], mux[0]), (placed[2][0], mux[1]), (ntap_x, ntap)]
+    mux_well = (placed[0][0] - WELL_OVER - 300, ntap_x + 1000 + WELL_OVER)
+    _, top = unit.row(y, placed, [["DL", "DLB"], ["BL0", "BLB1"], ["BL1"], ["BLB0"], ["VDD"]], gates[::-1],
+                      well=mux_well)
+
+    # bitline precharge, column 1 a copy of column 0 one column pitch to the right
+    gates = [["PCH_N"]]
+    column = [chain("XPRE0.XPBL", "~XPRE0.XPBLB"), chain("XPRE0.XPEQ")]
+    columns = [chain("XPRE1.XPBL", "~XPRE1.XPBLB"), chain("XPRE1.XPEQ")]
+    y = top + ROW_GAP + (len(gates) - 1) * PITCH - FIRST_GATE + 600
+    left = 1960
+    placed = [(left, column[0]), (left + 1620, column[1]), (left + WIDTH // 2, columns[0]),
+              (left + WIDTH // 2 + 1620, columns[1]), (400, ntap)]
+    _, top = unit.row(y, placed, [["BL0", "BL1"], ["BLB0", "BLB1"], ["VDD"]], gates, well=(0, WIDTH))
+
+    print(top)
+    unit.finish()
+    return unit
+
+
+def main():
+    layout = setup()
+    cells = read_cells("precharge", "colmux", "wdrv", "senseamp", "unit")
+    unit = draw_unit(layout, cells)
+    write(layout, unit.sheet.cell, "arasnap_unit")
+
+
+if __name__ == "__main__":
+    main()
