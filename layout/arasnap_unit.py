@@ -98,6 +98,10 @@ class Unit:
                 for index, level in enumerate(sd) for net in level}
         gate_y = {net: y + sign * (FIRST_GATE - index * PITCH) for index, level in enumerate(gate) for net in level}
         sheet = self.sheet
+        for levels in (sd_y, gate_y):
+            for net, level in levels.items():
+                if net in ACROSS:
+                    self.tracks.setdefault((net, level), [])
         for x, item in placed:
             cell = item["cell"]
             origin = x - cell.activ.left
@@ -174,6 +178,10 @@ class Unit:
         self.straps.setdefault(net, []).append((x, min(ys) - 145, max(ys) + 145))
         return min(ys), max(ys)
 
+    def level(self, net, index):
+        """Height of the net's index-th track from the bottom."""
+        return sorted(y for other, y in self.tracks if other == net)[index]
+
     def line(self, net, x, y0, y1):
         """A Metal4 line that is not a strap, such as a bitline or a port run to an edge."""
         self.straps.setdefault(net, []).append((x, min(y0, y1), max(y0, y1)))
@@ -187,7 +195,7 @@ class Unit:
             else:
                 x0, x1 = min(xs) - 145, max(xs) + 145
                 if x1 - x0 < 700:
-                    middle = (x0 + x1) // 2
+                    middle = (x0 + x1) // 20 * 10
                     x0, x1 = middle - 350, middle + 350
             spans[net, y] = (x0, x1)
         for (net, y), (x0, x1) in spans.items():
@@ -237,6 +245,70 @@ FINGERS = {
 }
 
 
+# Metal4 columns of the nets that leave their rows
+STRAPS = {
+    "Q": [470], "LQB": [1100], "CLRN": [1835], "LQ": [4220], "SETN": [5330],
+    "OA": [3390], "OB": [7090], "SAEB": [7500], "SAE": [8650],
+    "LSELB0": [930], "LSEL0": [1340], "LSEL1": [1750], "LSELB1": [2160], "DB": [2570],
+    "SAED": [8000], "D": [9100], "VDD": [9550], "VSS": [10280],
+    "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TOP": [6350], "TAIL": [CENTRE], "PCH_N": [3800],
+}
+DATA_LINES = (4310, 6170)
+TWIST = 210
+
+
+def wire(unit, twist_y, bottom, top):
+    for net, xs in STRAPS.items():
+        if net != "SAED":
+            for x in xs:
+                unit.strap(net, x)
+
+    # the first tail's enable reaches the far row of the pair on its own strap
+    unit.strap("SAED", STRAPS["SAED"][0], high=unit.level("SAED", 2))
+    unit.strap("SAED", 2980, low=unit.level("SAED", 2))
+
+    # ports at the lower edge
+    for net in ("Q", "D"):
+        unit.line(net, STRAPS[net][0], 0, unit.level(net, 0))
+
+    # bitlines in from the upper edge
+    for net, x in BITLINES.items():
+        ys = unit.strap(net, x)
+        unit.line(net, x, ys[1], top)
+    twist(unit, twist_y)
+
+    # labels
+    sheet = unit.sheet
+    for net in ACROSS:
+        sheet.label(3, net, 200, unit.level(net, 0))
+    for net in ("Q", "D"):
+        sheet.label(4, net, STRAPS[net][0], 200)
+    for net, x in BITLINES.items():
+        sheet.label(4, net, x, top - 200)
+    sheet.label(4, "DL", DATA_LINES[0], twist_y[3] + 400)
+    sheet.label(4, "DLB", DATA_LINES[1], twist_y[3] + 400)
+
+
+def twist(unit, levels):
+    """DL and DLB change sides once, each through a Metal4 jog at mirrored places.
+
+    Above, DL runs at the left column and DLB at the right one. DL drops from its
+    left column to the third level, jogs down on Metal4 just left of the centre to the
+    first level and goes on to the right column; DLB mirrors it from the right column
+    through the fourth level to the left one on the zeroth. Each line has four vias
+    and the same lengths of Metal3 and Metal4, and they cross once.
+    """
+    left, right = DATA_LINES
+    y0, y1, y2, y3 = levels
+    for net, upper, jog, lower, high, low in (("DL", left, CENTRE - TWIST, right, y3, y1),
+                                               ("DLB", right, CENTRE + TWIST, left, y2, y0)):
+        unit.tracks[net, high] = [upper]
+        unit.tracks[net, low] = [lower]
+        unit.strap(net, upper, low=high)
+        unit.strap(net, jog, low=low, high=high)
+        unit.strap(net, lower, high=low)
+
+
 def shared_band(y, levels):
     """Activ edge of the row above a flipped row at y when the two share a gate band of levels."""
     return y - 2 * FIRST_GATE + (levels - 1) * PITCH
@@ -256,19 +328,20 @@ def draw_unit(layout, cells):
 
     # output stage: NAND latch, Q driver, latch readers and SAE buffer, NMOS below
     gates = [["RST_N"], ["SAE"], ["LQB"], ["CLRN", "OA"], ["LQ", "OB"], ["SETN"]]
-    y = 2600
+    y = 4500
     unit.row(y, abut([chain("XSA.XNO"), chain("XSA.XNB1", "XSA.XNB2", "XSA.XNB3"),
                       chain("XSA.XNQ1", "XSA.XNQ2"), chain("XSA.XNSA", "~XSA.XNSB2"), chain("XSA.XNSB"), ptap], EDGE),
              [["VSS"], ["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"]], gates, flip=True)
+    bottom_track = y - 2000 - FIRST_SD - 4 * PITCH
     y = shared_band(y, len(gates))
     _, top = unit.row(y, abut([chain("XSA.XPO"), chain("~XSA.XPB1", "XSA.XPB2", "~XSA.XPB3"),
                                chain("~XSA.XPQ1", "XSA.XPQ2"), chain("XSA.XPSA", "~XSA.XPSB2"), chain("XSA.XPSB"), ntap],
                               EDGE),
-                      [["Q", "SETN"], ["LQB", "SAEB"], ["LQ", "CLRN"], ["VDD"]], gates[::-1], well=(0, WIDTH))
+                      [["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"], ["VDD"]], gates[::-1], well=(0, WIDTH))
 
     # local leg selects and the first-tail enable, with the write driver's data inverter
-    gates = [["SEL0"], ["SEL1"], ["SAEB"], ["LSELB0", "LSEL0"], ["LSELB1", "LSEL1", "D"]]
-    sd = [["VSS"], ["LSELB0", "SAED"], ["LSEL0", "DB"], ["LSEL1"], ["LSELB1"]]
+    gates = [["SEL0"], ["SEL1"], ["SAEB"], ["LSELB0"], ["LSEL0"], ["LSELB1"], ["LSEL1", "D"]]
+    sd = [["VSS"], ["LSELB0", "SAED"], ["LSEL0"], ["DB"], ["LSEL1"], ["LSELB1"]]
     y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + ptap["cell"].activ.height()
     unit.row(y, abut([chain("XSA.XNLS0A", "XSA.XNLS0B"), chain("XSA.XNLS0", "~XSA.XNLS1"),
                       chain("~XSA.XNLS1B", "~XSA.XNLS1A"), chain("XSA.XNSDA", "~XSA.XNSDB", "XSA.XNSDC"),
@@ -277,7 +350,7 @@ def draw_unit(layout, cells):
     _, top = unit.row(y, abut([chain("~XSA.XPLS0A", "XSA.XPLS0B"), chain("XSA.XPLS0", "~XSA.XPLS1"),
                                chain("~XSA.XPLS1B", "XSA.XPLS1A"), chain("~XSA.XPSDA", "~XSA.XPSDB", "~XSA.XPSDC"),
                                chain("XWDRV.XPDB"), ntap], EDGE),
-                      [["LSELB0", "SAED"], ["LSEL0", "DB"], ["LSEL1"], ["LSELB1"], ["VDD"]], gates[::-1],
+                      [["LSELB0", "SAED"], ["LSEL0"], ["DB"], ["LSEL1"], ["LSELB1"], ["VDD"]], gates[::-1],
                       well=(0, WIDTH))
 
     # latch and release NMOS, each pair interleaved between dummies
@@ -324,8 +397,12 @@ def draw_unit(layout, cells):
     _, top = unit.row(y, placed + [(WIDTH - EDGE - 500, ptap), (placed[0][0] - 810 - GAP, chain("~XSA.XNT1"))],
                       sd[::-1], gates, flip=True)
 
+    # data-line twist, see twist()
+    twist_y = [top + ROW_GAP + TRACK // 2 + index * PITCH for index in (0, 1, 3, 4)]
+    top = twist_y[-1] + TRACK // 2
+
     # column mux legs and write driver pull-downs, the legs mirrored about the centre
-    gates = [["WEN"], ["LSEL0"], ["LSEL1"], ["DB", "D"], ["LSELB0"], ["LSELB1"]]
+    gates = [["WEN"], ["LSEL0"], ["LSEL1"], ["DB"], ["D"], ["LSELB0"], ["LSELB1"]]
     legs = [chain("~XWDRV.XNDLD", "~XWDRV.XNDLE"), chain("XMUX0.XNBL", "~XMUX1.XNBL"),
             chain("XMUX0.XNBLB", "~XMUX1.XNBLB"), chain("XWDRV.XNDBE", "XWDRV.XNDBD")]
     height = max(item["cell"].activ.height() for item in legs)
@@ -351,8 +428,10 @@ def draw_unit(layout, cells):
               (left + WIDTH // 2 + 1620, columns[1]), (400, ntap)]
     _, top = unit.row(y, placed, [["BL0", "BL1"], ["BLB0", "BLB1"], ["VDD"]], gates, well=(0, WIDTH))
 
-    print(top)
+    top += 600
+    wire(unit, twist_y, bottom_track, top)
     unit.finish()
+    unit.top = top
     return unit
 
 
