@@ -254,10 +254,11 @@ STRAPS = {
     "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TOP": [6350], "TAIL": [CENTRE], "PCH_N": [3800],
 }
 DATA_LINES = (4310, 6170)
+UPPER_VSS = 7600
 TWIST = 210
 
 
-def wire(unit, twist_y, bottom, top):
+def wire(unit, twist_y, top, labels):
     for net, xs in STRAPS.items():
         if net != "SAED":
             for x in xs:
@@ -277,7 +278,17 @@ def wire(unit, twist_y, bottom, top):
         unit.line(net, x, ys[1], top)
     twist(unit, twist_y)
 
-    # labels
+    # the array's supplies come down from the upper edge
+    unit.strap("VSS", UPPER_VSS, low=unit.level("VSS", -1))
+    unit.line("VSS", UPPER_VSS, unit.level("VSS", -1), top)
+    unit.line("VDD", STRAPS["VDD"][0], unit.level("VDD", -1), top)
+
+    unit.data_label_y = twist_y[3] + 400
+    if labels:
+        label(unit, twist_y, top)
+
+
+def label(unit, twist_y, top):
     sheet = unit.sheet
     for net in ACROSS:
         sheet.label(3, net, 200, unit.level(net, 0))
@@ -285,8 +296,8 @@ def wire(unit, twist_y, bottom, top):
         sheet.label(4, net, STRAPS[net][0], 200)
     for net, x in BITLINES.items():
         sheet.label(4, net, x, top - 200)
-    sheet.label(4, "DL", DATA_LINES[0], twist_y[3] + 400)
-    sheet.label(4, "DLB", DATA_LINES[1], twist_y[3] + 400)
+    sheet.label(4, "DL", DATA_LINES[0], unit.data_label_y)
+    sheet.label(4, "DLB", DATA_LINES[1], unit.data_label_y)
 
 
 def twist(unit, levels):
@@ -314,7 +325,8 @@ def shared_band(y, levels):
     return y - 2 * FIRST_GATE + (levels - 1) * PITCH
 
 
-def draw_unit(layout, cells):
+def draw_unit(layout, cells, labels=True):
+    """The unit, with its ports labelled unless it is placed in a larger cell that labels its own."""
     unit = Unit(layout, cells, "arasnap_unit")
 
     def chain(*tokens):
@@ -332,7 +344,6 @@ def draw_unit(layout, cells):
     unit.row(y, abut([chain("XSA.XNO"), chain("XSA.XNB1", "XSA.XNB2", "XSA.XNB3"),
                       chain("XSA.XNQ1", "XSA.XNQ2"), chain("XSA.XNSA", "~XSA.XNSB2"), chain("XSA.XNSB"), ptap], EDGE),
              [["VSS"], ["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"]], gates, flip=True)
-    bottom_track = y - 2000 - FIRST_SD - 4 * PITCH
     y = shared_band(y, len(gates))
     _, top = unit.row(y, abut([chain("XSA.XPO"), chain("~XSA.XPB1", "XSA.XPB2", "~XSA.XPB3"),
                                chain("~XSA.XPQ1", "XSA.XPQ2"), chain("XSA.XPSA", "~XSA.XPSB2"), chain("XSA.XPSB"), ntap],
@@ -429,7 +440,7 @@ def draw_unit(layout, cells):
     _, top = unit.row(y, placed, [["BL0", "BL1"], ["BLB0", "BLB1"], ["VDD"]], gates, well=(0, WIDTH))
 
     top += 600
-    wire(unit, twist_y, bottom_track, top)
+    wire(unit, twist_y, top, labels)
     unit.finish()
     unit.top = top
     return unit
