@@ -285,19 +285,17 @@ def wire(unit, twist_y, top, labels):
 
     unit.data_label_y = twist_y[3] + 400
     if labels:
-        label(unit, twist_y, top)
+        for net, (metal, x, y) in port_places(unit).items():
+            unit.sheet.label(metal, net, x, y)
 
 
-def label(unit, twist_y, top):
-    sheet = unit.sheet
-    for net in ACROSS:
-        sheet.label(3, net, 200, unit.level(net, 0))
-    for net in ("Q", "D"):
-        sheet.label(4, net, STRAPS[net][0], 200)
-    for net, x in BITLINES.items():
-        sheet.label(4, net, x, top - 200)
-    sheet.label(4, "DL", DATA_LINES[0], unit.data_label_y)
-    sheet.label(4, "DLB", DATA_LINES[1], unit.data_label_y)
+def port_places(unit):
+    """Metal, x and y of a label on each of the unit's ports."""
+    places = {net: (3, 200, unit.level(net, 0)) for net in ACROSS}
+    places.update({net: (4, STRAPS[net][0], 200) for net in ("Q", "D")})
+    places.update({net: (4, x, unit.top - 200) for net, x in BITLINES.items()})
+    places.update({net: (4, x, unit.data_label_y) for net, x in zip(("DL", "DLB"), DATA_LINES)})
+    return places
 
 
 def twist(unit, levels):
@@ -440,9 +438,9 @@ def draw_unit(layout, cells, labels=True):
     _, top = unit.row(y, placed, [["BL0", "BL1"], ["BLB0", "BLB1"], ["VDD"]], gates, well=(0, WIDTH))
 
     top += 600
+    unit.top = top
     wire(unit, twist_y, top, labels)
     unit.finish()
-    unit.top = top
     return unit
 
 

@@ -1,5 +1,5 @@
 # Eight column-pair units abutted, bits 0 to 7 from the left, as they sit under the array
-from arasnap_unit import ACROSS, BITLINES, DATA_LINES, STRAPS, WIDTH, draw_unit
+from arasnap_unit import ACROSS, WIDTH, draw_unit, port_places
 from draw import Sheet, read_cells, setup, write
 
 
@@ -15,18 +15,16 @@ def main():
         tile.place(unit.sheet.cell, left, 0)
 
         # each unit's own ports, named for its bit and columns
-        names = {"BL0": f"BL{2 * bit}", "BLB0": f"BLB{2 * bit}", "BL1": f"BL{2 * bit + 1}",
-                 "BLB1": f"BLB{2 * bit + 1}"}
-        for net, x in BITLINES.items():
-            tile.label(4, names[net], left + x, unit.top - 200)
-        for net, x in zip(("DL", "DLB"), DATA_LINES):
-            tile.label(4, f"{net}{bit}", left + x, unit.data_label_y)
-        for net in ("Q", "D"):
-            tile.label(4, f"{net}{bit}", left + STRAPS[net][0], 200)
-        labelled |= set(names.values()) | {f"DL{bit}", f"DLB{bit}", f"Q{bit}", f"D{bit}"}
+        for net, (metal, x, y) in port_places(unit).items():
+            if net in ACROSS:
+                continue
+            name = f"{net[:-1]}{2 * bit + int(net[-1])}" if net.startswith("BL") else f"{net}{bit}"
+            tile.label(metal, name, left + x, y)
+            labelled.add(name)
 
     for net in ACROSS:
-        tile.label(3, net, 200, unit.level(net, 0))
+        metal, x, y = port_places(unit)[net]
+        tile.label(metal, net, x, y)
         labelled.add(net)
     if set(ports) != labelled:
         raise ValueError(f"ports and labels differ: {sorted(set(ports) ^ labelled)}")
