@@ -6,8 +6,10 @@ CORNER ?= tt_1p20V_27C
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
+LAYOUTS = build/layout/arasnap_unit.gds build/layout/arasnap_unit_x8.gds build/layout/arasnap_slice.gds
+
 BUILT = build/arasnap_ctrl.sp build/arasnap_ctrl_synth.v build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
-	build/layout/arasnap_slice.gds
+	$(LAYOUTS)
 
 .PHONY: all ctrl layout sim test rules logic flow wlen-tap check signoff pending crossings crossing plots records clean
 
@@ -30,16 +32,29 @@ build/power_stimulus.sp: arasnap/pattern.py
 cells/arasnap.sp: cells/arasnap_gen.py
 	$(PYTHON) cells/arasnap_gen.py > $@
 
-# the drawn slice, sizes and instances taken from its schematic
-layout: build/layout/arasnap_slice.gds
+# the drawn unit, its tile of eight and the slice, sizes and instances taken from their schematics
+layout: $(LAYOUTS)
+
+UNIT_SOURCES = layout/draw.py layout/arasnap_unit.py $(patsubst %,cells/arasnap_%.sp,precharge colmux wdrv senseamp unit)
 
 # The kit's PCell library writes and deletes a file of a fixed name in the temporary directory
 # as it loads, so two builds sharing one (the fault runs build side by side) break each other:
 # each build gets its own.
-build/layout/arasnap_slice.gds: build/requirements.done layout/arasnap_slice.py $(patsubst %,cells/arasnap_%.sp,bitcell precharge colmux wdrv senseamp slice)
-	rm -rf build/layout/tmp && mkdir -p build/layout/tmp
-	TMPDIR=$(abspath build/layout/tmp) PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/arasnap_slice.py
-	rm -rf build/layout/tmp
+define draw
+	rm -rf build/layout/tmp_$(1) && mkdir -p build/layout/tmp_$(1)
+	TMPDIR=$(abspath build/layout/tmp_$(1)) PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/$(1).py
+	rm -rf build/layout/tmp_$(1)
+endef
+
+build/layout/arasnap_unit.gds: build/requirements.done $(UNIT_SOURCES)
+	$(call draw,arasnap_unit)
+
+build/layout/arasnap_unit_x8.gds: build/requirements.done $(UNIT_SOURCES) layout/arasnap_unit_x8.py cells/arasnap_unit_x8.sp
+	$(call draw,arasnap_unit_x8)
+
+build/layout/arasnap_slice.gds: build/requirements.done $(UNIT_SOURCES) layout/arasnap_slice.py \
+		cells/arasnap_bitcell.sp cells/arasnap_slice.sp
+	$(call draw,arasnap_slice)
 
 # Python packages for the build, the tests and the bench scripts
 build/requirements.done: requirements.txt
@@ -54,16 +69,18 @@ sim: all
 test: all build/requirements.done
 	$(PYTHON) -m pytest -q tests
 
-# our own measure of LU.b and the wide-metal spacing rules on the drawn slice
-rules: build/layout/arasnap_slice.gds
+# our own measure of LU.b and the wide-metal spacing rules on the drawn unit and slice
+rules: build/layout/arasnap_unit.gds build/layout/arasnap_slice.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set" >&2; exit 1; }
-	$(PYTHON_EXE) layout/rules.py $< --top arasnap_slice
+	$(PYTHON_EXE) layout/rules.py build/layout/arasnap_unit.gds --top arasnap_unit
+	$(PYTHON_EXE) layout/rules.py build/layout/arasnap_slice.gds --top arasnap_slice
 
 # both configurations run whole even when the first fails
 signoff: all
 	status=0; \
 	$(SIGNOFF) run signoff/arasnap.toml || status=1; \
 	$(SIGNOFF) run signoff/arasnap_slice.toml || status=1; \
+	$(SIGNOFF) run signoff/arasnap_unit.toml || status=1; \
 	exit $$status
 
 # Each block's shortest bench once at the crossings that the ranges allow, outside CI:
