@@ -1,5 +1,5 @@
 # Arasnap column-pair unit, drawn on the pitch of two bitcell columns
-from draw import BIG_PAD, CONT, GATPOLY, METAL, NWELL, VIA_PAD, Sheet, flatten, mos, read_cells, setup, tap, write
+from draw import BIG_PAD, CONT, GATPOLY, METAL, NWELL, PSD, VIA_PAD, Sheet, flatten, mos, read_cells, setup, tap, write
 
 # nm, the unit's lower left corner at the origin
 WIDTH = 10480
@@ -248,12 +248,16 @@ FINGERS = {
 # Metal4 columns of the nets that leave their rows
 STRAPS = {
     "Q": [470], "LQB": [1100], "CLRN": [1835], "LQ": [4220], "SETN": [5330],
-    "OA": [3390], "OB": [7090], "SAEB": [7500], "SAE": [8650],
+    "OA": [3390], "OB": [7090], "SAEB": [7910], "SAE": [8730],
     "LSELB0": [930], "LSEL0": [1340], "LSEL1": [1750], "LSELB1": [2160], "DB": [2570],
-    "SAED": [8000], "D": [9100], "VDD": [9550], "VSS": [10280],
-    "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TOP": [6350], "TAIL": [CENTRE], "PCH_N": [3800],
+    "SAED": [8320], "D": [9140], "VDD": [9550], "VSS": [10280],
+    "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TOP": [CENTRE], "TAIL": [CENTRE], "PCH_N": [3390],
 }
-DATA_LINES = (4310, 6170)
+# VSS beside the latch nodes' straps, so that each sees the same neighbours
+LATCH_SHIELDS = (2980, 7500)
+DATA_LINES = (3900, 6580)
+# VDD between the data lines and the bitlines beside them, from the twist up
+DATA_SHIELDS = (4310, 6170)
 UPPER_VSS = 7600
 TWIST = 210
 
@@ -263,6 +267,12 @@ def wire(unit, twist_y, top, labels):
         if net != "SAED":
             for x in xs:
                 unit.strap(net, x)
+
+    # latch node shields, tied at every VSS track they pass and run on to the nodes' last track
+    reach = max(unit.level("OA", -1), unit.level("OB", -1)) + 145
+    for x in LATCH_SHIELDS:
+        low, high = unit.strap("VSS", x, high=reach)
+        unit.line("VSS", x, high, reach)
 
     # the first tail's enable reaches the far row of the pair on its own strap
     unit.strap("SAED", STRAPS["SAED"][0], high=unit.level("SAED", 2))
@@ -277,6 +287,10 @@ def wire(unit, twist_y, top, labels):
         ys = unit.strap(net, x)
         unit.line(net, x, ys[1], top)
     twist(unit, twist_y)
+
+    for x in DATA_SHIELDS:
+        low, _ = unit.strap("VDD", x, low=twist_y[-1])
+        unit.line("VDD", x, twist_y[-1] + 400, low)
 
     # the array's supplies come down from the upper edge
     unit.strap("VSS", UPPER_VSS, low=unit.level("VSS", -1))
@@ -336,6 +350,12 @@ def draw_unit(layout, cells, labels=True):
 
     ptap, ntap = unit.tie("ptap1"), unit.tie("ntap1")
 
+    # A pair of matched devices, two fingers each as ABBA between dummies, every finger
+    # with its drain on the left. Fingers of their own rather than shared diffusion, because
+    # ABBA on shared strips gives A two drain strips and B one.
+    def matched(first, second):
+        return [dummy_like(first)] + [chain(name) for name in (first, second, second, first)] + [dummy_like(first)]
+
     # output stage: NAND latch, Q driver, latch readers and SAE buffer, NMOS below
     gates = [["RST_N"], ["SAE"], ["LQB"], ["CLRN", "OA"], ["LQ", "OB"], ["SETN"]]
     y = 4500
@@ -363,38 +383,37 @@ def draw_unit(layout, cells, labels=True):
                       well=(0, WIDTH))
 
     # latch and release NMOS, each pair interleaved between dummies
-    gates = [["OA"], ["OB"], ["DP"], ["DN"]]
-    sd = [["VSS"], ["OA"], ["OB"]]
-    latch = [dummy_like("XSA.XNLA"), chain("XSA.XNLA", "~XSA.XNLB", "XSA.XNLB", "~XSA.XNLA"), dummy_like("XSA.XNLA")]
+    gates = [["OA"], ["OB"], ["VSS"], ["DP"], ["DN"]]
+    sd = [["OA"], ["VSS"], ["OB"]]
+    latch = matched("XSA.XNLA", "XSA.XNLB")
     height = max(item["cell"].activ.height() for item in latch)
     y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
-    unit.row(y, centred(latch) + [(EDGE, ptap)], sd, gates, flip=True)
+    unit.row(y, centred(latch), sd, gates, flip=True)
     y = shared_band(y, len(gates))
-    release = [dummy_like("XSA.XNRA"), chain("XSA.XNRA", "~XSA.XNRB", "XSA.XNRB", "~XSA.XNRA"), dummy_like("XSA.XNRA")]
+    release = matched("XSA.XNRB", "XSA.XNRA")
     _, top = unit.row(y, centred(release) + [(EDGE, ptap)], sd, gates[::-1])
 
     # latch PMOS, then the second tail, first-stage resets and data-line precharge, in one well
-    gates = [["OA"], ["OB"], ["SAE"], ["PCH_N"], ["SAEB"]]
-    sd = [["VDD"], ["TOP"], ["OA"], ["OB"]]
-    latch = [dummy_like("XSA.XPLA"), chain("XSA.XPLA", "~XSA.XPLB", "XSA.XPLB", "~XSA.XPLA"), dummy_like("XSA.XPLA")]
+    gates = [["OA"], ["OB"], ["VDD"], ["SAE"], ["PCH_N"], ["SAEB"]]
+    sd = [["OA"], ["TOP"], ["OB"], ["VDD"]]
+    latch = matched("XSA.XPLA", "XSA.XPLB")
     height = max(item["cell"].activ.height() for item in latch)
     y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
     well_bottom = y - height - FIRST_SD - (len(sd) - 1) * PITCH - TRACK
     unit.row(y, centred(latch), sd, gates, flip=True)
     y = shared_band(y, len(gates))
-    resets = chain("XSA.XPRN", "~XSA.XPRP")
-    middle = CENTRE - resets["cell"].activ.width() // 2
-    tail = resets["cell"].activ.width() + GAP
-    placed = [(middle - 2 * tail, chain("XSA.XPT2", "~XSA.XPT2")), (middle - tail, chain("XSA.XPDL", "~XSA.XPDLB")),
-              (middle, resets), (middle + tail, chain("XSA.XPDEQ")), (middle + tail + 810 + GAP, chain("XSA.XPT2", "~XSA.XPT2"))]
-    placed.append((placed[-1][0] + tail, ntap))
-    _, top = unit.row(y, placed, [["TOP"], ["DN"], ["DP"], ["DL"], ["DLB"], ["VDD"]], gates[::-1])
+    # below the twist DL runs on the right
+    placed = centred([chain("XSA.XPT2", "~XSA.XPT2"), chain("XSA.XPDLB"), chain("XSA.XPRN", "~XSA.XPRP"),
+                      chain("~XSA.XPDL"), chain("XSA.XPT2", "~XSA.XPT2")])
+    placed.append((placed[-1][0] + placed[-1][1]["cell"].activ.width() + GAP, ntap))
+    _, top = unit.row(y, placed, [["TOP"], ["DN", "DP"], ["DL", "DLB"], ["VDD"]], gates[::-1])
     height = max(item["cell"].activ.height() for _, item in placed)
     unit.sheet.box(NWELL, 0, well_bottom, WIDTH, y + height + WELL_OVER)
 
     # input pair, two rows in common centroid between dummies, first tail at the ends
     gates = [["DL"], ["DLB"], ["VSS"], ["SAED"]]
     sd = [["TAIL"], ["DN"], ["DP"], ["VSS"]]
+    swapped = [["DLB"], ["DL"], ["VSS"], ["SAED"]]
     first = [dummy_like("XSA.XNIN"), chain("XSA.XNIN", "~XSA.XNINB", "XSA.XNINB", "~XSA.XNIN"), dummy_like("XSA.XNIN")]
     second = [dummy_like("XSA.XNIN"), chain("XSA.XNINB", "~XSA.XNIN", "XSA.XNIN", "~XSA.XNINB"), dummy_like("XSA.XNIN")]
     height = max(item["cell"].activ.height() for item in first)
@@ -404,7 +423,7 @@ def draw_unit(layout, cells, labels=True):
     y = y + 2 * height + 2 * FIRST_SD + (2 * len(sd) - 1) * PITCH
     placed = centred(second)
     _, top = unit.row(y, placed + [(WIDTH - EDGE - 500, ptap), (placed[0][0] - 810 - GAP, chain("~XSA.XNT1"))],
-                      sd[::-1], gates, flip=True)
+                      sd[::-1], swapped, flip=True)
 
     # data-line twist, see twist()
     twist_y = [top + ROW_GAP + TRACK // 2 + index * PITCH for index in (0, 1, 3, 4)]
@@ -433,9 +452,16 @@ def draw_unit(layout, cells, labels=True):
     columns = [chain("XPRE1.XPBL", "~XPRE1.XPBLB"), chain("XPRE1.XPEQ")]
     y = top + ROW_GAP + (len(gates) - 1) * PITCH - FIRST_GATE + 600
     left = 1960
+    equaliser = chain("XSA.XPDEQ")
     placed = [(left, column[0]), (left + 1620, column[1]), (left + WIDTH // 2, columns[0]),
-              (left + WIDTH // 2 + 1620, columns[1]), (400, ntap)]
-    _, top = unit.row(y, placed, [["BL0", "BL1"], ["BLB0", "BLB1"], ["VDD"]], gates, well=(0, WIDTH))
+              (left + WIDTH // 2 + 1620, columns[1]), (400, ntap),
+              ((CENTRE - equaliser["cell"].activ.width() // 2) // 10 * 10, equaliser)]
+    _, top = unit.row(y, placed, [["DL", "DLB"], ["BL0", "BL1"], ["BLB0", "BLB1"], ["VDD"]], gates, well=(0, WIDTH))
+
+    # one P+ implant over the equalisers, whose own implants would sit closer than pSD.b allows
+    first, last = placed[1], placed[5]
+    unit.sheet.box(PSD, first[0] - 180, y - 300, last[0] + last[1]["cell"].activ.width() + 180,
+                   y + first[1]["cell"].activ.height() + 300)
 
     top += 600
     unit.top = top
