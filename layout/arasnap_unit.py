@@ -384,7 +384,7 @@ def draw_unit(layout, cells, labels=True):
 
     # latch and release NMOS, each pair interleaved between dummies
     gates = [["OA"], ["OB"], ["VSS"], ["DP"], ["DN"]]
-    sd = [["OA"], ["VSS"], ["OB"]]
+    sd = [["OB"], ["VSS"], ["OA"]]
     latch = matched("XSA.XNLA", "XSA.XNLB")
     height = max(item["cell"].activ.height() for item in latch)
     y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
@@ -394,9 +394,9 @@ def draw_unit(layout, cells, labels=True):
     _, top = unit.row(y, centred(release) + [(EDGE, ptap)], sd, gates[::-1])
 
     # latch PMOS, then the second tail, first-stage resets and data-line precharge, in one well
-    gates = [["OA"], ["OB"], ["VDD"], ["SAE"], ["PCH_N"], ["SAEB"]]
+    gates = [["OB"], ["OA"], ["VDD"], ["SAE"], ["PCH_N"], ["SAEB"]]
     sd = [["OA"], ["TOP"], ["OB"], ["VDD"]]
-    latch = matched("XSA.XPLA", "XSA.XPLB")
+    latch = matched("XSA.XPLB", "XSA.XPLA")
     height = max(item["cell"].activ.height() for item in latch)
     y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
     well_bottom = y - height - FIRST_SD - (len(sd) - 1) * PITCH - TRACK
