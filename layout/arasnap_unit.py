@@ -247,7 +247,7 @@ FINGERS = {
 
 # Metal4 columns of the nets that leave their rows
 STRAPS = {
-    "Q": [470], "LQB": [1100], "CLRN": [1835], "LQ": [4220], "SETN": [5330],
+    "Q": [470], "LQB": [1100], "CLRN": [1835], "LQ": [2400], "SETN": [CENTRE - 510],
     "OA": [3390], "OB": [7090], "SAEB": [7910], "SAE": [8730],
     "LSELB0": [930], "LSEL0": [1340], "LSEL1": [1750], "LSELB1": [2160], "DB": [2570],
     "SAED": [8320], "D": [9140], "VDD": [9550], "VSS": [10280],
@@ -356,16 +356,19 @@ def draw_unit(layout, cells, labels=True):
     def matched(first, second):
         return [dummy_like(first)] + [chain(name) for name in (first, second, second, first)] + [dummy_like(first)]
 
-    # output stage: NAND latch, Q driver, latch readers and SAE buffer, NMOS below
+    # output stage: NAND latch, Q driver, latch readers and SAE buffer, NMOS below, with the
+    # latch readers centred so that OA and OB reach them alike
     gates = [["RST_N"], ["SAE"], ["LQB"], ["CLRN", "OA"], ["LQ", "OB"], ["SETN"]]
+    readers = [chain("XSA.XNSA", "~XSA.XNSB2"), chain("XSA.XPSA", "~XSA.XPSB2")]
+    middle = CENTRE - readers[0]["cell"].activ.width() // 2
+    right = middle + readers[0]["cell"].activ.width() + GAP
     y = 4500
-    unit.row(y, abut([chain("XSA.XNO"), chain("XSA.XNB1", "XSA.XNB2", "XSA.XNB3"),
-                      chain("XSA.XNQ1", "XSA.XNQ2"), chain("XSA.XNSA", "~XSA.XNSB2"), chain("XSA.XNSB"), ptap], EDGE),
+    unit.row(y, abut([chain("XSA.XNO"), chain("XSA.XNB1", "XSA.XNB2", "XSA.XNB3")], EDGE) + [(middle, readers[0])]
+             + abut([chain("XSA.XNQ1", "XSA.XNQ2"), chain("XSA.XNSB"), ptap], right),
              [["VSS"], ["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"]], gates, flip=True)
     y = shared_band(y, len(gates))
-    _, top = unit.row(y, abut([chain("XSA.XPO"), chain("~XSA.XPB1", "XSA.XPB2", "~XSA.XPB3"),
-                               chain("~XSA.XPQ1", "XSA.XPQ2"), chain("XSA.XPSA", "~XSA.XPSB2"), chain("XSA.XPSB"), ntap],
-                              EDGE),
+    _, top = unit.row(y, abut([chain("XSA.XPO"), chain("~XSA.XPB1", "XSA.XPB2", "~XSA.XPB3")], EDGE)
+                      + [(middle, readers[1])] + abut([chain("~XSA.XPQ1", "XSA.XPQ2"), chain("XSA.XPSB"), ntap], right),
                       [["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"], ["VDD"]], gates[::-1], well=(0, WIDTH))
 
     # local leg selects and the first-tail enable, with the write driver's data inverter
@@ -383,7 +386,7 @@ def draw_unit(layout, cells, labels=True):
                       well=(0, WIDTH))
 
     # latch and release NMOS, each pair interleaved between dummies
-    gates = [["OA"], ["OB"], ["VSS"], ["DP"], ["DN"]]
+    gates = [["OA"], ["OB"], [], ["DP"], ["DN"]]
     sd = [["OB"], ["VSS"], ["OA"]]
     latch = matched("XSA.XNLA", "XSA.XNLB")
     height = max(item["cell"].activ.height() for item in latch)
@@ -423,10 +426,12 @@ def draw_unit(layout, cells, labels=True):
     y = y + 2 * height + 2 * FIRST_SD + (2 * len(sd) - 1) * PITCH
     placed = centred(second)
     _, top = unit.row(y, placed + [(WIDTH - EDGE - 500, ptap), (placed[0][0] - 810 - GAP, chain("~XSA.XNT1"))],
-                      sd[::-1], swapped, flip=True)
+                      [["VSS"], ["DN"], ["DP"], ["TAIL"]], swapped, flip=True)
 
-    # data-line twist, see twist()
-    twist_y = [top + ROW_GAP + TRACK // 2 + index * PITCH for index in (0, 1, 3, 4)]
+    # data-line twist, see twist(), with VSS below it as F's lowest track is above it
+    shield = top + ROW_GAP + TRACK // 2
+    unit.tracks["VSS", shield] = []
+    twist_y = [shield + ROW_GAP + TRACK // 2 + index * PITCH for index in (0, 1, 3, 4)]
     top = twist_y[-1] + TRACK // 2
 
     # column mux legs and write driver pull-downs, the legs mirrored about the centre
