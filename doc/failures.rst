@@ -416,3 +416,24 @@ had driven OA minus OB out of its linear growth before it was read. The model no
 the latch's balance point by bisection, as the offset bench does, and shifts each device from
 there. Without mismatch this moved sigma_offset_mv from 6.61 to 6.56 mV at tt, 1.2 V, 27 C
 (doc/model_records.rst), and every sample run then finished.
+
+Unit layout: first DRC runs
+---------------------------
+
+The column-pair unit is drawn in rows of PCells with shared diffusion, the gates contacted on one
+side of a row and the sources and drains on the other, an NMOS and a PMOS row sharing one band
+of gate tracks. Its first DRC runs (``signoff run signoff/arasnap_unit.toml --only drc,lvs``) failed
+in four ways that each needed a change in how the rows are drawn, while LVS matched from the
+first complete drawing.
+
+1. The gate contact's Metal1 came 0.175 um from the contact strips of devices under 0.3 um wide,
+   whose strips reach the Activ edge (M1.b), and the Metal1 under a lone Via1 was under
+   0.09 um2 (M1.d). The gate contacts now sit 0.38 um from the Activ, and the pads are larger.
+2. The NMOS and PMOS rows of a shared band were offset by the difference between a 0.5 um
+   substrate tie and a 1 um well tie, so the gate risers of the two rows met (M2.b) and two Via2
+   overlapped (V2.a). The ties now close each row, so that the gates of an inverter pair line up
+   and share one riser.
+3. The well of a block with PMOS of 1.5 um left a notch under 1 um in the nBuLay of the well tie
+   beside it (NBL.a). The block's well box now covers the tallest device.
+4. The P+ implants of the data-line equaliser and the bitline equaliser beside it came 0.085 um
+   apart (pSD.b). One implant box now covers both.

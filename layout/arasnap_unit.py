@@ -1,5 +1,5 @@
 # Arasnap column-pair unit, drawn on the pitch of two bitcell columns
-from draw import BIG_PAD, CONT, GATPOLY, METAL, NWELL, PSD, VIA_PAD, Sheet, flatten, mos, read_cells, setup, tap, write
+from draw import BIG_PAD, CONT, GATPOLY, METAL, NWELL, VIA_PAD, Sheet, flatten, mos, read_cells, setup, tap, write
 
 # nm, the unit's lower left corner at the origin
 WIDTH = 10480
@@ -253,7 +253,8 @@ STRAPS = {
     "SAED": [8320], "D": [9140], "VDD": [9550], "VSS": [10280],
     "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TOP": [CENTRE], "TAIL": [CENTRE], "PCH_N": [3390],
 }
-# VSS beside the latch nodes' straps, so that each sees the same neighbours
+# VSS beside the latch nodes' straps and the data lines, so that each line of a pair sees the same
+# neighbours and the first tail's enable none
 LATCH_SHIELDS = (2980, 7500)
 DATA_LINES = (3900, 6580)
 # VDD between the data lines and the bitlines beside them, from the twist up
@@ -264,19 +265,15 @@ TWIST = 210
 
 def wire(unit, twist_y, top, labels):
     for net, xs in STRAPS.items():
-        if net != "SAED":
-            for x in xs:
-                unit.strap(net, x)
+        for x in xs:
+            unit.strap(net, x)
 
-    # latch node shields, tied at every VSS track they pass and run on to the nodes' last track
-    reach = max(unit.level("OA", -1), unit.level("OB", -1)) + 145
+    # shields beside the latch nodes' straps and the data lines below the twist, up to the VSS
+    # track under the twist
     for x in LATCH_SHIELDS:
-        low, high = unit.strap("VSS", x, high=reach)
-        unit.line("VSS", x, high, reach)
+        unit.strap("VSS", x, high=twist_y[0])
 
-    # the first tail's enable reaches the far row of the pair on its own strap
-    unit.strap("SAED", STRAPS["SAED"][0], high=unit.level("SAED", 2))
-    unit.strap("SAED", 2980, low=unit.level("SAED", 2))
+
 
     # ports at the lower edge
     for net in ("Q", "D"):
@@ -350,15 +347,16 @@ def draw_unit(layout, cells, labels=True):
 
     ptap, ntap = unit.tie("ptap1"), unit.tie("ntap1")
 
-    # A pair of matched devices, two fingers each as ABBA between dummies, every finger
-    # with its drain on the left. Fingers of their own rather than shared diffusion, because
-    # ABBA on shared strips gives A two drain strips and B one.
+    # A matched pair as AB AB between dummies, each AB two fingers on a shared source. The row
+    # is its own mirror image with the pair's nets exchanged, each device's fingers face one
+    # way, and A and B get the same drain strips. ABBA on shared strips would give A two drain
+    # strips and B one, and could not mirror.
     def matched(first, second):
-        return [dummy_like(first)] + [chain(name) for name in (first, second, second, first)] + [dummy_like(first)]
+        return [dummy_like(first), chain(first, "~" + second), chain(first, "~" + second), dummy_like(first)]
 
     # output stage: NAND latch, Q driver, latch readers and SAE buffer, NMOS below, with the
     # latch readers centred so that OA and OB reach them alike
-    gates = [["RST_N"], ["SAE"], ["LQB"], ["CLRN", "OA"], ["LQ", "OB"], ["SETN"]]
+    gates = [["RST_N"], ["OA", "OB"], ["SAE"], ["LQB"], ["CLRN"], ["LQ"], ["SETN"]]
     readers = [chain("XSA.XNSA", "~XSA.XNSB2"), chain("XSA.XPSA", "~XSA.XPSB2")]
     middle = CENTRE - readers[0]["cell"].activ.width() // 2
     right = middle + readers[0]["cell"].activ.width() + GAP
@@ -417,38 +415,47 @@ def draw_unit(layout, cells, labels=True):
     gates = [["DL"], ["DLB"], ["VSS"], ["SAED"]]
     sd = [["TAIL"], ["DN"], ["DP"], ["VSS"]]
     swapped = [["DLB"], ["DL"], ["VSS"], ["SAED"]]
-    first = [dummy_like("XSA.XNIN"), chain("XSA.XNIN", "~XSA.XNINB", "XSA.XNINB", "~XSA.XNIN"), dummy_like("XSA.XNIN")]
-    second = [dummy_like("XSA.XNIN"), chain("XSA.XNINB", "~XSA.XNIN", "XSA.XNIN", "~XSA.XNINB"), dummy_like("XSA.XNIN")]
+    first = matched("XSA.XNIN", "XSA.XNINB")
+    second = matched("XSA.XNINB", "XSA.XNIN")
     height = max(item["cell"].activ.height() for item in first)
     y = top + ROW_GAP + (len(gates) - 1) * PITCH - FIRST_GATE
     placed = centred(first)
-    unit.row(y, placed + [(EDGE, ptap), (placed[-1][0] + 880 + GAP, chain("XSA.XNT1"))], sd, gates)
+    unit.row(y, placed + [(EDGE, ptap), (placed[-1][0] + placed[-1][1]["cell"].activ.width() + GAP,
+                                         chain("XSA.XNT1"))], sd, gates)
     y = y + 2 * height + 2 * FIRST_SD + (2 * len(sd) - 1) * PITCH
     placed = centred(second)
-    _, top = unit.row(y, placed + [(WIDTH - EDGE - 500, ptap), (placed[0][0] - 810 - GAP, chain("~XSA.XNT1"))],
+    _, top = unit.row(y, placed + [(EDGE, ptap), (placed[-1][0] + placed[-1][1]["cell"].activ.width() + GAP,
+                                                chain("XSA.XNT1"))],
                       [["VSS"], ["DN"], ["DP"], ["TAIL"]], swapped, flip=True)
 
-    # data-line twist, see twist(), with VSS below it as F's lowest track is above it
+    # data-line twist, see twist(), between two VSS tracks
     shield = top + ROW_GAP + TRACK // 2
-    unit.tracks["VSS", shield] = []
     twist_y = [shield + ROW_GAP + TRACK // 2 + index * PITCH for index in (0, 1, 3, 4)]
-    top = twist_y[-1] + TRACK // 2
+    for level in (shield, twist_y[-1] + ROW_GAP + TRACK):
+        unit.tracks["VSS", level] = []
+    top = twist_y[-1] + ROW_GAP + TRACK + TRACK // 2
 
-    # column mux legs and write driver pull-downs, the legs mirrored about the centre
-    gates = [["WEN"], ["LSEL0"], ["LSEL1"], ["DB"], ["D"], ["LSELB0"], ["LSELB1"]]
+    # column mux legs and write driver pull-downs, mirrored about the centre with the data-line
+    # equaliser between the legs' PMOS
+    gates = [["WEN"], ["LSEL0"], ["LSEL1"], ["DB"], ["D"], ["PCH_N"], ["LSELB0"], ["LSELB1"]]
     legs = [chain("~XWDRV.XNDLD", "~XWDRV.XNDLE"), chain("XMUX0.XNBL", "~XMUX1.XNBL"),
             chain("XMUX0.XNBLB", "~XMUX1.XNBLB"), chain("XWDRV.XNDBE", "XWDRV.XNDBD")]
-    height = max(item["cell"].activ.height() for item in legs)
-    sd = [["DL", "DLB"], ["BL0", "BLB1"], ["BL1"], ["BLB0"], ["VSS"]]
+    equaliser = chain("XSA.XPDEQ")
+    middle = equaliser["cell"].activ.width() + 2 * GAP
+    width = legs[1]["cell"].activ.width()
+    placed = [(CENTRE - middle // 2 - GAP - 2 * width, legs[0]), (CENTRE - middle // 2 - width, legs[1]),
+              (CENTRE + middle // 2, legs[2]), (CENTRE + middle // 2 + width + GAP, legs[3])]
+    height = max(item["cell"].activ.height() for _, item in placed)
+    sd = [["BL0", "BLB1"], ["DL", "DLB"], ["VSS"], ["BL1"], ["BLB0"]]
     y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
-    placed = centred(legs)
     unit.row(y, placed + [(EDGE, ptap)], sd, gates, flip=True)
     y = shared_band(y, len(gates))
     mux = [chain("XMUX0.XPBL", "~XMUX1.XPBL"), chain("XMUX0.XPBLB", "~XMUX1.XPBLB")]
     ntap_x = placed[3][0] + 300
-    placed = [(placed[1][0], mux[0]), (placed[2][0], mux[1]), (ntap_x, ntap)]
+    placed = [(placed[1][0], mux[0]), (CENTRE - equaliser["cell"].activ.width() // 2, equaliser),
+              (placed[2][0], mux[1]), (ntap_x, ntap)]
     mux_well = (placed[0][0] - WELL_OVER - 300, ntap_x + 1000 + WELL_OVER)
-    _, top = unit.row(y, placed, [["DL", "DLB"], ["BL0", "BLB1"], ["BL1"], ["BLB0"], ["VDD"]], gates[::-1],
+    _, top = unit.row(y, placed, [["BL0", "BLB1"], ["DL", "DLB"], ["VDD"], ["BL1"], ["BLB0"]], gates[::-1],
                       well=mux_well)
 
     # bitline precharge, column 1 a copy of column 0 one column pitch to the right
@@ -457,16 +464,9 @@ def draw_unit(layout, cells, labels=True):
     columns = [chain("XPRE1.XPBL", "~XPRE1.XPBLB"), chain("XPRE1.XPEQ")]
     y = top + ROW_GAP + (len(gates) - 1) * PITCH - FIRST_GATE + 600
     left = 1960
-    equaliser = chain("XSA.XPDEQ")
     placed = [(left, column[0]), (left + 1620, column[1]), (left + WIDTH // 2, columns[0]),
-              (left + WIDTH // 2 + 1620, columns[1]), (400, ntap),
-              ((CENTRE - equaliser["cell"].activ.width() // 2) // 10 * 10, equaliser)]
-    _, top = unit.row(y, placed, [["DL", "DLB"], ["BL0", "BL1"], ["BLB0", "BLB1"], ["VDD"]], gates, well=(0, WIDTH))
-
-    # one P+ implant over the equalisers, whose own implants would sit closer than pSD.b allows
-    first, last = placed[1], placed[5]
-    unit.sheet.box(PSD, first[0] - 180, y - 300, last[0] + last[1]["cell"].activ.width() + 180,
-                   y + first[1]["cell"].activ.height() + 300)
+              (left + WIDTH // 2 + 1620, columns[1]), (400, ntap)]
+    _, top = unit.row(y, placed, [["BL0", "BL1"], ["BLB0", "BLB1"], ["VDD"]], gates, well=(0, WIDTH))
 
     top += 600
     unit.top = top
