@@ -384,7 +384,9 @@ def draw_unit(layout, cells, labels=True):
                       well=(0, WIDTH))
 
     # latch and release NMOS, each pair interleaved between dummies
-    gates = [["OA"], ["OB"], [], ["DP"], ["DN"]]
+    # Each band puts one latch node a level farther than the other, so its risers are longer;
+    # the bands here and in the PMOS block below share that out evenly.
+    gates = [["OB"], ["OA"], [], ["DP"], ["DN"]]
     sd = [["OB"], ["VSS"], ["OA"]]
     latch = matched("XSA.XNLA", "XSA.XNLB")
     height = max(item["cell"].activ.height() for item in latch)
@@ -392,7 +394,7 @@ def draw_unit(layout, cells, labels=True):
     unit.row(y, centred(latch), sd, gates, flip=True)
     y = shared_band(y, len(gates))
     release = matched("XSA.XNRB", "XSA.XNRA")
-    _, top = unit.row(y, centred(release) + [(EDGE, ptap)], sd, gates[::-1])
+    _, top = unit.row(y, centred(release) + [(EDGE, ptap)], sd[::-1], gates[::-1])
 
     # latch PMOS, then the second tail, first-stage resets and data-line precharge, in one well
     gates = [["OB"], ["OA"], ["VDD"], ["SAE"], ["PCH_N"], ["SAEB"]]
@@ -422,11 +424,11 @@ def draw_unit(layout, cells, labels=True):
     placed = centred(first)
     unit.row(y, placed + [(EDGE, ptap), (placed[-1][0] + placed[-1][1]["cell"].activ.width() + GAP,
                                          chain("XSA.XNT1"))], sd, gates)
-    y = y + 2 * height + 2 * FIRST_SD + (2 * len(sd) - 1) * PITCH
+    y = y + 2 * height + 2 * FIRST_SD + 2 * len(sd) * PITCH
     placed = centred(second)
     _, top = unit.row(y, placed + [(EDGE, ptap), (placed[-1][0] + placed[-1][1]["cell"].activ.width() + GAP,
                                                 chain("XSA.XNT1"))],
-                      [["VSS"], ["DN"], ["DP"], ["TAIL"]], swapped, flip=True)
+                      [["TAIL"], ["DP"], ["DN"], ["VSS"]], swapped, flip=True)
 
     # data-line twist, see twist(), between two VSS tracks
     shield = top + ROW_GAP + TRACK // 2
