@@ -251,7 +251,7 @@ STRAPS = {
     "OA": [3390], "OB": [7090], "SAEB": [7910], "SAE": [8730],
     "LSELB0": [930], "LSEL0": [1340], "LSEL1": [1750], "LSELB1": [2160], "DB": [2570],
     "SAED": [8320], "D": [9140], "VDD": [9550], "VSS": [10280],
-    "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TOP": [CENTRE], "TAIL": [CENTRE], "PCH_N": [3390],
+    "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TOP": [CENTRE], "TAIL": [CENTRE], "PCH_N": [3390, 7090],
 }
 # VSS beside the latch nodes' straps and the data lines, so that each line of a pair sees the same
 # neighbours and the first tail's enable none
@@ -355,18 +355,19 @@ def draw_unit(layout, cells, labels=True):
         return [dummy_like(first), chain(first, "~" + second), chain(first, "~" + second), dummy_like(first)]
 
     # output stage: NAND latch, Q driver, latch readers and SAE buffer, NMOS below, with the
-    # latch readers centred so that OA and OB reach them alike
+    # latch readers centred so that OA and OB reach them alike and the NAND latch clear of
+    # the tracks that lead OB to them
     gates = [["RST_N"], ["OA", "OB"], ["SAE"], ["LQB"], ["CLRN"], ["LQ"], ["SETN"]]
     readers = [chain("XSA.XNSA", "~XSA.XNSB2"), chain("XSA.XPSA", "~XSA.XPSB2")]
     middle = CENTRE - readers[0]["cell"].activ.width() // 2
     right = middle + readers[0]["cell"].activ.width() + GAP
     y = 4500
     unit.row(y, abut([chain("XSA.XNO"), chain("XSA.XNB1", "XSA.XNB2", "XSA.XNB3")], EDGE) + [(middle, readers[0])]
-             + abut([chain("XSA.XNQ1", "XSA.XNQ2"), chain("XSA.XNSB"), ptap], right),
+             + abut([chain("XSA.XNSB"), chain("XSA.XNQ1", "XSA.XNQ2"), ptap], right),
              [["VSS"], ["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"]], gates, flip=True)
     y = shared_band(y, len(gates))
     _, top = unit.row(y, abut([chain("XSA.XPO"), chain("~XSA.XPB1", "XSA.XPB2", "~XSA.XPB3")], EDGE)
-                      + [(middle, readers[1])] + abut([chain("~XSA.XPQ1", "XSA.XPQ2"), chain("XSA.XPSB"), ntap], right),
+                      + [(middle, readers[1])] + abut([chain("XSA.XPSB"), chain("~XSA.XPQ1", "XSA.XPQ2"), ntap], right),
                       [["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"], ["VDD"]], gates[::-1], well=(0, WIDTH))
 
     # local leg selects and the first-tail enable, with the write driver's data inverter
