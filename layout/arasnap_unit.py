@@ -134,7 +134,8 @@ class Unit:
                 sheet.box(METAL[1], gx - 140, gy - 165, gx + 140, gy + 165)
                 if net is None:
                     strip = origin + cell.strips[0].center().x
-                    sheet.box(METAL[1], strip - 80, gy - sign * 130, gx, y)
+                    sheet.box(METAL[1], strip - 80, gy - 165, gx, gy + 165)
+                    sheet.box(METAL[1], strip - 80, gy, strip + 80, y + sign * 150)
                     continue
                 self.riser(net, gx, gy, gate_y)
 
@@ -241,17 +242,19 @@ def span(items, gap=GAP):
 # fingers of each device, where more than one
 FINGERS = {
     "XSA.XNIN": 4, "XSA.XNINB": 4, "XSA.XNLA": 2, "XSA.XNLB": 2, "XSA.XNRA": 2, "XSA.XNRB": 2,
-    "XSA.XPLA": 2, "XSA.XPLB": 2, "XSA.XPT2": 4, "XSA.XNT1": 2,
+    "XSA.XPLA": 2, "XSA.XPLB": 2, "XSA.XPIA": 2, "XSA.XPIB": 2, "XSA.XPLB0": 2, "XSA.XPLB1": 2,
+    "XSA.XNQ1": 2, "XSA.XNQ2": 2,
 }
 
 
 # Metal4 columns of the nets that leave their rows
 STRAPS = {
-    "Q": [470], "LQB": [1100], "CLRN": [1835], "LQ": [2400], "SETN": [CENTRE - 510],
-    "OA": [3390], "OB": [7090], "SAEB": [7910], "SAE": [8730],
+    "Q": [2510], "QB": [1340], "SETN": [520], "CLRN": [8730],
+    "OA": [CENTRE - 1020], "OB": [CENTRE + 1020], "SA": [CENTRE - 1530], "SB": [CENTRE + 1530],
+    "SAE": [7910], "SELN0": [3800], "SELN1": [4220], "SAEDN": [6170],
     "LSELB0": [930], "LSEL0": [1340], "LSEL1": [1750], "LSELB1": [2160], "DB": [2570],
     "SAED": [8320], "D": [9140], "VDD": [9550], "VSS": [10280],
-    "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TOP": [CENTRE], "TAIL": [CENTRE], "PCH_N": [3390, 7090],
+    "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TAIL": [CENTRE], "PCH_N": [3390, 7090],
 }
 # VSS beside the latch nodes' straps and the data lines, so that each line of a pair sees the same
 # neighbours and the first tail's enable none
@@ -354,65 +357,85 @@ def draw_unit(layout, cells, labels=True):
     def matched(first, second):
         return [dummy_like(first), chain(first, "~" + second), chain(first, "~" + second), dummy_like(first)]
 
-    # output stage: NAND latch, Q driver, latch readers and SAE buffer, NMOS below, with the
-    # latch readers centred so that OA and OB reach them alike and the NAND latch clear of
-    # the tracks that lead OB to them
-    gates = [["RST_N"], ["OA", "OB"], ["SAE"], ["LQB"], ["CLRN"], ["LQ"], ["SETN"]]
-    readers = [chain("XSA.XNSA", "~XSA.XNSB2"), chain("XSA.XPSA", "~XSA.XPSB2")]
-    middle = CENTRE - readers[0]["cell"].activ.width() // 2
-    right = middle + readers[0]["cell"].activ.width() + GAP
-    y = 4500
-    unit.row(y, abut([chain("XSA.XNO"), chain("XSA.XNB1", "XSA.XNB2", "XSA.XNB3")], EDGE) + [(middle, readers[0])]
-             + abut([chain("XSA.XNSB"), chain("XSA.XNQ1", "XSA.XNQ2"), ptap], right),
-             [["VSS"], ["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"]], gates, flip=True)
-    y = shared_band(y, len(gates))
-    _, top = unit.row(y, abut([chain("XSA.XPO"), chain("~XSA.XPB1", "XSA.XPB2", "~XSA.XPB3")], EDGE)
-                      + [(middle, readers[1])] + abut([chain("XSA.XPSB"), chain("~XSA.XPQ1", "XSA.XPQ2"), ntap], right),
-                      [["Q", "SETN"], ["LQB", "SAEB"], ["LQ"], ["CLRN"], ["VDD"]], gates[::-1], well=(0, WIDTH))
+    # A matched pair as AB AB, every finger its own PCell, the B fingers turned round, so that
+    # the row is its own mirror image with the pair's nets exchanged (for devices whose
+    # sources differ)
+    def mirrored(first, second):
+        return [dummy_like(first)] + [chain(name) for name in (first, "~" + second) * 2] + [dummy_like(first)]
 
-    # local leg selects and the first-tail enable, with the write driver's data inverter
-    gates = [["SEL0"], ["SEL1"], ["SAEB"], ["LSELB0"], ["LSEL0"], ["LSELB1"], ["LSEL1", "D"]]
-    sd = [["VSS"], ["LSELB0", "SAED"], ["LSEL0"], ["DB"], ["LSEL1"], ["LSELB1"]]
-    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + ptap["cell"].activ.height()
-    unit.row(y, abut([chain("XSA.XNLS0A", "XSA.XNLS0B"), chain("XSA.XNLS0", "~XSA.XNLS1"),
-                      chain("~XSA.XNLS1B", "~XSA.XNLS1A"), chain("XSA.XNSDA", "~XSA.XNSDB", "XSA.XNSDC"),
-                      chain("XWDRV.XNDB"), ptap], EDGE), sd, gates, flip=True)
+    # NAND output latch, NMOS below; Q leaves from the left
+    gates = [["RST_N"], ["QB"], ["SETN"], ["CLRN"], ["Q"]]
+    y = 5400
+    unit.row(y, [(EDGE, chain("XSA.XNQ2", "XSA.XNQ1", "~XSA.XNQ1", "~XSA.XNQ2")),
+                 (3060, chain("XSA.XNB1", "XSA.XNB2", "XSA.XNB3")), (5190, ptap)],
+             [["VSS"], ["Q"], ["QB"], ["NQ"], ["SETN"], ["CLRN"]], gates, flip=True)
     y = shared_band(y, len(gates))
-    _, top = unit.row(y, abut([chain("~XSA.XPLS0A", "XSA.XPLS0B"), chain("XSA.XPLS0", "~XSA.XPLS1"),
-                               chain("~XSA.XPLS1B", "XSA.XPLS1A"), chain("~XSA.XPSDA", "~XSA.XPSDB", "~XSA.XPSDC"),
-                               chain("XWDRV.XPDB"), ntap], EDGE),
-                      [["LSELB0", "SAED"], ["LSEL0"], ["DB"], ["LSEL1"], ["LSELB1"], ["VDD"]], gates[::-1],
+    # each PMOS gate under the NMOS gate of its net, or 0.51 um clear of the others
+    _, top = unit.row(y, [(830, chain("XSA.XPQ1")), (1850, chain("~XSA.XPQ2")), (2910, chain("XSA.XPB1")),
+                          (4440, chain("~XSA.XPB2", "XSA.XPB3")), (6060, ntap)],
+                      [["Q"], ["QB"], ["SETN"], ["CLRN"], ["VDD"]], gates[::-1], well=(0, WIDTH))
+
+    # global select inverters and local leg selects
+    gates = [["SEL0"], ["SEL1"], ["SAE"], ["SELN0"], ["SELN1"]]
+    sd = [["VSS"], ["SELN0"], ["SELN1"], ["LSEL0"], ["LSEL1"]]
+    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + 1000
+    unit.row(y, abut([chain("XSA.XNSN0", "~XSA.XNSN1"), chain("XSA.XNLS0A"), chain("XSA.XNLS0B"),
+                      chain("XSA.XNLS1A"), chain("XSA.XNLS1B"), ptap], EDGE), sd, gates, flip=True)
+    y = shared_band(y, len(gates))
+    _, top = unit.row(y, abut([chain("XSA.XPSN0", "~XSA.XPSN1"), chain("XSA.XPLS0B"), chain("XSA.XPLS0A"),
+                               chain("XSA.XPLS1B"), chain("XSA.XPLS1A"), ntap], EDGE),
+                      [["SELN0"], ["SELN1"], ["PLS0"], ["PLS1"], ["LSEL0"], ["LSEL1"], ["VDD"]], gates[::-1],
                       well=(0, WIDTH))
 
-    # latch and release NMOS, each pair interleaved between dummies
+    # leg select inverters, the tail enable NAND and its buffer, and the write driver's data inverter
+    gates = [["LSEL0"], ["LSEL1"], ["SAE"], ["LSELB0"], ["LSELB1"], ["SAEDN"], ["D"]]
+    sd = [["VSS"], ["LSELB0"], ["LSELB1"], ["SAEDN"], ["SAED"], ["DB"]]
+    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + 1500
+    # each NMOS gate under the PMOS gate of its net
+    unit.row(y, [(EDGE, chain("XSA.XNLB0")), (1940, chain("~XSA.XNLB1")),
+                 (3560, chain("XSA.XNSDC", "XSA.XNSDB", "XSA.XNSDA")), (5690, chain("XSA.XNSD")),
+                 (6800, chain("XWDRV.XNDB")), (7970, ptap)], sd, gates, flip=True)
+    y = shared_band(y, len(gates))
+    _, top = unit.row(y, [(EDGE, chain("XSA.XPLB0", "~XSA.XPLB0")), (1940, chain("XSA.XPLB1", "~XSA.XPLB1")),
+                          (3560, chain("XSA.XPSDC", "~XSA.XPSDB", "XSA.XPSDA")), (5690, chain("XSA.XPSD")),
+                          (6830, chain("XWDRV.XPDB")), (7940, ntap)],
+                      [["LSELB0"], ["LSELB1"], ["SAEDN"], ["SAED"], ["DB"], ["VDD"]], gates[::-1], well=(0, WIDTH))
+
+    # latch and release NMOS, each pair interleaved between dummies, the readout NMOS at the ends
     # Each band puts one latch node a level farther than the other, so its risers are longer;
     # the bands here and in the PMOS block below share that out evenly.
     gates = [["OB"], ["OA"], [], ["DP"], ["DN"]]
-    sd = [["OB"], ["VSS"], ["OA"]]
-    latch = matched("XSA.XNLA", "XSA.XNLB")
-    height = max(item["cell"].activ.height() for item in latch)
+    sd = [["OB"], ["VSS"], ["OA"], ["SETN", "CLRN"]]
+    latch = centred([chain("XSA.XNSA")] + matched("XSA.XNLA", "XSA.XNLB") + [chain("~XSA.XNSB")])
+    height = max(item["cell"].activ.height() for _, item in latch)
     y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
-    unit.row(y, centred(latch), sd, gates, flip=True)
+    unit.row(y, latch, sd, gates, flip=True)
     y = shared_band(y, len(gates))
     release = matched("XSA.XNRB", "XSA.XNRA")
-    _, top = unit.row(y, centred(release) + [(EDGE, ptap)], sd[::-1], gates[::-1])
+    _, top = unit.row(y, centred(release) + [(EDGE, ptap)], [["OA"], ["VSS"], ["OB"]], gates[::-1])
 
-    # latch PMOS, then the second tail, first-stage resets and data-line precharge, in one well
-    gates = [["OB"], ["OA"], ["VDD"], ["SAE"], ["PCH_N"], ["SAEB"]]
-    sd = [["OA"], ["TOP"], ["OB"], ["VDD"]]
-    latch = matched("XSA.XPLB", "XSA.XPLA")
-    height = max(item["cell"].activ.height() for item in latch)
+    # latch PMOS and readout PMOS, then the second stage's PMOS inputs, then the first-stage
+    # resets and the data-line precharge, in one well
+    gates = [["OA"], ["OB"], [], ["DN"], ["DP"]]
+    sd = [["SB"], ["OA"], ["OB"], ["SA"], ["SETN", "CLRN"], ["VDD"]]
+    latch = centred([chain("XSA.XPSA")] + mirrored("XSA.XPLA", "XSA.XPLB") + [chain("~XSA.XPSB")])
+    height = max(item["cell"].activ.height() for _, item in latch)
     y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
     well_bottom = y - height - FIRST_SD - (len(sd) - 1) * PITCH - TRACK
-    unit.row(y, centred(latch), sd, gates, flip=True)
+    unit.row(y, latch, sd, gates, flip=True)
     y = shared_band(y, len(gates))
+    inputs = centred(matched("XSA.XPIA", "XSA.XPIB"))
+    inputs.append((inputs[-1][0] + inputs[-1][1]["cell"].activ.width() + GAP, ntap))
+    sd = [["SA"], ["VDD"], [], ["SB"]]
+    unit.row(y, inputs, sd, gates[::-1])
+    height = max(item["cell"].activ.height() for _, item in inputs)
+    below = [["DN", "DP"], ["DL", "DLB"], ["VDD"]]
     # below the twist DL runs on the right
-    placed = centred([chain("XSA.XPT2", "~XSA.XPT2"), chain("XSA.XPDLB"), chain("XSA.XPRN", "~XSA.XPRP"),
-                      chain("~XSA.XPDL"), chain("XSA.XPT2", "~XSA.XPT2")])
-    placed.append((placed[-1][0] + placed[-1][1]["cell"].activ.width() + GAP, ntap))
-    _, top = unit.row(y, placed, [["TOP"], ["DN", "DP"], ["DL", "DLB"], ["VDD"]], gates[::-1])
-    height = max(item["cell"].activ.height() for _, item in placed)
-    unit.sheet.box(NWELL, 0, well_bottom, WIDTH, y + height + WELL_OVER)
+    resets = centred([chain("XSA.XPDLB"), chain("XSA.XPRN", "~XSA.XPRP"), chain("~XSA.XPDL")])
+    reset_height = max(item["cell"].activ.height() for _, item in resets)
+    y = y + height + FIRST_SD + (len(sd) - 1) * PITCH + 2 * PITCH + (len(below) - 1) * PITCH + FIRST_SD + reset_height
+    _, top = unit.row(y, resets, below, [["SAE"], ["PCH_N"]], flip=True)
+    unit.sheet.box(NWELL, 0, well_bottom, WIDTH, y - FIRST_GATE)
 
     # input pair, two rows in common centroid between dummies, first tail at the ends
     gates = [["DL"], ["DLB"], ["VSS"], ["SAED"]]
@@ -427,9 +450,7 @@ def draw_unit(layout, cells, labels=True):
                                          chain("XSA.XNT1"))], sd, gates)
     y = y + 2 * height + 2 * FIRST_SD + 2 * len(sd) * PITCH
     placed = centred(second)
-    _, top = unit.row(y, placed + [(EDGE, ptap), (placed[-1][0] + placed[-1][1]["cell"].activ.width() + GAP,
-                                                chain("XSA.XNT1"))],
-                      [["TAIL"], ["DP"], ["DN"], ["VSS"]], swapped, flip=True)
+    _, top = unit.row(y, placed + [(EDGE, ptap)], [["TAIL"], ["DP"], ["DN"], ["VSS"]], swapped, flip=True)
 
     # data-line twist, see twist(), between two VSS tracks
     shield = top + ROW_GAP + TRACK // 2
