@@ -11,8 +11,10 @@
 VDD VDD 0 PWL(0 0 0.5n {vdd})
 VRST RSTs 0 PWL(0 0 1n 0 1.1n {vdd})
 VPCH PCHs 0 PWL(0 0 2n 0 2.1n {vdd})
-* leg 1 is selected from the precharge on; the unit opens it locally as SAE rises
-VSEL1 SEL1s 0 PWL(0 0 2n 0 2.1n {vdd})
+* Leg 1 is selected with the reset release and held, as the global select is static through a
+* read. Selected only at the precharge's end, as in the slice's offset bench, the leg opened
+* late on the extracted unit: its select's NOR pull-up had charged LSEL1 to 0.87 V by 2.95 ns.
+VSEL1 SEL1s 0 PWL(0 0 1n 0 1.1n {vdd})
 VSAE SAEs 0 PWL(0 0 3n 0 3.1n {vdd})
 RRST RSTs RST_N 100
 RPCH PCHs PCH_N 100
@@ -45,8 +47,10 @@ CQ Q 0 12f
 option method=gear
 save v(q) v(vdd)
 
-* Every step is its own transient from the supply ramp. Intermediate values stay in vectors
-* and are never printed, because every printed name is read as a figure.
+* Every step is its own transient from the supply ramp, run to 10 ns: on the extracted unit SAE
+* to Q takes 3.2 ns at ss, 1.08 V, -40 C, most of it in the local select and first-tail enable
+* gates under their drawn wire. Intermediate values stay in vectors and are never printed,
+* because every printed name is read as a figure.
 let lo = -0.1
 let hi = 0.1
 let ok = 1
@@ -54,7 +58,7 @@ let ok = 1
 * the two ends must decide each way
 alterparam diff=0.1
 reset
-tran 5p 6n
+tran 5p 10n
 let npt = length(time)
 if v(q)[npt-1] < 0.5*v(vdd)[npt-1]
   let ok = 0
@@ -62,7 +66,7 @@ end
 destroy all
 alterparam diff=-0.1
 reset
-tran 5p 6n
+tran 5p 10n
 let npt = length(time)
 if v(q)[npt-1] > 0.5*v(vdd)[npt-1]
   let ok = 0
@@ -75,7 +79,7 @@ while step < 16
   let mid = 0.5*(lo + hi)
   alterparam diff=$&mid
   reset
-  tran 5p 6n
+  tran 5p 10n
   let npt = length(time)
   if v(q)[npt-1] > 0.5*v(vdd)[npt-1]
     let hi = mid

@@ -251,7 +251,7 @@ FINGERS = {
 STRAPS = {
     "Q": [2510], "QB": [1340], "SETN": [520], "CLRN": [8730],
     "OA": [CENTRE - 1020], "OB": [CENTRE + 1020], "SA": [CENTRE - 1530], "SB": [CENTRE + 1530],
-    "SAE": [7910], "SELN0": [3800], "SELN1": [4220], "SAEDN": [6170],
+    "SAE": [7910], "SELN0": [CENTRE + 510], "SELN1": [CENTRE - 510], "SAEDN": [8730],
     "LSELB0": [930], "LSEL0": [1340], "LSEL1": [1750], "LSELB1": [2160], "DB": [2570],
     "SAED": [8320], "D": [9140], "VDD": [9550], "VSS": [10280],
     "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TAIL": [CENTRE], "PCH_N": [3390, 7090],
@@ -271,10 +271,10 @@ def wire(unit, twist_y, top, labels):
         for x in xs:
             unit.strap(net, x)
 
-    # shields beside the latch nodes' straps and the data lines below the twist, up to the VSS
-    # track under the twist
+    # shields beside the latch nodes' straps and the data lines, up to the last VSS track of the
+    # input pair
     for x in LATCH_SHIELDS:
-        unit.strap("VSS", x, high=twist_y[0])
+        unit.strap("VSS", x, high=unit.shield_top)
 
 
 
@@ -375,32 +375,6 @@ def draw_unit(layout, cells, labels=True):
                           (4440, chain("~XSA.XPB2", "XSA.XPB3")), (6060, ntap)],
                       [["Q"], ["QB"], ["SETN"], ["CLRN"], ["VDD"]], gates[::-1], well=(0, WIDTH))
 
-    # global select inverters and local leg selects
-    gates = [["SEL0"], ["SEL1"], ["SAE"], ["SELN0"], ["SELN1"]]
-    sd = [["VSS"], ["SELN0"], ["SELN1"], ["LSEL0"], ["LSEL1"]]
-    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + 1000
-    unit.row(y, abut([chain("XSA.XNSN0", "~XSA.XNSN1"), chain("XSA.XNLS0A"), chain("XSA.XNLS0B"),
-                      chain("XSA.XNLS1A"), chain("XSA.XNLS1B"), ptap], EDGE), sd, gates, flip=True)
-    y = shared_band(y, len(gates))
-    _, top = unit.row(y, abut([chain("XSA.XPSN0", "~XSA.XPSN1"), chain("XSA.XPLS0B"), chain("XSA.XPLS0A"),
-                               chain("XSA.XPLS1B"), chain("XSA.XPLS1A"), ntap], EDGE),
-                      [["SELN0"], ["SELN1"], ["PLS0"], ["PLS1"], ["LSEL0"], ["LSEL1"], ["VDD"]], gates[::-1],
-                      well=(0, WIDTH))
-
-    # leg select inverters, the tail enable NAND and its buffer, and the write driver's data inverter
-    gates = [["LSEL0"], ["LSEL1"], ["SAE"], ["LSELB0"], ["LSELB1"], ["SAEDN"], ["D"]]
-    sd = [["VSS"], ["LSELB0"], ["LSELB1"], ["SAEDN"], ["SAED"], ["DB"]]
-    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + 1500
-    # each NMOS gate under the PMOS gate of its net
-    unit.row(y, [(EDGE, chain("XSA.XNLB0")), (1940, chain("~XSA.XNLB1")),
-                 (3560, chain("XSA.XNSDC", "XSA.XNSDB", "XSA.XNSDA")), (5690, chain("XSA.XNSD")),
-                 (6800, chain("XWDRV.XNDB")), (7970, ptap)], sd, gates, flip=True)
-    y = shared_band(y, len(gates))
-    _, top = unit.row(y, [(EDGE, chain("XSA.XPLB0", "~XSA.XPLB0")), (1940, chain("XSA.XPLB1", "~XSA.XPLB1")),
-                          (3560, chain("XSA.XPSDC", "~XSA.XPSDB", "XSA.XPSDA")), (5690, chain("XSA.XPSD")),
-                          (6830, chain("XWDRV.XPDB")), (7940, ntap)],
-                      [["LSELB0"], ["LSELB1"], ["SAEDN"], ["SAED"], ["DB"], ["VDD"]], gates[::-1], well=(0, WIDTH))
-
     # latch and release NMOS, each pair interleaved between dummies, the readout NMOS at the ends
     # Each band puts one latch node a level farther than the other, so its risers are longer;
     # the bands here and in the PMOS block below share that out evenly.
@@ -451,6 +425,34 @@ def draw_unit(layout, cells, labels=True):
     y = y + 2 * height + 2 * FIRST_SD + 2 * len(sd) * PITCH
     placed = centred(second)
     _, top = unit.row(y, placed + [(EDGE, ptap)], [["TAIL"], ["DP"], ["DN"], ["VSS"]], swapped, flip=True)
+
+    unit.shield_top = top
+
+    # global select inverters and local leg selects, next to the legs they drive
+    gates = [["SEL0"], ["SEL1"], ["SAE"], ["SELN0"], ["SELN1"]]
+    sd = [["VSS"], ["SELN0"], ["SELN1"], ["LSEL0"], ["LSEL1"]]
+    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + 1000
+    unit.row(y, abut([chain("XSA.XNSN0", "~XSA.XNSN1"), chain("XSA.XNLS0A"), chain("XSA.XNLS0B"),
+                      chain("XSA.XNLS1A"), chain("XSA.XNLS1B"), ptap], EDGE), sd, gates, flip=True)
+    y = shared_band(y, len(gates))
+    _, top = unit.row(y, abut([chain("XSA.XPSN0", "~XSA.XPSN1"), chain("XSA.XPLS0B"), chain("XSA.XPLS0A"),
+                               chain("XSA.XPLS1B"), chain("XSA.XPLS1A"), ntap], EDGE),
+                      [["SELN0"], ["SELN1"], ["PLS0"], ["PLS1"], ["LSEL0"], ["LSEL1"], ["VDD"]], gates[::-1],
+                      well=(0, WIDTH))
+
+    # leg select inverters, the tail enable NAND and its buffer, and the write driver's data inverter
+    gates = [["LSEL0"], ["LSEL1"], ["SAE"], ["LSELB0"], ["LSELB1"], ["SAEDN"], ["D"]]
+    sd = [["VSS"], ["LSELB0"], ["LSELB1"], ["SAEDN"], ["SAED"], ["DB"]]
+    y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + 1500
+    # each NMOS gate under the PMOS gate of its net
+    unit.row(y, [(EDGE, chain("XSA.XNLB0")), (1940, chain("~XSA.XNLB1")),
+                 (3560, chain("XSA.XNSDC", "XSA.XNSDB", "XSA.XNSDA")), (5690, chain("XSA.XNSD")),
+                 (6800, chain("XWDRV.XNDB")), (7970, ptap)], sd, gates, flip=True)
+    y = shared_band(y, len(gates))
+    _, top = unit.row(y, [(EDGE, chain("XSA.XPLB0", "~XSA.XPLB0")), (1940, chain("XSA.XPLB1", "~XSA.XPLB1")),
+                          (3560, chain("XSA.XPSDC", "~XSA.XPSDB", "XSA.XPSDA")), (5690, chain("XSA.XPSD")),
+                          (6830, chain("XWDRV.XPDB")), (7940, ntap)],
+                      [["LSELB0"], ["LSELB1"], ["SAEDN"], ["SAED"], ["DB"], ["VDD"]], gates[::-1], well=(0, WIDTH))
 
     # data-line twist, see twist(), between two VSS tracks
     shield = top + ROW_GAP + TRACK // 2
