@@ -391,7 +391,7 @@ def draw_unit(layout, cells, labels=True):
     # latch PMOS and readout PMOS, then the second stage's PMOS inputs, then the first-stage
     # resets and the data-line precharge, in one well
     gates = [["OA"], ["OB"], [], ["DN"], ["DP"]]
-    sd = [["SB"], ["OA"], ["OB"], ["SA"], ["SETN", "CLRN"], ["VDD"]]
+    sd = [["SA"], ["OA"], ["OB"], ["SB"], ["VDD"], ["SETN", "CLRN"]]
     latch = centred([chain("XSA.XPSA")] + mirrored("XSA.XPLA", "XSA.XPLB") + [chain("~XSA.XPSB")])
     height = max(item["cell"].activ.height() for _, item in latch)
     y = top + ROW_GAP + (len(sd) - 1) * PITCH + FIRST_SD + height
@@ -400,7 +400,7 @@ def draw_unit(layout, cells, labels=True):
     y = shared_band(y, len(gates))
     inputs = centred(matched("XSA.XPIA", "XSA.XPIB"))
     inputs.append((inputs[-1][0] + inputs[-1][1]["cell"].activ.width() + GAP, ntap))
-    sd = [["SA"], ["VDD"], [], ["SB"]]
+    sd = [["SB"], ["VDD"], [], ["SA"]]
     unit.row(y, inputs, sd, gates[::-1])
     height = max(item["cell"].activ.height() for _, item in inputs)
     below = [["DN", "DP"], ["DL", "DLB"], ["VDD"]]
