@@ -77,7 +77,7 @@ CQ7 q7 0 11.6f
 .option chgtol=1e-15
 .save v(vdd) v(clk) v(q7) v(xcore.wl15) v(xcore.sae) v(xcore.bl15) v(xcore.blb15)
 + v(xcore.dl7) v(xcore.dlb7) v(xcore.xslice.xcell0_q) v(xcore.xslice.xcell15_q)
-+ v(xcore.xslice.xunit_xsa_lsel1) v(xcore.xslice.xunit_xsa_lselb1) v(xcore.xslice.xunit_xsa_saed)
++ v(xcore.xslice.xunit_lsel1) v(xcore.xslice.xunit_lselb1) v(xcore.xslice.xunit_xsa_saed)
 .tran 10p 40n 0 100p
 
 .control
@@ -104,8 +104,8 @@ meas tran bl_low min v(xcore.bl15) from=$&t_sae to=35n
 meas tran q_end find v(q7) at=39.5n
 
 * bit 7's leg 1 closes (its NMOS gate falls, its PMOS gate rises) before the first tail fires
-meas tran t_lsel when v(xcore.xslice.xunit_xsa_lsel1)=$&half fall=1 td=24n
-meas tran t_lselb when v(xcore.xslice.xunit_xsa_lselb1)=$&half rise=1 td=24n
+meas tran t_lsel when v(xcore.xslice.xunit_lsel1)=$&half fall=1 td=24n
+meas tran t_lselb when v(xcore.xslice.xunit_lselb1)=$&half rise=1 td=24n
 meas tran t_tail when v(xcore.xslice.xunit_xsa_saed)=$&half rise=1 td=24n
 
 let read_ok = cells_ok * (q_end gt 0.9 * vdd_level)

@@ -30,15 +30,16 @@ XRWLOAD RWL VDD VSS arasnap_wl_load
 CRWL RWL VSS 18f
 
 * replica read stacks, access and pull-down devices of the cell's sizes
-* Two stacks average the mismatch of one. The MOS load on D3 sets SAE against the wordline:
-* 1.5 x 0.5 um gives 173 to 237 mV at DL over the five corners at 1.08 V, -40 and 85 C, and
-* 294 to 298 mV at ff, 1.32 V (read bench on the extracted slice).
+* Two stacks average the mismatch of one. The MOS load on D3 trims SAE against the wordline.
+* With every unit's extracted wire on SAE, the old 1.5 x 0.5 um load gave 241 mV at DL at sf,
+* 1.08 V, -40 C and 369 mV at ff, 1.32 V, -40 C, so it is now minimum size: 175 and 274 mV
+* there (read bench on the extracted slice and units).
 XPD3 D3 RWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XND3A0 D3 RWL N30 VSS sg13_lv_nmos w=0.2u l=0.13u
 XND3B0 N30 VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XND3A1 D3 RWL N31 VSS sg13_lv_nmos w=0.2u l=0.13u
 XND3B1 N31 VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XCD3 VSS D3 VSS VSS sg13_lv_nmos w=1.5u l=0.5u
+XCD3 VSS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
