@@ -103,9 +103,13 @@ meas tran blb_sae find v(xcore.blb15) when v(xcore.sae)=$&half rise=1 td=24n
 meas tran bl_low min v(xcore.bl15) from=$&t_sae to=35n
 meas tran q_end find v(q7) at=39.5n
 
-* bit 7's leg 1 closes (its NMOS gate falls, its PMOS gate rises) before the first tail fires
-meas tran t_lsel when v(xcore.xslice.xunit_lsel1)=$&half fall=1 td=24n
-meas tran t_lselb when v(xcore.xslice.xunit_lselb1)=$&half rise=1 td=24n
+* Bit 7's leg 1 must be off before the first tail fires. The leg still conducts with its
+* gates at mid-rail, so it counts as off once its NMOS gate is below 10 % of VDD and its PMOS
+* gate above 90 %. The tail fires when its gate crosses VDD/2.
+let low_level = 0.1 * vdd_level
+let high_level = 0.9 * vdd_level
+meas tran t_lsel when v(xcore.xslice.xunit_lsel1)=$&low_level fall=1 td=24n
+meas tran t_lselb when v(xcore.xslice.xunit_lselb1)=$&high_level rise=1 td=24n
 meas tran t_tail when v(xcore.xslice.xunit_xsa_saed)=$&half rise=1 td=24n
 
 let read_ok = cells_ok * (q_end gt 0.9 * vdd_level)
