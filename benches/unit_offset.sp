@@ -11,10 +11,12 @@
 VDD VDD 0 PWL(0 0 0.5n {vdd})
 VRST RSTs 0 PWL(0 0 1n 0 1.1n {vdd})
 VPCH PCHs 0 PWL(0 0 2n 0 2.1n {vdd})
-* Leg 1 is selected with the reset release and held, as the global select is static through a
-* read. Selected only at the precharge's end, as in the slice's offset bench, the leg opened
-* late on the extracted unit: its select's NOR pull-up had charged LSEL1 to 0.87 V by 2.95 ns.
-VSEL1 SEL1s 0 PWL(0 0 1n 0 1.1n {vdd})
+* Leg 1 is selected from the supply ramp on and held, as the global select is static through a
+* read. Selected at the precharge's end, as in the slice's offset bench, the leg opened late on
+* the extracted unit: its select's NOR pull-up had charged LSEL1 to 0.87 V by 2.95 ns at tt, and
+* to 0.91 V of 1.08 V at ss, -40 C from a select at 1.1 ns, so DL and DLB still sat 0.16 V
+* above VDD from the precharge release when SAE rose.
+VSEL1 SEL1s 0 PWL(0 0 0.5n {vdd})
 VSAE SAEs 0 PWL(0 0 3n 0 3.1n {vdd})
 RRST RSTs RST_N 100
 RPCH PCHs PCH_N 100
