@@ -1,5 +1,5 @@
 # Arasnap column-pair unit, drawn on the pitch of two bitcell columns
-from draw import BIG_PAD, CONT, GATPOLY, METAL, NWELL, VIA_PAD, Sheet, flatten, mos, read_cells, setup, tap, write
+from draw import CONT, GATPOLY, METAL, NWELL, Sheet, flatten, mos, read_cells, setup, tap, write
 
 # nm, the unit's lower left corner at the origin
 WIDTH = 10480
@@ -263,6 +263,7 @@ DATA_LINES = (3900, 6580)
 # VDD between the data lines and the bitlines beside them, from the twist up
 DATA_SHIELDS = (4310, 6170)
 UPPER_VSS = 7600
+SA_TRIM = 220
 TWIST = 210
 
 
@@ -292,6 +293,12 @@ def wire(unit, twist_y, top, labels):
         low, _ = unit.strap("VDD", x, low=twist_y[-1])
         unit.line("VDD", x, twist_y[-1] + 400, low)
 
+    # SB meets VDD on both of its bands and SA on neither, which the coupling of OB to SB
+    # otherwise leaves uneven; SA's track by the PMOS inputs runs on past its strap so that the
+    # pair balances at tt and ff (the design failures, "Unit layout: systematic offset")
+    sa = unit.tracks["SA", unit.level("SA", 1)]
+    sa.append(min(sa) - SA_TRIM)
+
     # the array's supplies come down from the upper edge
     unit.strap("VSS", UPPER_VSS, low=unit.level("VSS", -1))
     unit.line("VSS", UPPER_VSS, unit.level("VSS", -1), top)
@@ -313,6 +320,13 @@ def port_places(unit):
 
 
 def twist(unit, levels):
+    """DL and DLB change sides once, each through a Metal4 jog at mirrored places.
+
+    Above the twist DL runs in the left column and DLB in the right one. DL leaves its column
+    on the top level, jogs down on Metal4 just left of the centre to the second level and runs
+    on to the right column; DLB leaves the right column on the third level and jogs down just
+    right of the centre to the bottom level and the left column. Each line has four vias and
+    the same lengths of Metal3 and Metal4, and they cross once.
     """DL and DLB change sides once, each through a Metal4 jog at mirrored places.
 
     Above, DL runs at the left column and DLB at the right one. DL drops from its
