@@ -327,13 +327,6 @@ def twist(unit, levels):
     on to the right column; DLB leaves the right column on the third level and jogs down just
     right of the centre to the bottom level and the left column. Each line has four vias and
     the same lengths of Metal3 and Metal4, and they cross once.
-    """DL and DLB change sides once, each through a Metal4 jog at mirrored places.
-
-    Above, DL runs at the left column and DLB at the right one. DL drops from its
-    left column to the third level, jogs down on Metal4 just left of the centre to the
-    first level and goes on to the right column; DLB mirrors it from the right column
-    through the fourth level to the left one on the zeroth. Each line has four vias
-    and the same lengths of Metal3 and Metal4, and they cross once.
     """
     left, right = DATA_LINES
     y0, y1, y2, y3 = levels
