@@ -437,3 +437,69 @@ first complete drawing.
    beside it (NBL.a). The block's well box now covers the tallest device.
 4. The P+ implants of the data-line equaliser and the bitline equaliser beside it came 0.085 um
    apart (pSD.b). One implant box now covers both.
+
+Unit layout: systematic offset from unequal wiring
+--------------------------------------------------
+
+The unit's own row holds the sense offset of the extracted unit with no mismatch within 0.5 mV
+(benches/unit_offset.sp). The first unit that passed DRC and LVS, drawn for the earlier
+double-tail amplifier, gave -1.96 mV at tt (``signoff sim signoff/arasnap_unit.toml unit_offset
+--corner tt_1p20V_27C``) against 0.0015 mV on its schematic. Summing the extracted capacitors by
+net showed OB coupled 7.6 fF to SAEB, whose strap ran 0.41 um from OB's over 30 um, where OA had
+none, and DL and DLB coupled 2.2 and 2.1 fF to the bitlines beside them. The first fixes moved
+SAEB away, put VDD between the data lines and the bitlines and VSS beside the latch node straps,
+and mirrored the data-line precharge about the unit's centre.
+
+Three later findings changed the approach.
+
+1. The bench first stopped at 6 ns, as the slice's offset bench does. On the extracted unit the
+   latch then took up to 3.2 ns from SAE to Q at ss, 1.08 V, -40 C, so the decision near the
+   balance point was read before it was made: the same layout gave 2.49 mV at tt with 6 ns and
+   -2.20 mV with 10 ns. The bench now runs to 10 ns.
+2. The matched devices were ABBA on shared strips, which gives A two drain strips and B one.
+   They are now AB AB, each AB two fingers on a shared source, or single fingers with B turned
+   round where the sources differ, so that every matched row is its own mirror image with the
+   pair's nets exchanged.
+3. Capacitors of 1 fF added to one node at a time in a copy of the extracted deck gave about
+   3 mV/fF on DL, DLB, DN and DP and 1.9 mV/fF on OA and OB at tt. In another copy, equalising
+   every coupling of the three pairs took 2.40 mV to 0.10 mV, while balancing only each net's
+   total capacitance made it 2.81 mV. The offset came from unequal coupling to nets that switch,
+   not from the total load, so each pair of tracks now lies on adjacent levels with the same
+   neighbours, and the level that is farther from its row alternates between bands, so that
+   neither net of a pair gets the longer risers throughout.
+
+The frozen amplifier, with its PMOS second-stage inputs, was first drawn with its select logic
+at the bottom of the unit, 45 um of wire from the legs. Its search did not bracket the offset
+within 100 mV at tt. LSEL1, charged through the small NOR pull-up of the local select, stood at
+0.62 V when SAE rose 0.95 ns after the global select, so the leg was barely open and the data
+lines still sat 0.24 V above VDD from the precharge release. With the logic moved next to the
+legs, LSEL1 reached 0.87 V and the offset read -49.7 mV. With the leg selected at the reset
+release it read -7.38 mV, and at ss, -40 C LSEL1 still reached only 0.91 V of 1.08 V. The bench
+now selects the leg from the supply ramp, because the global select is static through a read.
+
+The latch PMOS band was then ordered SA, OA, OB, SB, which gave -0.33 mV at tt but -0.87 mV at
+ff, 1.32 V, 85 C. Equalising the couplings group by group in copies of that deck showed the
+latch nodes and the second stage's sources SA and SB to dominate. The latch PMOS band cannot
+give OA and OB the same riser length beside their sources, so OB couples 0.48 fF more to SB than
+OA to SA, and SB meets a VDD track in both of its bands. Moving SA beside VDD instead swung the
+offset to 7.0 mV at tt and 8.4 mV at ff, about 9 and 12 mV for each femtofarad between SA and
+SB. SA's track beside the PMOS inputs now runs 0.22 um past its strap (SA_TRIM in
+layout/arasnap_unit.py), a length that trials of 1 um and 0.25 um bracketed.
+
+``signoff run signoff/arasnap_unit.toml -j 2`` then ended SIGNOFF PASS, with DRC, LVS and
+extraction clean on the unit and on the tile of eight, the planted latch dummy caught by LVS,
+and these offsets of the extracted unit:
+
+=====================  ===========
+Corner                 Offset (mV)
+=====================  ===========
+tt, 1.20 V, 27 C       -0.020
+ss, 1.08 V, -40 C      0.127
+ff, 1.32 V, 85 C       -0.481
+sf, 1.08 V, -40 C      0.047
+fs, 1.08 V, 85 C       0.468
+=====================  ===========
+
+The schematic gives -0.17 mV at tt, -0.03 mV at ss and -0.30 mV at ff on the same bench, so
+the margin left at ff and fs is a few hundredths of a millivolt, and any change near SA, SB, OA
+or OB needs this row run again at every corner.
