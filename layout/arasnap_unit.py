@@ -256,8 +256,8 @@ STRAPS = {
     "SAED": [8320], "D": [9140], "VDD": [9550], "VSS": [10280],
     "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TAIL": [CENTRE], "PCH_N": [3390, 7090],
 }
-# VSS beside the latch nodes' straps and the data lines, so that each line of a pair sees the same
-# neighbours and the first tail's enable none
+# VSS beside the straps of the latch and second-stage nodes and the data lines below the twist, so
+# that each net of a pair sees the same neighbours
 LATCH_SHIELDS = (2980, 7500)
 DATA_LINES = (3900, 6580)
 # VDD between the data lines and the bitlines beside them, from the twist up
@@ -277,8 +277,6 @@ def wire(unit, twist_y, top, labels):
     for x in LATCH_SHIELDS:
         unit.strap("VSS", x, high=unit.shield_top)
 
-
-
     # ports at the lower edge
     for net in ("Q", "D"):
         unit.line(net, STRAPS[net][0], 0, unit.level(net, 0))
@@ -289,6 +287,7 @@ def wire(unit, twist_y, top, labels):
         unit.line(net, x, ys[1], top)
     twist(unit, twist_y)
 
+    # data line shields above the twist
     for x in DATA_SHIELDS:
         low, _ = unit.strap("VDD", x, low=twist_y[-1])
         unit.line("VDD", x, twist_y[-1] + 400, low)
