@@ -1,5 +1,5 @@
 # Arasnap column-pair unit, drawn on the pitch of two bitcell columns
-from draw import BIG_PAD, CONT, GATPOLY, METAL, NWELL, VIA_PAD, Sheet, flatten, mos, read_cells, setup, tap, write
+from draw import CONT, GATPOLY, METAL, NWELL, Sheet, flatten, mos, read_cells, setup, tap, write
 
 # nm, the unit's lower left corner at the origin
 WIDTH = 10480
@@ -256,13 +256,14 @@ STRAPS = {
     "SAED": [8320], "D": [9140], "VDD": [9550], "VSS": [10280],
     "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TAIL": [CENTRE], "PCH_N": [3390, 7090],
 }
-# VSS beside the latch nodes' straps and the data lines, so that each line of a pair sees the same
-# neighbours and the first tail's enable none
+# VSS beside the straps of the latch and second-stage nodes and the data lines below the twist, so
+# that each net of a pair sees the same neighbours
 LATCH_SHIELDS = (2980, 7500)
 DATA_LINES = (3900, 6580)
 # VDD between the data lines and the bitlines beside them, from the twist up
 DATA_SHIELDS = (4310, 6170)
 UPPER_VSS = 7600
+SA_TRIM = 220
 TWIST = 210
 
 
@@ -276,8 +277,6 @@ def wire(unit, twist_y, top, labels):
     for x in LATCH_SHIELDS:
         unit.strap("VSS", x, high=unit.shield_top)
 
-
-
     # ports at the lower edge
     for net in ("Q", "D"):
         unit.line(net, STRAPS[net][0], 0, unit.level(net, 0))
@@ -288,9 +287,16 @@ def wire(unit, twist_y, top, labels):
         unit.line(net, x, ys[1], top)
     twist(unit, twist_y)
 
+    # data line shields above the twist
     for x in DATA_SHIELDS:
         low, _ = unit.strap("VDD", x, low=twist_y[-1])
         unit.line("VDD", x, twist_y[-1] + 400, low)
+
+    # SB meets VDD on both of its bands and SA on neither, which the coupling of OB to SB
+    # otherwise leaves uneven; SA's track by the PMOS inputs runs on past its strap so that the
+    # pair balances at tt and ff (the design failures, "Unit layout: systematic offset")
+    sa = unit.tracks["SA", unit.level("SA", 1)]
+    sa.append(min(sa) - SA_TRIM)
 
     # the array's supplies come down from the upper edge
     unit.strap("VSS", UPPER_VSS, low=unit.level("VSS", -1))
@@ -315,11 +321,11 @@ def port_places(unit):
 def twist(unit, levels):
     """DL and DLB change sides once, each through a Metal4 jog at mirrored places.
 
-    Above, DL runs at the left column and DLB at the right one. DL drops from its
-    left column to the third level, jogs down on Metal4 just left of the centre to the
-    first level and goes on to the right column; DLB mirrors it from the right column
-    through the fourth level to the left one on the zeroth. Each line has four vias
-    and the same lengths of Metal3 and Metal4, and they cross once.
+    Above the twist DL runs in the left column and DLB in the right one. DL leaves its column
+    on the top level, jogs down on Metal4 just left of the centre to the second level and runs
+    on to the right column; DLB leaves the right column on the third level and jogs down just
+    right of the centre to the bottom level and the left column. Each line has four vias and
+    the same lengths of Metal3 and Metal4, and they cross once.
     """
     left, right = DATA_LINES
     y0, y1, y2, y3 = levels
