@@ -532,3 +532,44 @@ fs, 1.08 V, 85 C       0.468
 The schematic gives -0.17 mV at tt, -0.03 mV at ss and -0.30 mV at ff on the same bench, so
 the margin left at ff and fs is a few hundredths of a millivolt, and any change near SA, SB, OA
 or OB needs this row run again at every corner.
+
+Charge tolerance of the pattern run
+-----------------------------------
+
+The pattern bench ran at a charge tolerance of 1e-15 C since the first drawn slice, which cost
+about 1.7 times the CPU time. With the column-pair unit in the macro we tried ngspice's default
+again. The first try, on the schematic with the unit's first interlock (a NOR3 of SAEB and both
+local selects, three PMOS in series), stopped at tt, 1.2 V, 27 C with "timestep too small" at
+442 ns, 2 ns after a clock edge, on the node clk (``signoff sim signoff/arasnap.toml pattern
+--corner tt_1p20V_27C --schematic`` on a copy of the bench without the option). ngspice names the
+first node in its own order that failed to converge, so clk says little. Copies of that deck cut
+to 450 ns then ran through with any one small change: the NOR3 replaced by an inverter, its stack
+reordered, 1 fF on each of its two inner nodes, or trapezoidal integration. A 5 fF pin capacitance
+on every input moved the failure to the first clock edge. The failure follows small changes of
+the step sequence rather than one node, much as the earlier entries on timestep failures found.
+
+The NOR3 has gone with the amplifier's redesign. With the drawn slice and every unit from its
+extraction, the same bench without the option ran through at tt, 1.2 V, 27 C (0 errors, 8,485
+time points against 15,456 on the schematic with the option) and at ff, 1.32 V, -40 C, so the
+bench is back at the default. The CI run is the check on the other twelve points.
+
+Sense enable late with every unit's wire on SAE
+-----------------------------------------------
+
+Once every bit's unit ran from its extraction, SAE carried eight units' wire and gates and came
+about 0.1 ns later against the wordline. The read bench (``signoff sim signoff/arasnap.toml read``,
+all twelve points) then gave 241 to 335 mV at DL at 1.08 V and 369 mV at ff, 1.32 V, -40 C,
+close to the 400 mV ceiling of our own row. The replica's MOS load on D3 went from 1.5 x 0.5 um
+to 0.6 x 0.5 um (201 and 314 mV at sf, 1.08 V, -40 C and ff, 1.32 V, -40 C) and then to the
+minimum, 0.3 x 0.13 um (175 and 274 mV).
+
+Interlock that held at mid-rail without its logic
+-------------------------------------------------
+
+The read bench first timed the selected leg's close at the VDD/2 crossings of its two gates.
+A copy with the tail-enable NAND fed from SAE alone, so no interlock, still gave 29 to 62 ps
+from that close to the first tail at all twelve read points, because SAED and LSELB are both two
+gates after SAE. A leg with its PMOS gate at VDD/2 still conducts, so the bench now counts the
+leg as off once its NMOS gate is below 10 % of VDD and its PMOS gate above 90 %. On that measure
+the macro gave 66 ps at ff, 1.32 V, -40 C and 175 ps at ss, 1.08 V, 85 C, and the copy without
+the interlock -7 and -16 ps. The planted fault interlock_removed is that copy.
