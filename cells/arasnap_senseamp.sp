@@ -1,4 +1,4 @@
-* Arasnap sense amplifier, double-tail latch with NAND output latch driving Q
+* Arasnap sense amplifier, dynamic preamplifier into a latch, NAND output latch driving Q
 .subckt arasnap_senseamp DL DLB SAE SEL0 SEL1 PCH_N RST_N LSEL0 LSELB0 LSEL1 LSELB1 Q VDD VSS
 
 * data-line precharge and equaliser
@@ -29,7 +29,7 @@ XPLB1 LSELB1 LSEL1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNLB1 LSELB1 LSEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * tail enable, SAEDN = NAND(SAE, LSELB0, LSELB1)
-* LSELB is the last of the leg's gates to switch, so the tails come only once both legs are
+* LSELB is the last of the leg's gates to switch, so the tail comes only once both legs are
 * off. The latest input sits next to the output.
 XPSDA SAEDN SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XPSDB SAEDN LSELB0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -37,29 +37,34 @@ XPSDC SAEDN LSELB1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNSDC SAEDN LSELB1 NSD1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNSDB NSD1 LSELB0 NSD2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNSDA NSD2 SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XPSD SAED SAEDN VDD VDD sg13_lv_pmos w=3u l=0.13u
+XPSD SAED SAEDN VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XNSD SAED SAEDN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * first stage
 * The tail is weak so that the common source rises and the pair runs at high gm/I. The reset
 * devices turn off with SAE itself, well before the tail, because their mismatched currents
 * would otherwise set the offset.
-XNT1 TAIL SAED VSS VSS sg13_lv_nmos w=0.7u l=0.13u
+XNT1 TAIL SAED VSS VSS sg13_lv_nmos w=1u l=0.13u
 XNIN DN DL TAIL VSS sg13_lv_nmos w=4u l=0.2u
 XNINB DP DLB TAIL VSS sg13_lv_nmos w=4u l=0.2u
 XPRN DN SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPRP DP SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* second tail, one gate ahead of the first so the latch is armed before DN and DP move
-XPT2 TOP SAEDN VDD VDD sg13_lv_pmos w=3u l=0.13u
+* second stage, fed from DN and DP with no clock of its own
+* While DN and DP are high the PMOS inputs are off and the release devices hold OA and OB
+* low, so there is no current path in reset. As DN falls its input turns on and its release
+* turns off together, which doubles the second stage's gain and keeps the latch's own
+* mismatch small against the signal.
+XPIA SA DN VDD VDD sg13_lv_pmos w=3u l=0.13u
+XPIB SB DP VDD VDD sg13_lv_pmos w=3u l=0.13u
 
-* latch, held low by the release devices while DN and DP are high, OA rises when DL is above DLB
-XPLA OA OB TOP VDD sg13_lv_pmos w=1.2u l=0.3u
-XPLB OB OA TOP VDD sg13_lv_pmos w=1.2u l=0.3u
-XNLA OA OB VSS VSS sg13_lv_nmos w=0.8u l=0.3u
-XNLB OB OA VSS VSS sg13_lv_nmos w=0.8u l=0.3u
-XNRA OA DN VSS VSS sg13_lv_nmos w=2u l=0.3u
-XNRB OB DP VSS VSS sg13_lv_nmos w=2u l=0.3u
+* latch, OA rises when DL is above DLB
+XPLA OA OB SA VDD sg13_lv_pmos w=1.2u l=0.2u
+XPLB OB OA SB VDD sg13_lv_pmos w=1.2u l=0.2u
+XNLA OA OB VSS VSS sg13_lv_nmos w=0.8u l=0.2u
+XNLB OB OA VSS VSS sg13_lv_nmos w=0.8u l=0.2u
+XNRA OA DN VSS VSS sg13_lv_nmos w=1.2u l=0.3u
+XNRB OB DP VSS VSS sg13_lv_nmos w=1.2u l=0.3u
 
 * latch readout
 * OA and OB rise together by about 0.1 V before the latch regenerates, far below the trip
