@@ -416,3 +416,77 @@ had driven OA minus OB out of its linear growth before it was read. The model no
 the latch's balance point by bisection, as the offset bench does, and shifts each device from
 there. Without mismatch this moved sigma_offset_mv from 6.61 to 6.56 mV at tt, 1.2 V, 27 C
 (doc/model_records.rst), and every sample run then finished.
+
+Sense amplifier too slow and too heavy for the column-pair unit
+---------------------------------------------------------------
+
+The amplifier sized for offset on the drawn slice took 2.12 ns from SAE to Q at ss, 1.08 V,
+85 C and 0.45 to 0.5 pC a read. The unit drawn at the pair pitch carries about 6 fF on each
+internal net and 15 fF on SAE, so we judged every attempt on a scratch read deck with that wire
+on the amplifier's schematic: the slice's schematic with the other seven units on SAE, SEL and
+PCH_N, the timing block's SAE inverter driving all eight, 150 mV on the data lines, a read of 1
+and a read of 0, and the amplifier's supply on a 0 V source of its own. On that deck the old
+amplifier gave 2.46 ns (Q rising) and 2.41 ns (Q falling) at ss, 1.08 V, 85 C and 442 fC a read
+there.
+
+Offsets were first estimated without mismatch: a 10 mV source in series with the gate of one
+device of a pair, the offset bench's bisection run on the same wired schematic, and the shift
+of the offset taken as that pair's gain. Combined with the kit's threshold coefficients (3.9
+and 2.2 mV um) this gives a threshold-only sigma. Samples of the offset bench then decided.
+
+1. The leg selects were made in one gate from SAE (LSEL = NOR(SAE, SELN), with SELN a static
+   local inverter of SEL), the tail enable became a NAND of SAE, LSELB0 and LSELB1 followed by
+   an inverter, the second tail was switched from an inverter after SAED so that TOP could not
+   rise before the first tail, and the latch and release devices went to 0.2 um. That reached
+   1.11 and 1.20 ns and 300 fC at tt, 1.2 V, but a scratch copy of the offset bench with the
+   same wire gave 21.4 mV sigma over 10 samples at tt. The latch was armed only after DN and DP
+   had fallen most of the way, so its own mismatch decided. With a first tail of 2 um, reads of
+   150 mV came out wrong. Dropped.
+2. The second tail was moved to SAEDN, one gate ahead of the first tail, the first tail set to
+   0.5 to 0.7 um and the latch to 0.3 um. This was 1.20 to 1.38 ns and 290 to 316 fC at tt, and
+   the estimate gave 7.7 to 8.2 mV at tt and 10.8 to 11.1 mV at ff, 1.32 V, 85 C. The latch
+   PMOS had a gain of 0.64 at tt and 1.1 to 1.8 at ff, the largest after the input pair,
+   because the current that the second tail switches on competes directly with the release
+   devices. At ff no resizing helped: a weaker first tail gave 12.5 mV, a stronger one 11.1 to
+   12.9 mV, release devices of 1.2 um with 2 um latch PMOS 10.8 mV, release devices of 3 um
+   11.2 mV, a 1.5 um second tail 11.9 mV, latch PMOS of 2 over 0.5 um 10.6 mV at 1.40 ns, and
+   a cascode on each input drain 13.1 mV. Dropped.
+3. The second tail was removed. Each half of the latch is fed from VDD through a PMOS whose
+   gate is DN or DP, so while DN and DP are high there is no current path, and as DN falls its
+   PMOS turns on while its release device turns off. At ff the release gain fell from 0.89 to
+   0.09 and the latch PMOS gain from 1.11 to 0.42, and the estimate gave 7.74 mV at ff and 7.42
+   mV at tt. On the scratch deck it gave 1.13 ns (Q rising) and 1.17 ns (Q falling) at ss,
+   1.08 V, 85 C and 282 fC a read at tt. This is the amplifier in cells/arasnap_senseamp.sp.
+
+Over 30 samples on the schematic (``signoff sim signoff/arasnap.toml offset --corner
+tt_1p20V_27C --schematic --samples 30``) it gave 9.20 mV at tt, within the 12 mV limit but
+above the plan's 8 mV. The estimate had missed the kit's width and length mismatch, which is a
+fixed 4 nm and 2 nm a device whatever its area, so larger devices do not shrink it. Resizing on
+the same ten seeds of a scratch copy of the bench: an input pair of 4.8 over 0.24 um gave 6.36
+against 7.15 mV for the same ten samples (11 ps slower, 7 fC more); the PMOS inputs at 0.25 um
+with the latch at 0.3 um gave 7.87 mV and were 180 ps slower. Neither was kept.
+
+At ff, 1.32 V, 85 C the same bench (``--corner ff_1p32V_85C --schematic --samples 30``) gave
+11.17 mV, within the limit but above the plan's 10 mV. Both figures are on the schematic
+without wire, and the unit's extraction still has to be run.
+
+The scratch read deck gave these figures for the amplifier as it stands. The interlock column is
+the time from the selected leg's close (the later of LSELB crossing VDD/2 upward and LSEL
+downward) to SAED crossing VDD/2. Reading the same value twice moved Q by at most 25 mV, Q was
+below 11 uV after reset and held its value through the idle cycles between reads. Writes were
+not run.
+
+=================  ===============  ================  =========  =============
+Corner             SAE to Q rising  SAE to Q falling  Interlock  Charge a read
+=================  ===============  ================  =========  =============
+tt, 1.20 V, 27 C   0.70 ns          0.72 ns           105 ps     282 fC
+ss, 1.08 V, -40 C  1.13 ns          1.17 ns           169 ps     248 fC
+ss, 1.08 V, 85 C   1.13 ns          1.17 ns           169 ps     252 fC
+ff, 1.32 V, 85 C   0.48 ns          0.49 ns           74 ps      323 fC
+ff, 1.32 V, -40 C  0.45 ns          0.47 ns           70 ps      307 fC
+sf, 1.08 V, -40 C  0.88 ns          0.92 ns           134 ps     248 fC
+fs, 1.08 V, 85 C   0.90 ns          0.92 ns           137 ps     258 fC
+=================  ===============  ================  =========  =============
+
+The old amplifier on the same deck took 497 fC a read at tt. SAE now drives 5.4 um of gate in
+each unit against 5.0 um before, and each global select 0.6 um against 1.2 um.
