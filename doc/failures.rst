@@ -573,7 +573,7 @@ gates after SAE. A leg with its PMOS gate at VDD/2 still conducts, so the bench 
 leg as off once its NMOS gate is below 10 % of VDD and its PMOS gate above 90 %. On that measure
 the macro gave 66 ps at ff, 1.32 V, -40 C and 175 ps at ss, 1.08 V, 85 C, and the copy without
 the interlock -7 and -16 ps. The planted fault interlock_removed is that copy.
-=======
+
 Sense amplifier too slow and too heavy for the column-pair unit
 ---------------------------------------------------------------
 
