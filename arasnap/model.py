@@ -482,7 +482,7 @@ def line_sources(vdd):
 
 def neighbour_column(vdd, precharge):
     """Column 14 as the macro has it on the slice's BL14 and BLB14: its column block, wire estimate and state."""
-    lines = [f"XCOLUMN14 bl14 blb14 0 vdd 0 arasnap_column"]
+    lines = [f"XCOLUMN14 bl14 blb14 0 0 vdd 0 arasnap_column"]
     for net in ("BL14", "BLB14"):
         for capacitor in core_capacitors(net):
             fields = tokens(capacitor)

@@ -1,4 +1,5 @@
 * Arasnap bitline load, the 15 cells of a column that are not simulated, wordlines low
+* (arasnap_column adds the access device that reads them on BLB, so that side has 14 here)
 *
 * One kit access device a side with m=15, sized as the cell's, so the bitlines get the
 * cells' drain junctions and off-state leakage. The copies share one mismatch draw.
@@ -10,5 +11,5 @@
 * Q = 1 behind BL
 XPGQ BL VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u m=15
 * QB = 0 behind BLB
-XPGB BLB VSS VSS VSS sg13_lv_nmos w=0.2u l=0.13u m=15
+XPGB BLB VSS VSS VSS sg13_lv_nmos w=0.2u l=0.13u m=14
 .ends arasnap_bl_load

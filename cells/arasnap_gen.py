@@ -31,6 +31,7 @@ def macro():
         ".include arasnap_rowdec.sp",
         ".include arasnap_slice.sp",
         ".include arasnap_column.sp",
+        ".include arasnap_rows_any.sp",
         ".include arasnap_wl_load.sp",
         ".include arasnap_unit.sp",
         ".include arasnap_precharge.sp",
@@ -64,9 +65,10 @@ def macro():
         "* rows 0 to 14, one real cell each",
     ]
     lines += [f"XWLLOAD{r} WL{r} VDD VSS arasnap_wl_load" for r in range(ROWS - 1)]
+    lines += ["* their cells in columns 0 to 14 read as one, on WLR", f"XROWSANY {' '.join(f'WL{r}' for r in range(ROWS - 1))} WLR VDD VSS arasnap_rows_any"]
 
     lines += ["", "* columns 0 to 14, the real cell of row 15 each"]
-    lines += [f"XCOLUMN{c} BL{c} BLB{c} WL{ROWS - 1} VDD VSS arasnap_column" for c in range(COLUMNS - 1)]
+    lines += [f"XCOLUMN{c} BL{c} BLB{c} WL{ROWS - 1} WLR VDD VSS arasnap_column" for c in range(COLUMNS - 1)]
 
     lines += ["", "* bits 0 to 6, each a column-pair unit"]
     for bit in range(BITS - 1):

@@ -44,27 +44,30 @@ XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * access decode
-* minimum-ratio gates, each output drives only a few gate inputs
-XPAC1 ACCM RD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPAC2 ACC_N WR ACCM VDD sg13_lv_pmos w=0.6u l=0.13u
-XNAC1 ACC_N RD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XNAC2 ACC_N WR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* ACC_N and CA_N drive the wide select gates below (10 um of gate each), so they are wider
+* than the other gates here
+XPAC1 ACCM RD VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XPAC2 ACC_N WR ACCM VDD sg13_lv_pmos w=1.5u l=0.13u
+XNAC1 ACC_N RD VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XNAC2 ACC_N WR VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 XPAC ACC ACC_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNAC ACC ACC_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPCA CA_N CA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNCA CA_N CA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPCA CA_N CA VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XNCA CA_N CA VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
 * leg selects, SEL = ACC & leg
 * Each unit opens its selected leg locally when SAE rises. SEL drives one NAND2 input in each
 * of the eight units and about 90 um of wire.
-XPS1A SEL1M ACC_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XPS1B SEL1 CA_N SEL1M VDD sg13_lv_pmos w=1.2u l=0.13u
-XNS1A SEL1 ACC_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XNS1B SEL1 CA_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XPS0A SEL0M ACC_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XPS0B SEL0 CA SEL0M VDD sg13_lv_pmos w=1.2u l=0.13u
-XNS0A SEL0 ACC_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XNS0B SEL0 CA VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* Each unit adds 3.9 fF, 2.8 fF of it to the other select, which switches the other way, so
+* the drivers are wide enough to settle before the wordline rises.
+XPS1A SEL1M ACC_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+XPS1B SEL1 CA_N SEL1M VDD sg13_lv_pmos w=4u l=0.13u
+XNS1A SEL1 ACC_N VSS VSS sg13_lv_nmos w=1u l=0.13u
+XNS1B SEL1 CA_N VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPS0A SEL0M ACC_N VDD VDD sg13_lv_pmos w=4u l=0.13u
+XPS0B SEL0 CA SEL0M VDD sg13_lv_pmos w=4u l=0.13u
+XNS0A SEL0 ACC_N VSS VSS sg13_lv_nmos w=1u l=0.13u
+XNS0B SEL0 CA VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * precharge release, PCH_N = (RD | WR) & (CLK | TAPW)
 * OAI22 of 2u series PMOS and 1u NMOS into the 6 um driver input

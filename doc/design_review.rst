@@ -183,3 +183,124 @@ bench and the pattern checker, and led to the drawn slice.
 Left as they are: the wordline's fall leads the precharge's return by 0.49 ns at sf, -40 C, the
 thinnest timing margin; write wordlines stay up for the whole high phase although the cell flips
 in 0.2 ns; releasing the precharge lifts both lines about 55 mV above VDD together.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was read as netlists and layout, its read path was simulated with extra
+probes, and mistakes were planted in its code to see which tests caught them (findings 17 to 29).
+The plan revised after them was then worked by arithmetic against the built netlists, the flow's
+configuration and the kit's cell sizes (findings 30 to 34). The last column names what covers each
+fix now, or the pending row that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Bits 0 to 6 had no wire on SAE, PCH_N, RST_N, SEL, SELB or WEN (82 fF missing on SAE
+       alone): SAE came 0.14 ns later at ss 85 C, the data-line differential rose to 360 mV at
+       ff, 1.32 V, -40 C, and access at ss 85 C went to 4.12 ns.
+     - high
+     - One column-pair unit is drawn and every bit runs from its extraction, so the control nets
+       carry their wire across eight units; the replica's load capacitor was retuned after it.
+       The model's wordline and SAE edges come from the same run.
+     - sense_differential and sense_differential_high_supply at every corner; read_access at
+       every corner at 1.08 V.
+   * - Read power was understated: with the seven schematic amplifiers' wire added it came to
+       0.322 mW against the 0.3 mW limit.
+     - high
+     - The amplifier was redesigned for charge a read (small release devices, a tail that fires
+       only once the leg is off), and the power bench runs with every unit extracted.
+     - read_power with every unit extracted; the amplifier's charge a read from its own supply,
+       in the README.
+   * - SAE to Q took 2.12 ns on the drawn slice at ss, 1.08 V, 85 C.
+     - high
+     - The amplifier was resized and drawn compactly (shorter latch, one release pair, a local
+       tail gate, a short output path).
+     - The read bench prints sae_to_q_ns. The plan's 1.2 ns budget is not met yet and stands in
+       signoff/pending (sae_to_q).
+   * - The kickback isolation was a race: the selected leg's select reached VDD/2 only 15 to 45 ps
+       before the first tail, and with the missing wire the order reversed.
+     - medium
+     - Each unit switches its legs off locally from SAE, and the first tail is fired from that
+       local gate, so it comes after the leg has closed by construction.
+     - sense_interlock and sense_interlock_high_supply (leg_to_tail_ps above zero); the planted
+       fault interlock_removed, caught on the row at 1.32 V.
+   * - The drawn slice carried 4.4 mV of systematic offset (SAED over a data-line track; the twist
+       crossing on two metals).
+     - high
+     - A VSS shield between the switching nets and the data-line tracks; both data lines cross on
+       one metal at mirrored vias.
+     - systematic_offset on the extracted unit (at most 0.5 mV); the planted fault
+       latch_dummy_on_ob, caught by the unit's LVS.
+   * - The column periphery could not be tiled: the amplifier was 16.30 um wide against the pair
+       pitch of 10.48 um.
+     - high
+     - One column-pair unit 10.48 um wide: precharge and mux leg of both columns, write driver,
+       amplifier, output latch and Q driver.
+     - DRC of arasnap_unit_x8, eight abutting units; the whole macro's DRC and LVS stand in
+       signoff/pending until the macro is assembled.
+   * - The cell is 11.3 um2, 3.8 times the kit's own SRAM cell.
+     - medium
+     - Mirrored cells sharing contacts, wells and supplies.
+     - Not built yet: pending (cell_shrink).
+   * - The own wide-metal measure missed two wide lines facing each other.
+     - medium
+     - The measure runs unshielded.
+     - tests/test_rules.py: two facing wide lines and a U-shaped notch, each caught once.
+   * - The latch devices were matched only by mirroring, without interleaving or dummies.
+     - medium
+     - Latch and release devices in two fingers each, one orientation, interleaved and flanked by
+       dummies; the input pair a common centroid with dummies.
+     - The unit's LVS; systematic_offset; the offset at five corners by hand is pending
+       (offset_corners).
+   * - The model's arithmetic was untested: 9 of 11 planted slips passed every test.
+     - high
+     - Known-answer tests of the model's figures from one run's stored block results; the kit's
+       mismatch coefficients read back from the kit file.
+     - tests/test_model.py (known-answer tests of the capacitances, the leg, the offset sigma and
+       the budget; kit_mismatch against the kit file and a missing coefficient).
+   * - model_agreement held the data-line differential, but the specification asks for the
+       bitline differential at SAE.
+     - medium
+     - The agreement figure is the bitline differential; the data-line figure stays printed.
+     - model_agreement at every corner; tests/test_model.py.
+   * - The pattern checker passed a Q that swung in a write cycle; the stimulus writer was tested
+       against itself; rnm's printed lobe and the records were untested.
+     - medium
+     - Q is checked to hold through every write and idle cycle; the stimulus is tested against the
+       literal levels of the unequal word; rnm and records get tests.
+     - tests/test_pattern.py, tests/test_rnm.py, tests/test_records.py.
+   * - The flow judged the fast corner against the slow corner's clock-to-output budget.
+     - low
+     - A budget for each corner, from the WLEN tap at that corner.
+     - The flow bench, one corner a session.
+   * - The control logic did not fit its corner of the macro (a 96 x 96 um die for the stock
+       straps).
+     - high
+     - Own rail straps and no ring; an area budget of 12,000 um2, quoted from the drawn macro.
+     - Not built yet: pending (ctrl_layout, macro_area).
+   * - The read-power budget of 0.15 mW contradicted 0.25 pC an amplifier.
+     - medium
+     - Budget 0.22 mW with 0.3 pC an amplifier; the limit stays 0.3 mW.
+     - read_power with every unit extracted.
+   * - The offset budget of 8 mV at every corner was already missed at ff.
+     - medium
+     - 8 mV at tt, ss, sf and fs and 10 mV at ff, the latch and release devices sized for offset
+       first; the limit stays 12 mV.
+     - sense_offset_sigma on the slice; the five corners on the extracted unit by hand are
+       pending (offset_corners).
+   * - SAE to Q of 0.8 ns was not credible with an interlock on global wires.
+     - medium
+     - The local interlock of finding 20; access budget 3.5 ns with SAE to Q 1.2 ns.
+     - sense_interlock rows; read_access; sae_to_q pending.
+   * - The CI budget was below what is measured, and extracted units add about a quarter to each
+       pattern run.
+     - high
+     - Each bench's CPU minutes measured in CI, the costliest cut, 150 CPU minutes as the bar.
+     - The README's CPU minutes a bench; ci_time in signoff/pending until the bar is met.
+
+Seen and sound in that review: no static current in the amplifier; a held, glitch-free Q; the
+replica row tracks the cell; no overlap of write driver and precharge; balanced bitlines and data
+lines; a self-checking logic bench. That review did not run the pattern, offset and power benches,
+nor the sf and fs corners.

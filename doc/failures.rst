@@ -647,3 +647,55 @@ fs, 1.08 V, 85 C   0.90 ns          0.92 ns           137 ps     258 fC
 
 The old amplifier on the same deck took 497 fC a read at tt. SAE now drives 5.4 um of gate in
 each unit against 5.0 um before, and each global select 0.6 um against 1.2 um.
+
+Reads after a change of column gave the other column's data
+-----------------------------------------------------------
+
+With every unit from its extraction, the pattern bench gave 50 errors at each of the four points
+run (``signoff sim signoff/arasnap.toml pattern`` at tt, 0.9 V, 27 C; ss, 1.08 V, -40 C and
+85 C; ff, 1.32 V, -40 C), the same 50 each time: every bit of every read of row 15 (addresses
+30 and 31 after 29, 31 and 30), plus bit 7 of the read of address 1 that follows, whose Q had
+already moved. Each of those reads changes column. A copy of the deck cut to 470 ns with the
+selects, the data lines and the cells of row 15 saved showed the global select SEL0 rising over
+1 ns at ss, 1.08 V, 85 C, and the unit's local select LSEL0 reaching only 0.3 V before SAE, so
+DL followed the column of the previous access. Two causes:
+
+- The global selects carry 3.9 fF a unit, 2.8 fF of it to the other select, which switches the
+  other way; the timing block's NOR with 1.2 um series PMOS drove about 55 fF.
+- LSEL0 couples 10 fF to LSEL1 and 4.9 fF to LSELB0 in the unit, both switching against it,
+  and its NOR pull-up was 0.4 and 0.3 um in series.
+
+The read bench reads cell (15, 15) with the leg already selected by the write before it, and the
+scratch deck of the amplifier's redesign read one column, so neither had changed column.
+
+Trials on copies of the extracted deck, with device widths edited there: stronger global selects
+alone still failed at ff, 1.32 V, -40 C and at ss, 1.08 V, 85 C, since LSEL0 stayed below 0.5 V;
+stronger global selects with a wider local NOR read correctly at ff, -40 C. The timing block's
+select NOR went to 4 um PMOS and 1 um NMOS, with CA_N and ACC_N widened to drive it; the unit's
+NOR PMOS went to 1.5 um, its SELN pull-down to 0.8 um, the SELN inverters to 0.6 and 0.5 um and
+the LSELB pull-downs to 1 um. The unit grew by 0.5 um in height. On the rebuilt extraction, at
+ff, 1.32 V, -40 C both legs are open as the wordline rises, and the data lines split by about 220
+and 240 mV at SAE in the two reads that change column, against 274 mV in the read bench. The
+pattern bench then gave 0 errors at tt, 1.2 V, 27 C (access 2.158 ns) and at ff, 1.32 V, -40 C
+(access 1.400 ns).
+
+The wider pull-up moved the unit's systematic offset to -0.514 mV at ff, 1.32 V, 85 C. SA_TRIM
+went from 0.22 to 0.25 um, which gave -0.462 mV there and 0.481 mV at fs, 1.08 V, 85 C
+(``signoff sim signoff/arasnap_unit.toml unit_offset`` at each).
+
+Latches left at the balance point stopped the pattern run
+-----------------------------------------------------------
+
+At ss, 1.08 V, 85 C the pattern bench at ngspice's default charge tolerance then stopped at
+604 ns with "Timestep too small" (ngspice names the node clk). A copy with every node saved up
+to the stop showed the latches of bits 0 to 6 at OA = OB = 0.5 V for about a nanosecond and
+leaving it at the stop, with DL and DLB 1 to 5 mV apart. The read was of address 15, row 7:
+columns 0 to 14 hold a real cell in row 15 only, so a read of any other row gave bits 0 to 6 no
+differential, and seven identical latches resolved from noise together. Raising ngspice's
+iteration limit (itl4 = 40) stopped at the same time point. This is the stall that the charge
+tolerance of 1e-15 C used to get past.
+
+Each of columns 0 to 14 now carries one stand-in cell storing 1 on the other rows, whose
+wordline WLR is the OR of wordlines 0 to 14 (cells/arasnap_rows_any.sp, a simulation stand-in
+that the drawn macro does not have), and the bitline load lost one of its 15 copies on BLB so
+the leakage is counted once. Every read now gives every bit a differential.

@@ -263,7 +263,7 @@ DATA_LINES = (3900, 6580)
 # VDD between the data lines and the bitlines beside them, from the twist up
 DATA_SHIELDS = (4310, 6170)
 UPPER_VSS = 7600
-SA_TRIM = 220
+SA_TRIM = 250
 TWIST = 210
 
 
