@@ -65,8 +65,8 @@ XPLA OA OB SA VDD sg13_lv_pmos w=1.2u l=0.2u
 XPLB OB OA SB VDD sg13_lv_pmos w=1.2u l=0.2u
 XNLA OA OB VSS VSS sg13_lv_nmos w=0.8u l=0.2u
 XNLB OB OA VSS VSS sg13_lv_nmos w=0.8u l=0.2u
-XNRA OA DN VSS VSS sg13_lv_nmos w=1.2u l=0.3u
-XNRB OB DP VSS VSS sg13_lv_nmos w=1.2u l=0.3u
+XNRA OA DN VSS VSS sg13_lv_nmos w=2.4u l=0.3u
+XNRB OB DP VSS VSS sg13_lv_nmos w=2.4u l=0.3u
 
 * latch readout
 * OA and OB rise together by about 0.1 V before the latch regenerates, far below the trip

@@ -231,8 +231,9 @@ fix now, or the pending row that holds it open.
      - high
      - A VSS shield between the switching nets and the data-line tracks; both data lines cross on
        one metal at mirrored vias.
-     - systematic_offset on the extracted unit (at most 0.5 mV); the planted fault
-       latch_dummy_on_ob, caught by the unit's LVS.
+     - systematic_offset on the extracted unit (at most 0.5 mV), in signoff/pending since the
+       release devices were widened for the offset limit; the planted fault latch_dummy_on_ob,
+       caught by the unit's LVS.
    * - The column periphery could not be tiled: the amplifier was 16.30 um wide against the pair
        pitch of 10.48 um.
      - high
@@ -252,8 +253,8 @@ fix now, or the pending row that holds it open.
      - medium
      - Latch and release devices in two fingers each, one orientation, interleaved and flanked by
        dummies; the input pair a common centroid with dummies.
-     - The unit's LVS; systematic_offset; the offset at five corners by hand is pending
-       (offset_corners).
+     - The unit's LVS; sense_offset_sigma on the extracted slice, and the offset at five corners
+       by hand in the README.
    * - The model's arithmetic was untested: 9 of 11 planted slips passed every test.
      - high
      - Known-answer tests of the model's figures from one run's stored block results; the kit's
@@ -288,8 +289,8 @@ fix now, or the pending row that holds it open.
      - medium
      - 8 mV at tt, ss, sf and fs and 10 mV at ff, the latch and release devices sized for offset
        first; the limit stays 12 mV.
-     - sense_offset_sigma on the slice; the five corners on the extracted unit by hand are
-       pending (offset_corners).
+     - sense_offset_sigma on the slice; the five corners on the extracted slice by hand, in the
+       README.
    * - SAE to Q of 0.8 ns was not credible with an interlock on global wires.
      - medium
      - The local interlock of finding 20; access budget 3.5 ns with SAE to Q 1.2 ns.

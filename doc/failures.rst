@@ -699,3 +699,52 @@ Each of columns 0 to 14 now carries one stand-in cell storing 1 on the other row
 wordline WLR is the OR of wordlines 0 to 14 (cells/arasnap_rows_any.sp, a simulation stand-in
 that the drawn macro does not have), and the bitline load lost one of its 15 copies on BLB so
 the leakage is counted once. Every read now gives every bit a differential.
+
+Offset of the extracted slice above the limit
+---------------------------------------------
+
+The offset bench on the extracted slice had not been run with the redesigned amplifier. At the
+commit before the select fix above, 6 of 30 samples at tt, 1.2 V, 27 C did not bracket within
+100 mV and the rest spread from -92 to 47 mV, because the leg was barely open when SAE rose. With
+the wider selects the same run (``signoff sim signoff/arasnap.toml offset --corner tt_1p20V_27C
+--samples 30``) gave 13.75 mV sigma, over the 12 mV limit. Trials on the schematic, each with the
+same 30 samples (``--schematic``):
+
+========================================  ===========
+Change                                    Sigma (mV)
+========================================  ===========
+none                                      9.22
+latch NMOS 1.6 um                         9.47
+release devices 2.4 um                    7.80
+latch NMOS 1.6 um, release 2.4 um         7.95
+release devices 3.6 um                    7.20
+========================================  ===========
+
+The release devices XNRA and XNRB went from 1.2 to 2.4 um, the least change that moved the
+figure, since they load DN and DP and add charge a read. On the rebuilt extraction the same run
+gave 7.92 mV at tt.
+
+Unit offset after the wider release devices
+-------------------------------------------
+
+With the release devices at 2.4 um the unit's own row (``signoff run signoff/arasnap_unit.toml
+-j 2``) gave these offsets with no mismatch, against -0.05 to 0.48 mV with 1.2 um and SA_TRIM at
+0.25 um:
+
+=====================  ===========
+Corner                 Offset (mV)
+=====================  ===========
+tt, 1.20 V, 27 C       -0.737
+ss, 1.08 V, -40 C      -0.072
+ff, 1.32 V, 85 C       -1.869
+sf, 1.08 V, -40 C      -0.182
+fs, 1.08 V, 85 C       -0.548
+=====================  ===========
+
+The release row is twice as tall, so the risers to its farther track (OB) grew. In copies of the
+extracted deck at each corner, 0.5 fF from OA to ground moved the offset by 3.3 to 6.4 mV and the
+same on OB by -3.3 to -6.4 mV, in the ratio 1 : 1.1 : 1.2 : 0.7 : 0.6 over tt, ff, fs, ss and sf,
+while the error above runs 1 : 2.5 : 0.7 : 0.1 : 0.2. The best single capacitor on OA (about
+0.09 fF) would leave 0.8 mV at ff. The row stays in signoff/pending. Drawing the release pair as
+two four-finger chains (ABBA and BAAB) at the old height would keep the old riser lengths, but the
+row then needs 8.9 um of the unit's 10.48 um beside its substrate tie, and it has not been tried.
