@@ -23,6 +23,10 @@ CQ7 q7 0 11.6f
 * ngspice's default reltol here: the sign-off default of 1e-4 more than doubles the CPU time
 * of the long runs (17 against 7.9 minutes at typical) and moved the access time by 2 %.
 .option reltol=1e-3
+* A charge tolerance of 1e-15 C, not 1e-14: at the default, runs stopped with "timestep too
+* small" at points that move with any small change of the netlist (the design failures, "Charge
+* tolerance of the pattern run"). It costs about 1.7 times the CPU time.
+.option chgtol=1e-15
 * A 1 ns step ceiling, not 0.5 ns: the solver's own error control sets the step at the edges,
 * and at typical this moved the access time by 0.06 % and cut the CPU time by 13 %.
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)

@@ -745,6 +745,52 @@ The release row is twice as tall, so the risers to its farther track (OB) grew. 
 extracted deck at each corner, 0.5 fF from OA to ground moved the offset by 3.3 to 6.4 mV and the
 same on OB by -3.3 to -6.4 mV, in the ratio 1 : 1.1 : 1.2 : 0.7 : 0.6 over tt, ff, fs, ss and sf,
 while the error above runs 1 : 2.5 : 0.7 : 0.1 : 0.2. The best single capacitor on OA (about
-0.09 fF) would leave 0.8 mV at ff. The row stays in signoff/pending. Drawing the release pair as
-two four-finger chains (ABBA and BAAB) at the old height would keep the old riser lengths, but the
-row then needs 8.9 um of the unit's 10.48 um beside its substrate tie, and it has not been tried.
+0.09 fF) would leave 0.8 mV at ff.
+
+In a scratch copy the release pair was then drawn at the old height as two chains of four 0.6 um
+fingers with VSS at both ends (B B A A and A A B B, each drain shared by two fingers). The row
+then left no room for its substrate tie on the left, so the tie went to the right end. DRC, LVS
+and extraction were clean, but the offset with no mismatch went to -6.4 to -12.8 mV over the five
+corners, so this was dropped. The row stays in signoff/pending.
+
+Default charge tolerance given up again
+---------------------------------------
+
+With the stand-in cells the CI run of 391324a (``.ci/run`` on a clean clone) stopped the pattern
+run at ss, 1.08 V, -40 C with "Timestep too small" at 37.5 ns, during the supply ramp, where a
+copy with every node saved showed every node following VDD smoothly. The failure moves with any
+small change of the netlist, as the earlier entries found, so the bench is back at a charge
+tolerance of 1e-15 C, at about 1.7 times the CPU time.
+
+Read power over the limit with working column changes
+-----------------------------------------------------
+
+The same CI run gave 0.3099 mW for read_power at tt, 1.2 V, 27 C, against the 0.3 mW limit. The
+power bench reads addresses 30 and 31 in turn, so every read changes column. A copy of its deck
+with each block on its own supply source put 168.5 uA in the seven units, 49.6 uA in the timing
+block, 24.0 uA in the slice and 13.6 uA in the control logic. With the units' supplies split
+further, their selects (SELN inverters, local NOR and LSELB inverters) drew 61.0 uA, the
+amplifiers 80.5 uA, the precharge 12.6 uA and the output latches 14.3 uA. The old select sizes
+gave 145.1 uA in the units, because their reads after a change of column never opened the leg.
+
+1. The SAE-gated PMOS of the local NOR at 0.6 um in place of 1.5 um, in the same copy:
+   0.3046 mW. It fights the NMOS pull-down while SAE rises.
+2. Stronger SAE and PCH_N drivers in the timing block, for sharper edges: 0.3156 and 0.3171 mW,
+   since the differential grew. Dropped.
+3. The release devices back at 1.2 um: 0.3053 mW, but the offset limit is then missed. Dropped.
+4. In the layout, LSEL1's strap moved next to DB and LSELB1's next to LSEL0, which cut the
+   coupling between the two local selects from 10.0 to 3.1 fF: 0.3034 mW (``signoff sim
+   signoff/arasnap.toml power`` on a rebuilt copy). With 1 as well, 0.3010 mW; with the LSELB
+   pull-downs at 0.6 um, 0.2992 mW; and with the SELN inverters back at 0.3 um, 0.2972 mW.
+
+The last is the amplifier in cells/arasnap_senseamp.sp.
+
+Planted early sense enable no longer caught
+-------------------------------------------
+
+The planted fault early_sae (SAE gated by the replica wordline in place of the replica's
+discharged tap) gave 233.6 and 236.8 mV at ff, 1.32 V, -40 and 85 C in the CI run of 391324a,
+against 296.1 and 294.1 mV without it, so sense_differential_high_supply (120 to 400 mV) still
+passed. With the replica's load on D3 at minimum size the discharged tap comes only about 40 ps
+after the replica wordline there (wl_to_sae_ns 0.167 against 0.204). The fault stays in as a
+listed miss in signoff/pending.

@@ -248,11 +248,12 @@ FINGERS = {
 
 
 # Metal4 columns of the nets that leave their rows
+# LSEL0 and LSEL1 are kept apart, since they switch against each other when the column changes.
 STRAPS = {
     "Q": [2510], "QB": [1340], "SETN": [520], "CLRN": [8730],
     "OA": [CENTRE - 1020], "OB": [CENTRE + 1020], "SA": [CENTRE - 1530], "SB": [CENTRE + 1530],
     "SAE": [7910], "SELN0": [CENTRE + 510], "SELN1": [CENTRE - 510], "SAEDN": [8730],
-    "LSELB0": [930], "LSEL0": [1340], "LSEL1": [1750], "LSELB1": [2160], "DB": [2570],
+    "LSELB0": [930], "LSEL0": [1340], "LSELB1": [1750], "LSEL1": [2160], "DB": [2570],
     "SAED": [8320], "D": [9140], "VDD": [9550], "VSS": [10280],
     "DN": [CENTRE - 510], "DP": [CENTRE + 510], "TAIL": [CENTRE], "PCH_N": [3390, 7090],
 }
