@@ -7,28 +7,27 @@ XPDLB DLB PCH_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XPDEQ DL PCH_N DLB VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * global select inverted once, static through a read
-XPSN0 SELN0 SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNSN0 SELN0 SEL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPSN1 SELN1 SEL1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNSN1 SELN1 SEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPSN0 SELN0 SEL0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNSN0 SELN0 SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPSN1 SELN1 SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNSN1 SELN1 SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * local leg selects, LSEL = NOR(SAE, SELN) and LSELB its inverse
 * SAE reaches its pull-down directly, so the leg starts to close one gate after SAE. The
-* pull-ups must open the leg before the wordline when a read changes column, so the SELN
-* device is wide. The SAE device is narrower because it fights the pull-down while SAE rises.
+* pull-ups must open the leg before the wordline when a read changes column, so they are wide.
 XPLS0A PLS0 SELN0 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XPLS0B LSEL0 SAE PLS0 VDD sg13_lv_pmos w=0.6u l=0.13u
+XPLS0B LSEL0 SAE PLS0 VDD sg13_lv_pmos w=1.5u l=0.13u
 XNLS0A LSEL0 SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
 XNLS0B LSEL0 SELN0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XPLS1A PLS1 SELN1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XPLS1B LSEL1 SAE PLS1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XPLS1B LSEL1 SAE PLS1 VDD sg13_lv_pmos w=1.5u l=0.13u
 XNLS1A LSEL1 SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
 XNLS1B LSEL1 SELN1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 * LSELB rises at SAE to close the leg's PMOS and falls at the start of a read to open it
 XPLB0 LSELB0 LSEL0 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XNLB0 LSELB0 LSEL0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNLB0 LSELB0 LSEL0 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPLB1 LSELB1 LSEL1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XNLB1 LSELB1 LSEL1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNLB1 LSELB1 LSEL1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * tail enable, SAEDN = NAND(SAE, LSELB0, LSELB1)
 * LSELB is the last of the leg's gates to switch, so the tail comes only once both legs are

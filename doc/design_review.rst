@@ -209,13 +209,13 @@ fix now, or the pending row that holds it open.
    * - Read power was understated: with the seven schematic amplifiers' wire added it came to
        0.322 mW against the 0.3 mW limit.
      - high
-     - The amplifier was redesigned for charge a read (small release devices, a tail that fires
+     - The amplifier was redesigned for charge a read (no second tail, a first tail that fires
        only once the leg is off), and the power bench runs with every unit extracted.
      - read_power with every unit extracted; the amplifier's charge a read from its own supply,
        in the README.
    * - SAE to Q took 2.12 ns on the drawn slice at ss, 1.08 V, 85 C.
      - high
-     - The amplifier was resized and drawn compactly (shorter latch, one release pair, a local
+     - The amplifier was resized and drawn compactly (shorter latch, no second tail, a local
        tail gate, a short output path).
      - The read bench prints sae_to_q_ns. The plan's 1.2 ns budget is not met yet and stands in
        signoff/pending (sae_to_q).

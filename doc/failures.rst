@@ -782,8 +782,17 @@ gave 145.1 uA in the units, because their reads after a change of column never o
    coupling between the two local selects from 10.0 to 3.1 fF: 0.3034 mW (``signoff sim
    signoff/arasnap.toml power`` on a rebuilt copy). With 1 as well, 0.3010 mW; with the LSELB
    pull-downs at 0.6 um, 0.2992 mW; and with the SELN inverters back at 0.3 um, 0.2972 mW.
+5. The last of these went into a CI run, which gave 13 errors at four of the ten points at
+   1.08 V (ff, sf, ss and tt at -40 C, reads of address 31 after 30), and the copy at 0.2992 mW
+   gave 13 errors at ss and tt, 1.08 V, -40 C: leg 1 opened too late, since SEL1 comes one
+   inverter after SEL0. A longer delay line (the NMOS of its first stage at 2.8 um in place of
+   2 um), to start the wordline later, gave 0.3040 mW from the slower edge into its second
+   stage. Dropped.
 
-The last is the amplifier in cells/arasnap_senseamp.sp.
+The amplifier keeps the select sizes of attempt 4 with the strap change alone (0.3034 mW), and
+read_power stays in signoff/pending. The selects draw most of the increase, and the next step
+is to give the two legs' selects equal paths from the address register, so that neither has to
+be oversized for the later one.
 
 Planted early sense enable no longer caught
 -------------------------------------------
