@@ -6,10 +6,14 @@ from pathlib import Path
 
 
 def run_folders(root):
-    """Folders of single runs: each holds a deck's run.log or a command's command.log."""
+    """Folders of single runs: each holds a deck's run.log or a command's command.log.
+
+    A planted fault's own log (faults/NAME/run.log) covers its patch and build, not a bench run.
+    """
     found = set()
     for log in list(root.rglob("run.log")) + list(root.rglob("command.log")):
-        found.add(log.parent)
+        if "spec" in log.parent.relative_to(root).parts:
+            found.add(log.parent)
     return sorted(found)
 
 
@@ -28,7 +32,9 @@ def bench_of(folder, root):
         raise ValueError(f"{folder} is not under a spec folder")
     index = len(parts) - 1 - parts[::-1].index("spec")
     bench = parts[index + 1]
-    return f"fault {parts[index - 1]}: {bench}" if index >= 2 and "faults" in parts[:index] else bench
+    if "faults" in parts[:index]:
+        return f"fault {parts[parts.index('faults') + 1]}: {bench}"
+    return bench
 
 
 def minutes(root):

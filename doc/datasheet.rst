@@ -87,10 +87,11 @@ glitch.
 On a read, each cell of the selected row pulls one bitline of its column down. The selected mux
 leg passes the pair to the sense amplifier's data lines DL and DLB. A replica row (a wordline
 driver, a row's gate load and two copies of the cell's read stack) fires SAE once the data lines
-have split by 171 to 207 mV at 1.08 V (about 250 mV at 1.32 V). SAE opens the mux leg and
-drops the wordline at once, so the latch's kickback stays off the bitlines and the bitline swing
-stays small. The latch resolves, and the output latch updates Q 0.9 to 2.1 ns after SAE,
-depending on the corner. SAE stays high until CLK falls.
+have split far enough at the weakest corner. SAE closes the selected mux leg in each unit and
+drops the wordline at once, and the first tail of the latch fires only once the leg is off, so
+the latch's kickback stays off the bitlines and the bitline swing stays small. The latch
+resolves, and the output latch updates Q (the README gives the differential at SAE and the time
+from SAE to Q at each corner). SAE stays high until CLK falls.
 
 On a write, the write driver pulls DL or DLB to ground through the selected mux leg, and the
 wordline stays high until CLK falls. SAE does not fire, so Q keeps the last word read. When CLK
@@ -153,6 +154,11 @@ slowest read (CI run).
 
 Results
 -------
+
+The tables, plots and timing figures of this datasheet were made on the earlier drawn slice, whose
+sense amplifier was 16.30 um wide, and have not been rerun since every bit was given the drawn
+column-pair unit and its redesigned amplifier (``make plots`` was not run). The README's Results
+hold the figures of the macro as it now stands, each with its run.
 
 Every figure comes from transistor simulation in ngspice with the PDK's corner models. "Extracted"
 means that the drawn slice (column 15 with its 16 cells, precharge, both mux legs, write driver
@@ -448,6 +454,6 @@ those runs' output. It is not part of CI.
    :alt: layout of the drawn slice
    :height: 500px
 
-   The drawn slice, column 15 and its periphery: 16.30 x 114.23 um (1,862 um2), bitcells on a
-   pitch of 5.24 x 2.16 um, measured on the GDS of ``make layout`` at 95c391a. The picture is
-   drawn by ``layout/plot_slice.py``.
+   The drawn slice, column 15's 16 cells over the column-pair unit: 10.48 x 131.96 um, bitcells
+   on a pitch of 5.24 x 2.16 um, measured on the GDS of ``make layout`` at 95108d2. The picture
+   is drawn by ``layout/plot_slice.py``.

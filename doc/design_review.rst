@@ -211,8 +211,8 @@ fix now, or the pending row that holds it open.
      - high
      - The amplifier was redesigned for charge a read (no second tail, a first tail that fires
        only once the leg is off), and the power bench runs with every unit extracted.
-     - read_power with every unit extracted; the amplifier's charge a read from its own supply,
-       in the README.
+     - read_power with every unit extracted, 1 % over the limit and in signoff/pending; each
+       block's share of the supply current in the design failures.
    * - SAE to Q took 2.12 ns on the drawn slice at ss, 1.08 V, 85 C.
      - high
      - The amplifier was resized and drawn compactly (shorter latch, no second tail, a local
@@ -284,7 +284,7 @@ fix now, or the pending row that holds it open.
    * - The read-power budget of 0.15 mW contradicted 0.25 pC an amplifier.
      - medium
      - Budget 0.22 mW with 0.3 pC an amplifier; the limit stays 0.3 mW.
-     - read_power with every unit extracted.
+     - read_power with every unit extracted, in signoff/pending.
    * - The offset budget of 8 mV at every corner was already missed at ff.
      - medium
      - 8 mV at tt, ss, sf and fs and 10 mV at ff, the latch and release devices sized for offset

@@ -31,6 +31,13 @@ def test_fault_runs_are_named_by_fault(tmp_path):
     assert run_minutes.minutes(tmp_path) == {"fault early_sae: read": (1, pytest.approx(1.5))}
 
 
+def test_fault_log_is_not_a_bench_run(tmp_path):
+    touch(tmp_path / "faults/early_sae/run.log", 0)
+    touch(tmp_path / "faults/early_sae/run/spec/read/ff/run.sp", 100)
+    touch(tmp_path / "faults/early_sae/run/spec/read/ff/run.log", 160)
+    assert run_minutes.minutes(tmp_path) == {"fault early_sae: read": (1, pytest.approx(1.0))}
+
+
 def test_no_runs_fail(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(ValueError, match="no runs"):

@@ -45,89 +45,140 @@ both its bitlines and its wordline.
 
 ## Results
 
-The figures below are simulated on transistors in ngspice with the kit's corner models. Those
-marked extracted use the drawn slice as extracted by the sign-off (column 15 and its periphery: 16
-cells, precharge, both mux legs, write driver and sense amplifier), inside the whole macro where
-the bench runs the macro; those marked schematic use the hand-written netlists, and those marked
-model come from the error budget. The table is from the CI run of `.ci/run` on a clean clone of
-63e9850 with an empty HOME (`signoff run signoff/arasnap.toml`, and signoff/arasnap_slice.toml
-for the slice), which ended SIGNOFF PASS for both configurations. `signoff sim` prints "met on
-the schematic" for rows whose decks reach the extracted slice through the macro netlist, so the
-column below says which netlist each figure came from.
+The figures below are simulated on transistors in ngspice with the kit's corner models. Each bit's
+column periphery is one drawn column-pair unit (precharge and mux leg of both columns, write
+driver, sense amplifier, output latch and Q driver), and in the macro as simulated every bit runs
+from the unit's extraction: bits 0 to 6 as the unit itself and bit 7 inside the drawn slice,
+which is column 15's 16 cells over the unit. Column 14's cells are not drawn. Its row-15 cell and
+the other columns' cells are schematics, so the slice's extraction holds no coupling from the
+neighbouring column. Rows marked extracted reach the drawn unit and slice through the macro
+netlist; those marked schematic use the hand-written netlists, and those marked model come from
+the error budget. The table is from the CI run of `.ci/run` on a clean clone of 95108d2 with an
+empty HOME (`signoff run` on signoff/arasnap.toml, signoff/arasnap_slice.toml and
+signoff/arasnap_unit.toml), which ended SIGNOFF PASS for signoff/arasnap_slice.toml and SIGNOFF OPEN for the other two, whose failing items are all on the pending list (read_power and the planted fault early_sae in signoff/arasnap.toml, the systematic offset in signoff/arasnap_unit.toml). `signoff sim` prints "met on the schematic"
+for rows whose decks reach the extracted cells through the macro netlist, so the column below
+says which netlist each figure came from.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | pattern errors, typical | 0 bits | 0 | tt, 1.2 V, 27 C | extracted |
 | pattern errors, 1.08 V | 0 bits | 0 | all five corners at -40 and 85 C | extracted |
 | pattern errors, 1.32 V | 0 bits | 0 | ff at -40 and 85 C | extracted |
-| read access, clock to Q | at most 5 ns | 3.90 ns | ss, 1.08 V, 85 C | extracted |
+| read access, clock to Q | at most 5 ns | 3.49 ns | ss, 1.08 V, 85 C | extracted |
 | read noise margin, mean minus 3 sigma (30 samples) | at least 50 mV | 142.3 mV | ff, 1.08 V, 85 C | schematic cell |
 | write margin through the write path, smaller lobe | at least 200 mV | 325.7 mV | sf, 1.08 V, -40 C | extracted |
-| sense offset sigma (30 samples) | at most 12 mV | 6.24 mV | tt, 1.2 V, 27 C | extracted |
+| sense offset sigma (30 samples) | at most 12 mV | 7.91 mV | tt, 1.2 V, 27 C | extracted |
 | standby leakage a bit | at most 5 nA | 1.72 nA | ff, 1.32 V, 85 C | schematic cell |
-| read power at 50 MHz | at most 0.3 mW | 0.216 mW | tt, 1.2 V, 27 C | extracted |
-| model against transistors | at most 15 % | 0.80 % | ff, 1.32 V, 85 C | model and extracted |
+| read power at 50 MHz | at most 0.3 mW | 0.3034 mW, not met | tt, 1.2 V, 27 C | extracted |
+| model against transistors, bitline differential at SAE | at most 15 % | 4.61 % | fs, 1.08 V, 85 C | model and extracted |
 | logic bench failures | 0 | 0 | RTL and gate netlist, Icarus | |
 | unknown outputs after reset | 0 | 0 | RTL and gate netlist, Icarus | |
-| flow: route violations, setup and hold slack | 0, at least 0 ns | 0, 0.0327 ns, 0.0914 ns | slow and fast Liberty, 5 % derate | routed |
-| pattern errors at 0.9 V (stretch) | 0 bits | 0 (access 4.63 ns) | tt, 0.9 V, 27 C | extracted |
-| data-line differential at SAE (our row) | 120 to 400 mV | 171.4 mV (highest 207.3 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
-| the same at 1.32 V (our row) | 120 to 400 mV | 247.8 to 251.4 mV | ff at -40 and 85 C | extracted |
-| write margin at 1.32 V (our row) | at least 200 mV | 454.6 mV | ff at -40 and 85 C | extracted |
-| slice DRC, LVS, extraction | clean | 0 DRC errors, LVS match, both faults caught | build/layout/arasnap_slice.gds | drawn |
+| flow: route violations, setup and hold slack | 0, at least 0 ns | 0, 0.0244 ns, 0.0915 ns | slow and fast Liberty, 5 % derate | routed |
+| pattern errors at 0.9 V (stretch) | 0 bits | 0 (access 4.22 ns) | tt, 0.9 V, 27 C | extracted |
+| data-line differential at SAE (our row) | 120 to 400 mV | 187.9 mV (highest 279.0 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
+| the same at 1.32 V (our row) | 120 to 400 mV | 293.5 to 295.5 mV | ff at -40 and 85 C | extracted |
+| selected leg closed to the first tail (our row) | above 0 ps | 103 ps | ff, 1.08 V, 85 C | extracted |
+| the same at 1.32 V (our row) | above 0 ps | 66 ps | ff at -40 and 85 C | extracted |
+| write margin at 1.32 V (our row) | at least 200 mV | 454.6 mV | ff, 1.32 V, 85 C | extracted |
+| unit offset with no mismatch (our row) | within 0.5 mV | -1.76 mV, not met | ff, 1.32 V, 85 C | extracted unit |
+| unit, tile of eight and slice: DRC, LVS, extraction | clean | 0 DRC errors, LVS match, every planted fault of the slice and unit caught | build/layout | drawn |
 
-The sense offset row runs at the typical corner in CI. Run by hand at every corner (`signoff sim
-signoff/arasnap.toml offset --corner NAME --samples 30`, extracted slice), it gave 6.24 mV at tt,
-6.00 mV at ss, 5.96 mV at sf, 6.78 mV at fs and 8.95 mV at ff. The read-power figure is the
-supply's mean power over four reads (160 to 240 ns of the power bench); on the first macro,
-without the drawn slice, the same bench gave 0.089 mW. A copy of the power deck with each block
-fed through its own source puts 112 of the 180 uA in the eight sense amplifiers, whose latch,
-release devices and second tail were enlarged for offset on the drawn slice (the design
-failures, "Read power above the plan's budget").
+Read power is 1 % over its limit and stands in signoff/pending with the design failures' account
+of five attempts. The power bench reads addresses 30 and 31 in turn, so every read changes
+column. A copy of its deck with each block on its own supply source (design failures, "Read
+power over the limit with working column changes") put most of the current in the seven units'
+sense amplifiers and their local selects, which must open the new leg before the wordline rises.
+On the deck of 391324a, whose amplifier has the sizes above, each unit drew 11.5 uA in its
+amplifier, 8.7 uA in its local selects and 2.0 uA in its output latch at tt, 1.2 V, 27 C, about
+0.44 pC a read in all against the plan's 0.3 pC (sa_charge in signoff/pending).
+
+The sense offset row runs at the typical corner in CI. Run by hand on the extracted slice at
+391324a, whose amplifier differs from the one above only in the strap order of the local
+selects (`signoff sim signoff/arasnap.toml offset --corner NAME --samples 30`), it gave:
+
+| Corner | Offset sigma | Plan's budget |
+|---|---|---|
+| tt, 1.20 V, 27 C | 7.92 mV | 8 mV |
+| ss, 1.08 V, -40 C | 7.03 mV | 8 mV |
+| sf, 1.08 V, -40 C | 6.66 mV | 8 mV |
+| fs, 1.08 V, 85 C | 9.12 mV | 8 mV |
+| ff, 1.32 V, 85 C | 9.28 mV | 10 mV |
+
+All are within the 12 mV limit. The figure at fs is above the plan's 8 mV (offset_budget_fs in
+signoff/pending). The systematic part, the unit's offset with no mismatch, is the unit's own row
+(benches/unit_offset.sp). It is -0.65 mV at tt, -1.76 mV at ff, 1.32 V, 85 C, -0.46 mV at fs, -0.12 mV at sf and -0.01 mV at ss in the CI run, against the 0.5 mV that the row allows, since the
+release devices went from 1.2 to 2.4 um to bring the offset sigma within the limit (13.75 mV
+before). It stands in signoff/pending.
 
 The differential at SAE is taken at DL, the node that the sense amplifier sees, when SAE crosses
 VDD/2 in the read bench (benches/read.sp: a write and a read of cell (15, 15) against 15 cells
-holding the opposing data, with column 14's row-15 cell set so that BL14 falls beside DL). Per
-corner at 1.08 V, -40 and 85 C: ss 172.6 and 176.4 mV, sf 171.6 and 171.4 mV, fs 201.7 and 207.3
-mV, tt 186.0 and 188.4 mV, ff 200.2 and 199.0 mV (-40 C first), from the release run of 63e9850
-below, whose lowest and highest figures are those of the CI run. Before column 14's cell was set, ss at -40 C gave 203.5 mV and ff 237.1 mV
-(the design failures, "Model against transistors off by 7 to 8 %"). The read bench's own access at ss, 1.08 V, 85 C is 3.91 ns. Read access in the
-pattern run is 3.90 ns at ss, 1.08 V, 85 C: within the 5 ns limit, but above the plan's 3.0 ns;
-the sense amplifier takes about 2.1 ns from SAE to Q there, because each of its internal nets
-carries 10 to 14 fF of drawn wire and its latch devices are long for matching (the design
-failures, "Read access above the plan's budget on the drawn slice").
+holding the opposing data, with column 14's row-15 cell set so that BL14 falls beside DL). The
+read bench also prints SAE to Q, and the time from the selected leg's close (its NMOS gate below
+10 % of VDD and its PMOS gate above 90 %) to the first tail's gate at VDD/2, which the rows
+sense_interlock hold above zero. From the CI run:
 
-The slice is drawn by layout/arasnap_slice.py from the kit's PCells (doc/slice_layout.png): 16.30
-x 114.23 um, 1,862 um2, with the bitcells on a pitch of 5.24 x 2.16 um. Our own script measures LU.b and the
-wide-metal spacing rules on it in `make check` (layout/rules.py; no violations).
+| Corner | Supply | Temperature | dv at DL | dv at the bitlines | SAE to Q | leg closed to first tail | read access |
+|---|---|---|---|---|---|---|---|
+| ff | 1.08 V | -40 C | 233.8 mV | 294.5 mV | 0.91 ns | 110 ps | 2.00 ns |
+| ff | 1.08 V | 85 C | 234.3 mV | 295.8 mV | 0.90 ns | 103 ps | 2.20 ns |
+| fs | 1.08 V | -40 C | 270.7 mV | 353.2 mV | 1.21 ns | 140 ps | 2.55 ns |
+| fs | 1.08 V | 85 C | 279.0 mV | 358.1 mV | 1.18 ns | 131 ps | 2.77 ns |
+| sf | 1.08 V | -40 C | 187.9 mV | 228.7 mV | 1.17 ns | 146 ps | 2.51 ns |
+| sf | 1.08 V | 85 C | 192.9 mV | 238.4 mV | 1.15 ns | 136 ps | 2.72 ns |
+| ss | 1.08 V | -40 C | 217.5 mV | 268.9 mV | 1.54 ns | 184 ps | 3.19 ns |
+| ss | 1.08 V | 85 C | 228.3 mV | 285.4 mV | 1.52 ns | 174 ps | 3.45 ns |
+| tt | 1.08 V | -40 C | 226.6 mV | 284.4 mV | 1.19 ns | 143 ps | 2.53 ns |
+| tt | 1.08 V | 85 C | 234.6 mV | 296.8 mV | 1.17 ns | 133 ps | 2.74 ns |
+| ff | 1.32 V | -40 C | 295.5 mV | 377.8 mV | 0.58 ns | 66 ps | 1.38 ns |
+| ff | 1.32 V | 85 C | 293.5 mV | 371.6 mV | 0.61 ns | 66 ps | 1.63 ns |
 
-One pattern run (75 cycles of 20 ns after a shortened reset) took 8.4 CPU minutes at typical,
-timed with ngspice on the typical deck of a CI run, with the charge tolerance of 1e-15 C that the
-bench now sets added by hand, and eight runs sharing the machine. Before the pattern was cut
-(writes to addresses that hold no real cell dropped, reset shortened) the same measure gave 9.47
-minutes, and 6.70 after it, both on the schematic slice. The drawn slice needs a tighter charge
-tolerance (1e-15 C) against timestep failures at ff, -40 C and sf, 85 C, which costs about 1.7
-times; the run is above the plan's 6 minutes and stands in signoff/pending (the design failures,
-"Pattern runs that stopped on a timestep"). The whole CI run (.ci/run: install, build, tests, both
-sign-offs) of 63e9850 took 27.4 minutes of wall time and 171 CPU minutes on 8 cores, with the
-model bench at five corners and all four planted faults. Two later runs on clean clones, of
-3b37322 and 64e6a39, took 27.4 minutes (166 CPU minutes) and 32.0 minutes (189 CPU minutes),
-with identical figures; the last is over the 30 minutes that CI aims at and stands in
-signoff/pending.
+SAE to Q is 1.52 ns at ss, 1.08 V, 85 C, above the plan's 1.2 ns (sae_to_q in signoff/pending).
+Read access in the pattern run is 3.49 ns at ss, 1.08 V, 85 C, within the 5 ns limit and the
+plan's 3.5 ns (the read bench's own access there is 3.45 ns).
 
-signoff/pending also holds pattern_cpu_time: the plan's 6 CPU minutes a pattern run, which
-four recorded attempts show out of reach (the design failures, "Pattern run above the plan's CPU
-time").
+The column-pair unit is drawn by layout/arasnap_unit.py from the kit's PCells: 10.48 x 92.45 um
+(968.88 um2). Eight of them abut with no DRC error (layout/arasnap_unit_x8.py, 83.84 x 92.45 um).
+The input pair is two common-centroid rows between dummies, the latch and release devices are
+interleaved between dummies with each device's fingers facing one way, both data lines cross on
+Metal4 at mirrored vias, and VSS tracks run beside the latch nodes' straps and the data lines.
+The slice (layout/arasnap_slice.py, doc/slice_layout.png) is 10.48 x 131.96 um, with the
+bitcells on a pitch of 5.24 x 2.16 um. Our own script measures LU.b and the wide-metal spacing
+rules on the unit and the slice in `make check` (layout/rules.py; no violations).
 
-In the same clean clone of 63e9850, with a copy of the locked limits beside it so that the lock
-was compared, `signoff run signoff/arasnap.toml --release` and `signoff run
-signoff/arasnap_slice.toml --release` both ended SIGNOFF PASS (lock passed, every row and both
-faults of each configuration passed). The release run's figures were those of the CI run.
+The CI run of 95108d2 took 48.0 minutes of wall time and 285 CPU minutes (user and system time
+of .ci/run and everything it started, on 8 cores), against the 150 CPU minutes that a 2-core
+machine allows in 120 minutes; ci_time stays in signoff/pending. The minutes of each bench in
+that run, summed over its runs (`python3 -m arasnap.run_minutes build/signoff/NAME`, which
+takes each run's span from the files it leaves, so a run waiting for a core counts as well):
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| arasnap | pattern | 14 | 213.6 |
+| arasnap | offset | 30 | 23.1 |
+| arasnap | model | 5 | 21.2 |
+| arasnap | read | 12 | 9.3 |
+| arasnap | rnm | 300 | 4.2 |
+| arasnap | faults interlock_removed and early_sae (read) | 4 | 3.0 |
+| arasnap | power | 1 | 1.4 |
+| arasnap | wm | 12 | 1.2 |
+| arasnap | flow, logic, leakage and the logic fault | 4 | 0.8 |
+| arasnap_slice | wm and its fault | 20 | 2.5 |
+| arasnap_unit | unit_offset | 5 | 3.8 |
+
+The pattern runs set the total. With the stand-in cells of rows 0 to 14 they ran at ngspice's
+default charge tolerance at every point tried by hand, but a CI run then stopped one during the
+supply ramp, so the bench is back at a charge tolerance of 1e-15 C, which costs about 1.7 times
+(the design failures, "Default charge tolerance given up again"). pattern_cpu_time in
+signoff/pending holds the plan's 6 CPU minutes a run.
+
+signoff/pending also lists the parts of the whole macro that are not drawn yet (the shrunk cell,
+the array, the row decoder, the timing and control blocks, their assembly, the LEF and the
+macro's area), and the plan's budgets that are not met.
 
 ## Model
 
-The error budget in arasnap/model.py predicts the data-line differential at SAE for a read of
-cell (15, 15), and the failure rate a bit. It is the bench model in signoff/arasnap.toml, and the
+The error budget in arasnap/model.py predicts the bitline and data-line differentials at SAE for a
+read of cell (15, 15), and the failure rate a bit. It is the bench model in signoff/arasnap.toml, and the
 row model_agreement holds it to the transistors within 15 % at every corner. Every figure in this
 section comes from the model (marked model), apart from the transistor read set beside it. One
 run at one corner simulates these blocks through the sign-off's header and netlists, so the slice
@@ -146,9 +197,9 @@ The network has a bitline and a data line on each side of the pair, joined by th
 column 14's bitlines, whose read couples onto DL through the drawn wire and the off leg. It
 integrates C dV/dt = I(V_WL(t), V) from the moment the wordline leaves ground until SAE, with C
 the capacitance matrix and the cells' currents following the simulated wordline. For example, at
-ss the cell draws 32.8 uA at VDD, each bitline carries 16.4 fF and each data line 25.3 fF, and the
-leg is 2.02 kOhm near VDD. The model puts BLB 238.8 mV below BL and DLB 172.9 mV below DL when SAE
-crosses VDD/2, 351.5 ps after the wordline.
+ss the cell draws 32.8 uA at VDD, each bitline carries 21.0 fF and each data line 29.7 fF, and the
+leg is 2.02 kOhm near VDD. The model puts BLB 279.4 mV below BL and DLB 203.4 mV below DL when SAE
+crosses VDD/2, 462.9 ps after the wordline.
 
 The failure rate combines five Gaussian margins, taken as independent: the differential at SAE
 against the sense amplifier's offset, both lobes of the read butterfly and both write directions.
@@ -164,37 +215,38 @@ in turn (1 mV in the sense amplifier). The linearised quantities are:
 | write margins | cell 15's six devices in the slice | the wm bench's sweeps through the write path (arasnap.wm) |
 
 Mobility, width and length mismatch, which the kit also draws, are left out, and so are the
-timing block's and the leg's devices. At tt, ss and ff the linearised offset sigma is 6.56, 6.22
-and 8.88 mV, against 6.24, 6.00 and 8.95 mV from 30 mismatch samples of the offset bench. The
-failure rates below lie 11.8 sigma or further out on every margin (the write margin at sf is the
-nearest), far beyond anything that a Gaussian tail can be trusted for or a sample run could check.
-They rank the corners, no more.
+timing block's and the leg's devices. At tt, ss and ff the linearised offset sigma is 7.90, 7.68
+and 8.38 mV, against 7.91 mV from 30 mismatch samples of the offset bench at tt in the CI run and
+7.03 and 9.28 mV by hand at ss and ff. The failure rates below lie far beyond anything that a
+Gaussian tail can be trusted for or a sample run could check. They rank the corners, no more.
 
 The figures are those of the model bench in the CI run above, at each corner's own supply and
-temperature, on the extracted slice (`signoff sim signoff/arasnap.toml model --corner NAME` gives
-the same).
+temperature, on the extracted slice and units (`signoff sim signoff/arasnap.toml model --corner
+NAME` gives the same). The agreement row holds the bitline differential at SAE, which is the
+specification's figure; the data-line figure is printed beside it.
 
-| Corner | dv model | dv transistor | error | t_dev (transistor) | I_read at VDD | sigma dv | sigma offset | fail_per_bit | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 214.5 mV | 213.0 mV | 0.75 % | 232.9 ps (228.6) | 60.0 uA | 10.2 mV | 6.56 mV | 3.5e-67 | 148 s |
-| ss, 1.08 V, -40 C | 172.9 mV | 172.6 mV | 0.19 % | 351.5 ps (347.2) | 32.8 uA | 11.7 mV | 6.22 mV | 3.2e-37 | 157 s |
-| ff, 1.32 V, 85 C | 249.8 mV | 247.8 mV | 0.80 % | 177.0 ps (172.2) | 87.3 uA | 8.8 mV | 8.88 mV | 1.1e-47 | 146 s |
-| sf, 1.08 V, -40 C | 172.0 mV | 171.6 mV | 0.23 % | 286.6 ps (282.5) | 37.6 uA | 11.3 mV | 6.24 mV | 2.3e-32 | 144 s |
-| fs, 1.08 V, 85 C | 207.4 mV | 207.3 mV | 0.06 % | 300.5 ps (295.3) | 46.6 uA | 10.2 mV | 7.05 mV | 9.9e-41 | 143 s |
+| Corner | dv at the bitlines, model | transistor | error | dv at DL, model | transistor | t_dev (transistor) | I_read at VDD | sigma dv | sigma offset | fail_per_bit | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 357.6 mV | 343.3 mV | 4.17 % | 251.6 mV | 268.6 mV | 310.2 ps (314.4) | 60.0 uA | 11.7 mV | 7.90 mV | 3.5e-67 | 248 s |
+| ss, 1.08 V, -40 C | 279.4 mV | 268.9 mV | 3.92 % | 203.4 mV | 217.5 mV | 462.9 ps (469.0) | 32.8 uA | 14.2 mV | 7.68 mV | 1.1e-36 | 257 s |
+| ff, 1.32 V, 85 C | 384.3 mV | 371.6 mV | 3.41 % | 279.2 mV | 293.5 mV | 228.2 ps (230.5) | 87.3 uA | 10.6 mV | 8.38 mV | 1.1e-47 | 236 s |
+| sf, 1.08 V, -40 C | 238.9 mV | 228.7 mV | 4.48 % | 175.6 mV | 187.9 mV | 344.3 ps (347.3) | 37.6 uA | 11.7 mV | 7.03 mV | 2.3e-32 | 263 s |
+| fs, 1.08 V, 85 C | 374.6 mV | 358.1 mV | 4.61 % | 263.4 mV | 279.0 mV | 421.2 ps (427.5) | 46.6 uA | 12.8 mV | 9.35 mV | 9.9e-41 | 256 s |
 
 The planted fault early_sae (tests/faults/model_early_sae.patch) gates SAE with the replica
-wordline in place of the replica's discharged tap. On a patched copy at ss, 1.08 V, -40 C it moved
-t_dev from 351.5 to 133.1 ps, dv_model_mv from 172.9 to 34.4 mV and fail_per_bit from 3.2e-37 to
-9.3e-7, and the read bench gave 34.2 mV, so the row sense_differential (at least 120 mV) fails.
-The fault is judged in CI on the row sense_differential_high_supply, which takes two read runs
-where sense_differential takes ten; a patched copy gave 69.2 and 73.9 mV there (ff, 1.32 V,
--40 and 85 C, `signoff sim signoff/arasnap.toml read --corner ff_1p32V_85C`).
+wordline in place of the replica's discharged tap. On the earlier slice it moved the differential
+at ff, 1.32 V to about 70 mV, below the row sense_differential_high_supply. Since the replica's
+load on D3 went to minimum size for the heavier SAE, the discharged tap follows the replica
+wordline by only about 40 ps there, and the CI run of 391324a gave 233.6 and 236.8 mV with the
+fault (296.1 and 294.1 mV without), inside the row's window. The fault stays in as a listed miss
+in signoff/pending.
 
 The CPU time is the model's own figure (model_cpu_s, its process and every ngspice run it
 started), with two or three runs sharing the machine. Each run writes its block runs under its
 sign-off folder (cell, leg, capacitance, precharge, timing, read, rnm, wm, offset). `make records`
 runs the model over supply and temperature at every corner, and a few mismatch samples of the
-transistor read beside the model's sigma, outside CI; doc/model_records.rst holds the result. Over
+transistor read beside the model's sigma, outside CI; doc/model_records.rst holds the result of
+its last run, made on the earlier slice and not repeated since the column-pair unit. Over
 the 60 points of 0.9 to 1.32 V and -40 to 85 C the model agreed within 1.58 % (tt, 1.32 V, -40 C),
 and the smallest differential was 134 mV, with the highest failure rate a bit of 4.1e-12 (sf,
 0.9 V, -40 C). Eight mismatch samples of the transistor read at tt spread by 12.6 mV (one
@@ -210,8 +262,9 @@ the array behind it against a scoreboard and the behavioural macro (directed seq
 seeded random runs with resets), and a reset test fails on any unknown output. Both run in Icarus
 on the RTL and on the synthesised gate netlist (`make logic`, the `logic` bench). The kit's stock
 OpenROAD flow routes the logic (`make flow`, the `flow` bench, in build/flow) with the slow and
-fast Liberty corners and a 5 % derate. Its outputs are held to 0.64 ns after CLK, which keeps
-WLEN after the last predecoder output. The document "Control logic" gives the measurement
+fast Liberty corners and a 5 % derate. Its outputs are held to 0.63 ns after CLK at the slow
+corner and 0.38 ns at the fast one, each timed in its own session, which keeps WLEN after the
+last predecoder output at that corner. The document "Control logic" gives the measurement
 behind that number.
 
 The logic rows of the table above are from the CI run. Run alone, the flow took 37 s of wall time and 44 s of
@@ -230,9 +283,10 @@ final NAND gates 0.132 ns after the last predecoder output at worst (fs, 1.08 V,
 
 `make check` is what CI runs (`.ci/run`). It installs the Python packages of requirements.txt
 (once, stamped in build/), builds the control logic from its SystemVerilog with Yosys, draws the
-slice (`make layout`), writes the stimulus and the macro netlist, runs the tests under tests/,
+column-pair unit, a tile of eight and the slice (`make layout`), writes the stimulus and the macro netlist, runs the tests under tests/,
 prints signoff/pending, measures our layout rules on the slice (`make rules`), and runs
-`signoff run` whole on signoff/arasnap.toml and signoff/arasnap_slice.toml. `signoff` is a tool
+`signoff run` whole on signoff/arasnap.toml, signoff/arasnap_slice.toml and
+signoff/arasnap_unit.toml. `signoff` is a tool
 that the project needs and does not install: it judges what the project has built.
 `make crossings` runs each block's shortest bench at three crossing points, outside CI
 (doc/crossings.rst). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
@@ -261,7 +315,7 @@ that every failing item is on the pending list.
 | flow/ | the flow's configuration and constraints for the control logic |
 | benches/ | ngspice decks of the pattern, offset, leakage, power and read benches, the WLEN tap and routed-read decks, and the logic testbenches (benches/logic) |
 | arasnap/ | margin extraction (rnm, wm), loop opening, pattern vectors and checker, the error-budget model and its records, the logic and flow benches |
-| layout/ | the slice's layout script (kit PCells, `make layout`) and the script of doc/slice_layout.png |
+| layout/ | the layout scripts of the column-pair unit, its tile of eight and the slice (kit PCells, `make layout`), their shared helpers, our rule script and the script of doc/slice_layout.png |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its plots (doc/plots.py), the model's records, the control logic's timing, design review, design failures, the crossings' record and the slice's layout plot |
 | tests/ | unit tests; tests/cases holds inputs written here |
