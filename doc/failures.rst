@@ -692,8 +692,8 @@ to the stop showed the latches of bits 0 to 6 at OA = OB = 0.5 V for about a nan
 leaving it at the stop, with DL and DLB 1 to 5 mV apart. The read was of address 15, row 7:
 columns 0 to 14 hold a real cell in row 15 only, so a read of any other row gave bits 0 to 6 no
 differential, and seven identical latches resolved from noise together. Raising ngspice's
-iteration limit (itl4 = 40) stopped at the same time point. This is the stall that the charge
-tolerance of 1e-15 C used to get past.
+iteration limit (itl4 = 40) stopped at the same time point. Whether the charge tolerance of
+1e-15 C had carried earlier runs through such stalls was not checked.
 
 Each of columns 0 to 14 now carries one stand-in cell storing 1 on the other rows, whose
 wordline WLR is the OR of wordlines 0 to 14 (cells/arasnap_rows_any.sp, a simulation stand-in
