@@ -65,7 +65,9 @@ def macro():
         "* rows 0 to 14, one real cell each",
     ]
     lines += [f"XWLLOAD{r} WL{r} VDD VSS arasnap_wl_load" for r in range(ROWS - 1)]
-    lines += ["* their cells in columns 0 to 14 read as one, on WLR", f"XROWSANY {' '.join(f'WL{r}' for r in range(ROWS - 1))} WLR VDD VSS arasnap_rows_any"]
+    other_rows = " ".join(f"WL{r}" for r in range(ROWS - 1))
+    lines += ["* their cells in columns 0 to 14 read as one, on WLR",
+              f"XROWSANY {other_rows} WLR VDD VSS arasnap_rows_any"]
 
     lines += ["", "* columns 0 to 14, the real cell of row 15 each"]
     lines += [f"XCOLUMN{c} BL{c} BLB{c} WL{ROWS - 1} WLR VDD VSS arasnap_column" for c in range(COLUMNS - 1)]

@@ -44,7 +44,7 @@ XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * access decode
-* ACC_N and CA_N drive the wide select gates below (10 um of gate each), so they are wider
+* ACC_N and CA_N drive the wide select gates below (10 and 5 um of gate), so they are wider
 * than the other gates here
 XPAC1 ACCM RD VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XPAC2 ACC_N WR ACCM VDD sg13_lv_pmos w=1.5u l=0.13u
@@ -56,7 +56,7 @@ XPCA CA_N CA VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XNCA CA_N CA VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
 * leg selects, SEL = ACC & leg
-* Each unit opens its selected leg locally when SAE rises. SEL drives one NAND2 input in each
+* Each unit closes its selected leg locally when SAE rises. SEL drives one inverter in each
 * of the eight units and about 90 um of wire.
 * Each unit adds 3.9 fF, 2.8 fF of it to the other select, which switches the other way, so
 * the drivers are wide enough to settle before the wordline rises.
