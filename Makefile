@@ -11,7 +11,7 @@ LAYOUTS = build/layout/arasnap_unit.gds build/layout/arasnap_unit_x8.gds build/l
 BUILT = build/arasnap_ctrl.sp build/arasnap_ctrl_synth.v build/pattern_stimulus.sp build/power_stimulus.sp cells/arasnap.sp \
 	$(LAYOUTS)
 
-.PHONY: all ctrl layout sim test rules logic flow wlen-tap check signoff pending crossings crossing plots records clean
+.PHONY: all ctrl layout sim power-split test rules logic flow wlen-tap check signoff pending crossings crossing plots records clean
 
 all: $(BUILT)
 
@@ -31,6 +31,10 @@ build/power_stimulus.sp: arasnap/pattern.py
 
 cells/arasnap.sp: cells/arasnap_gen.py
 	$(PYTHON) cells/arasnap_gen.py > $@
+
+build/arasnap_split.sp: cells/arasnap_gen.py
+	mkdir -p build
+	$(PYTHON) cells/arasnap_gen.py --split > $@
 
 # the drawn unit, its tile of eight and the slice, sizes and instances taken from their schematics
 layout: $(LAYOUTS)
@@ -65,6 +69,10 @@ build/requirements.done: requirements.txt
 # the pattern run at one corner
 sim: all
 	$(SIGNOFF) sim signoff/arasnap.toml pattern --corner $(CORNER)
+
+# the power bench with each block on its own supply: charge a read a block, outside CI
+power-split: all build/arasnap_split.sp
+	$(SIGNOFF) sim signoff/arasnap.toml power_split --corner tt_1p20V_27C --out build/power_split
 
 test: all build/requirements.done
 	$(PYTHON) -m pytest -q tests
