@@ -66,9 +66,13 @@ build/requirements.done: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-# the pattern run at one corner
+# one pattern run at one point, typical unless set: every pattern row's points at a corner would
+# start six runs
+SIM_VDD ?= 1.2
+SIM_TEMP ?= 27
+
 sim: all
-	$(SIGNOFF) sim signoff/arasnap.toml pattern --corner $(CORNER)
+	$(SIGNOFF) sim signoff/arasnap.toml pattern --corner $(CORNER) --at vdd=$(SIM_VDD) --at temp=$(SIM_TEMP)
 
 # the power bench with each block on its own supply: charge a read a block, outside CI
 power-split: all build/arasnap_split.sp
