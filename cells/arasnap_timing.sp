@@ -7,7 +7,10 @@
 * which holds the precharge off until the wordline is down.
 XPD1 D1 CLK VDD VDD sg13_lv_pmos w=0.3u l=1.5u
 XND1 D1 CLK VSS VSS sg13_lv_nmos w=0.15u l=2u
-XPD2 TAPW D1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+* The PMOS is long so that the wordline waits for a slow PMOS as the unit's leg select does:
+* at fs, 1.08 V, -40 C the leg opened 63 ps after WL15 with 0.13 um and 60 ps before it
+* with 0.25 um.
+XPD2 TAPW D1 VDD VDD sg13_lv_pmos w=1u l=0.25u
 XND2 TAPW D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * sense tap, a replica row
@@ -44,30 +47,47 @@ XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * access decode
-* ACC_N and CA_N drive the wide select gates below (10 and 5 um of gate), so they are wider
-* than the other gates here
-XPAC1 ACCM RD VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XPAC2 ACC_N WR ACCM VDD sg13_lv_pmos w=1.5u l=0.13u
-XNAC1 ACC_N RD VSS VSS sg13_lv_nmos w=0.75u l=0.13u
-XNAC2 ACC_N WR VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XPAC1 ACCM RD VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPAC2 ACC_N WR ACCM VDD sg13_lv_pmos w=1u l=0.13u
+XNAC1 ACC_N RD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNAC2 ACC_N WR VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPAC ACC ACC_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNAC ACC ACC_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPCA CA_N CA VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XNCA CA_N CA VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XPCA CA_N CA VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNCA CA_N CA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* leg selects, SEL = ACC & leg
-* Each unit closes its selected leg locally when SAE rises. SEL drives one inverter in each
-* of the eight units and about 90 um of wire.
-* Each unit adds 3.9 fF, 2.8 fF of it to the other select, which switches the other way, so
-* the drivers are wide enough to settle before the wordline rises.
-XPS1A SEL1M ACC_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-XPS1B SEL1 CA_N SEL1M VDD sg13_lv_pmos w=4u l=0.13u
-XNS1A SEL1 ACC_N VSS VSS sg13_lv_nmos w=1u l=0.13u
-XNS1B SEL1 CA_N VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPS0A SEL0M ACC_N VDD VDD sg13_lv_pmos w=4u l=0.13u
-XPS0B SEL0 CA SEL0M VDD sg13_lv_pmos w=4u l=0.13u
-XNS0A SEL0 ACC_N VSS VSS sg13_lv_nmos w=1u l=0.13u
-XNS0B SEL0 CA VSS VSS sg13_lv_nmos w=1u l=0.13u
+* select enable with the hold, EN = ACC & !(SAE | RD & !CLK)
+* A read holds both selects low from SAE to the next clock edge, so the leg that SAE closes
+* does not reopen when SAE falls, and each select switches once a read.
+* The hold lets go about 0.2 ns after CLK rises, before CA changes, which leaves the old
+* column's select a glitch of about 0.1 V.
+XPCK CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNCK CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPEN1 ENM1 ACC_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPEN2 ENM2 SAE ENM1 VDD sg13_lv_pmos w=2u l=0.13u
+XPEN3 EN RD ENM2 VDD sg13_lv_pmos w=2u l=0.13u
+XPEN4 EN CLKB ENM2 VDD sg13_lv_pmos w=2u l=0.13u
+XNEN1 EN ACC_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNEN2 EN SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNEN3 EN CLKB NEN3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XNEN4 NEN3 RD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* leg selects, SEL = EN & leg
+* NAND into an inverter, CA at the top of the stack since it arrives last. The inverter's
+* PMOS opens the new leg: SEL carries about LOADSEL of wire and gates over the eight units,
+* much of it to the other select switching the other way.
+XPS1A SEL1_N EN VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XPS1B SEL1_N CA VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XNS1B SEL1_N CA NS1 VSS sg13_lv_nmos w=3u l=0.13u
+XNS1A NS1 EN VSS VSS sg13_lv_nmos w=3u l=0.13u
+XPS1D SEL1 SEL1_N VDD VDD sg13_lv_pmos w=10u l=0.13u
+XNS1D SEL1 SEL1_N VSS VSS sg13_lv_nmos w=3u l=0.13u
+XPS0A SEL0_N EN VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XPS0B SEL0_N CA_N VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XNS0B SEL0_N CA_N NS0 VSS sg13_lv_nmos w=3u l=0.13u
+XNS0A NS0 EN VSS VSS sg13_lv_nmos w=3u l=0.13u
+XPS0D SEL0 SEL0_N VDD VDD sg13_lv_pmos w=10u l=0.13u
+XNS0D SEL0 SEL0_N VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * precharge release, PCH_N = (RD | WR) & (CLK | TAPW)
 * OAI22 of 2u series PMOS and 1u NMOS into the 6 um driver input
