@@ -74,8 +74,8 @@ XNEN4 NEN3 RD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * leg selects, SEL = EN & leg
 * NAND into an inverter, CA at the top of the stack since it arrives last. The inverter's
-* PMOS opens the new leg: SEL carries about LOADSEL of wire and gates over the eight units,
-* much of it to the other select switching the other way.
+* PMOS opens the new leg. SEL takes 76 fC as it rises alone (63 fF) and 97 fC when the other
+* select falls at the same time (tt, 1.2 V, read bench).
 XPS1A SEL1_N EN VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XPS1B SEL1_N CA VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XNS1B SEL1_N CA NS1 VSS sg13_lv_nmos w=3u l=0.13u
@@ -90,7 +90,7 @@ XPS0D SEL0 SEL0_N VDD VDD sg13_lv_pmos w=10u l=0.13u
 XNS0D SEL0 SEL0_N VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * precharge release, PCH_N = (RD | WR) & (CLK | TAPW)
-* OAI22 of 2u series PMOS and 1u NMOS into the 6 um driver input
+* OAI22 of 2u series PMOS and 2u NMOS into the 14 um driver input
 * TAPW holds the precharge off for one tap delay after CLK falls, so the wordline
 * and the write drivers are off before the bitlines are pulled up. RD and WR go
 * straight in, not through ACC, to release the precharge one gate sooner.
@@ -98,13 +98,15 @@ XPP1 PCHM CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPP2 PCH_I TAPW PCHM VDD sg13_lv_pmos w=2u l=0.13u
 XPP3 PCHA RD VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPP4 PCH_I WR PCHA VDD sg13_lv_pmos w=2u l=0.13u
-XNP1 PCH_I CLK PCHN VSS sg13_lv_nmos w=1u l=0.13u
-XNP2 PCH_I TAPW PCHN VSS sg13_lv_nmos w=1u l=0.13u
-XNP3 PCHN RD VSS VSS sg13_lv_nmos w=1u l=0.13u
-XNP4 PCHN WR VSS VSS sg13_lv_nmos w=1u l=0.13u
-* driver: about 50 um of precharge PMOS gate plus wire, near 80 fF
-XPPD PCH_N PCH_I VDD VDD sg13_lv_pmos w=4u l=0.13u
-XNPD PCH_N PCH_I VSS VSS sg13_lv_nmos w=2u l=0.13u
+XNP1 PCH_I CLK PCHN VSS sg13_lv_nmos w=2u l=0.13u
+XNP2 PCH_I TAPW PCHN VSS sg13_lv_nmos w=2u l=0.13u
+XNP3 PCHN RD VSS VSS sg13_lv_nmos w=2u l=0.13u
+XNP4 PCHN WR VSS VSS sg13_lv_nmos w=2u l=0.13u
+* driver: the precharge gates and their wire over the eight units take 470 fC a read (390 fF
+* at tt, 1.2 V). With a 4 um PMOS, PCH_N took 0.76 ns from 10 to 90 % at fs, 1.08 V, -40 C
+* and reached 90 % only 84 ps before WL15.
+XPPD PCH_N PCH_I VDD VDD sg13_lv_pmos w=10u l=0.13u
+XNPD PCH_N PCH_I VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * wordline enable, WLEN = ACC & CLK & TAPW & !SAE
 * TAPW is at the top of the stack since it arrives last on the rising edge.
@@ -117,7 +119,7 @@ XNW3 WLEN_N TAPW NW3 VSS sg13_lv_nmos w=1.2u l=0.13u
 XNW4 NW3 SAE_N NW4 VSS sg13_lv_nmos w=1.2u l=0.13u
 XNW2 NW4 CLK NW2 VSS sg13_lv_nmos w=1.2u l=0.13u
 XNW1 NW2 ACC VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-* driver: 16 final NAND3 inputs of the row decoder plus wire, about 35 fF
+* driver: 16 final NAND3 inputs of the row decoder plus wire, 36 fC a read (30 fF at tt, 1.2 V)
 XPWD WLEN WLEN_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNWD WLEN WLEN_N VSS VSS sg13_lv_nmos w=1u l=0.13u
 
@@ -141,7 +143,8 @@ XPR3 WEN_N TAPW VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNR3 WEN_N TAPW NR3 VSS sg13_lv_nmos w=1u l=0.13u
 XNR2 NR3 CLK NR2 VSS sg13_lv_nmos w=1u l=0.13u
 XNR1 NR2 WR VSS VSS sg13_lv_nmos w=1u l=0.13u
-* driver: eight write drivers, 24 um of NMOS gate, about 35 fF
+* driver: eight write drivers, 24 um of NMOS gate, 69 fC a write (58 fF at tt, 1.2 V). Only
+* its fall at CLK fall is timed, and the 1 um NMOS takes it well inside the tap delay.
 XPRD WEN WEN_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNRD WEN WEN_N VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends
