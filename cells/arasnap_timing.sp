@@ -59,8 +59,10 @@ XNCA CA_N CA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * select enable with the hold, EN = ACC & !(SAE | RD & !CLK)
 * A read holds both selects low from SAE to the next clock edge, so the leg that SAE closes
 * does not reopen when SAE falls, and each select switches once a read.
-* The hold lets go about 0.2 ns after CLK rises, before CA changes, which leaves the old
-* column's select a glitch of about 0.1 V.
+* The hold lets go 0.19 ns after CLK rises at tt, 1.2 V, with the control register's CA, so
+* the old column's select glitches by only 0.09 V on the power bench. The read bench moves CA
+* 0.25 ns after the edge through 200 ohm, later than the register, and the old select then
+* swings fully for about 0.1 ns at tt, 1.2 V.
 XPCK CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNCK CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPEN1 ENM1 ACC_N VDD VDD sg13_lv_pmos w=2u l=0.13u

@@ -803,3 +803,36 @@ against 296.1 and 294.1 mV without it, so sense_differential_high_supply (120 to
 passed. With the replica's load on D3 at minimum size the discharged tap comes only about 40 ps
 after the replica wordline there (wl_to_sae_ns 0.167 against 0.204). The fault stays in as a
 listed miss in signoff/pending.
+
+New leg open after the wordline on a change of column
+-----------------------------------------------------
+
+The read bench now writes address 31 and then reads address 30 and address 31, so both reads
+change column, and it prints the time by which the new leg is open (its NMOS gate above 90 % of
+VDD and its PMOS gate below 10 %) before WL15 crosses VDD/2. On cd0a850 it gave -65 ps for leg
+0 at tt, 1.08 V, -40 C, and leg 1 never opened: LSEL1 peaked at 0.877 V before SAE closed it
+again (``signoff sim signoff/arasnap.toml read --corner tt_1p20V_27C --at temp=-40`` on an
+uncommitted copy). Both reads still gave the right data, 212 mV at SAE against 227 mV without a
+change of column, so the pattern bench only shows such a leg once it is later still.
+
+In the timing block each select first became a NAND3 of ACC, the hold and CA (or CA_N) into
+an inverter with an 8 um PMOS, in place of the NOR with two 4 um PMOS in series. On copies of
+that read deck with the timing block swapped, this took CA to SELN1 from 442 to 238 ps and gave
+-13 and -28 ps (legs 0 and 1) at tt, 1.08 V, -40 C, -43 ps at ss, 1.08 V, -40 C, -46 ps at ff,
+1.32 V, -40 C and -91 ps at fs, 1.08 V, -40 C, but +31 ps at sf, 1.08 V, -40 C. ACC and the
+hold then went into one enable ahead of a NAND2, with a 10 um PMOS in the inverter: -63 ps at
+fs, 1.08 V, -40 C.
+The delay line's tap is set by an NMOS while the unit's local select opens through two PMOS in
+series, so the wordline comes early wherever the PMOS is slow against the NMOS. The rest of the
+time is the unit's own, from SELN to LSEL at 90 %, about 0.5 ns, which this change leaves as
+drawn. The tap's restoring PMOS (XPD2) went from 0.13 to 0.25 um long, so the wordline's rising
+edge waits on a PMOS as well: +60 ps at fs, 1.08 V, -40 C and +65 ps at ff, 1.32 V, -40 C, with
+282 and 295 mV at SAE there (the same copies, before the PCH_N driver grew). A length of 0.4 um gave +197 ps at fs, 1.08 V, -40 C and 0.28 ns
+more access time, more than was needed.
+
+With the PCH_N driver at 10 um as well, the read bench at 8ad909f (``signoff sim
+signoff/arasnap.toml read`` at each corner, the twelve points and tt at 1.2 V) gave the new leg
+open 81 ps before WL15 at ff, 1.32 V, -40 C, 83 ps at fs, 1.08 V, -40 C and 146 ps at ff,
+1.08 V, -40 C, the three lowest, with 208 to 307 mV at SAE and the slowest access 3.69 ns (ss,
+1.08 V, 85 C). The power bench gave 0.2764 mW at tt, 1.2 V, 27 C, and 0.3084 mW with the hold
+removed (the planted fault select_hold_removed, run by hand on a patched copy).
