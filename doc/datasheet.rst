@@ -89,7 +89,9 @@ leg passes the pair to the sense amplifier's data lines DL and DLB. A replica ro
 driver, a row's gate load and two copies of the cell's read stack) fires SAE once the data lines
 have split far enough at the weakest corner. SAE closes the selected mux leg in each unit and
 drops the wordline at once, and the first tail of the latch fires only once the leg is off, so
-the latch's kickback stays off the bitlines and the bitline swing stays small. The latch
+the latch's kickback stays off the bitlines and the bitline swing stays small. The leg stays
+closed until the next clock edge, when the leg that the new address selects opens before its
+wordline rises. The latch
 resolves, and the output latch updates Q (the README gives the differential at SAE and the time
 from SAE to Q at each corner). SAE stays high until CLK falls.
 
