@@ -835,4 +835,6 @@ signoff/arasnap.toml read`` at each corner, the twelve points and tt at 1.2 V) g
 open 81 ps before WL15 at ff, 1.32 V, -40 C, 83 ps at fs, 1.08 V, -40 C and 146 ps at ff,
 1.08 V, -40 C, the three lowest, with 208 to 307 mV at SAE and the slowest access 3.69 ns (ss,
 1.08 V, 85 C). The power bench gave 0.2764 mW at tt, 1.2 V, 27 C, and 0.3084 mW with the hold
-removed (the planted fault select_hold_removed, run by hand on a patched copy).
+removed (the planted fault select_hold_removed, run by hand on a patched copy). The pattern bench
+gave 0 errors at ss, 1.08 V, -40 C (access 3.44 ns) and at ff at 1.08 V, -40 C, at 1.32 V,
+-40 C and at 1.32 V, 85 C (``signoff sim signoff/arasnap.toml pattern`` at those points).
