@@ -78,6 +78,7 @@ CQ7 q7 0 11.6f
 .save v(vdd) v(clk) v(q7) v(xcore.wl15) v(xcore.sae) v(xcore.bl15) v(xcore.blb15)
 + v(xcore.dl7) v(xcore.dlb7) v(xcore.xslice.xcell0_q) v(xcore.xslice.xcell15_q)
 + v(xcore.xslice.xunit_lsel1) v(xcore.xslice.xunit_lselb1) v(xcore.xslice.xunit_xsa_saed)
++ v(xcore.xtiming.rwl) v(xcore.xtiming.taps)
 .tran 10p 40n 0 100p
 
 .control
@@ -96,6 +97,8 @@ meas tran t_clk when v(clk)=$&half rise=1 td=24n
 meas tran t_wl when v(xcore.wl15)=$&half rise=1 td=24n
 meas tran t_sae when v(xcore.sae)=$&half rise=1 td=24n
 meas tran t_q when v(q7)=$&half rise=1 td=24n
+meas tran t_rwl when v(xcore.xtiming.rwl)=$&half rise=1 td=24n
+meas tran t_taps when v(xcore.xtiming.taps)=$&half rise=1 td=24n
 meas tran dl_sae find v(xcore.dl7) when v(xcore.sae)=$&half rise=1 td=24n
 meas tran dlb_sae find v(xcore.dlb7) when v(xcore.sae)=$&half rise=1 td=24n
 meas tran bl_sae find v(xcore.bl15) when v(xcore.sae)=$&half rise=1 td=24n
@@ -119,6 +122,9 @@ let wl_to_sae_ns = (t_sae - t_wl) * 1e9
 let access_ns = (t_q - t_clk) * 1e9
 let bl_kick_mv = (bl_sae - bl_low) * 1e3
 let sae_to_q_ns = (t_q - t_sae) * 1e9
+let rwl_to_tap_ps = (t_taps - t_rwl) * 1e12
+let tap_to_sae_ps = (t_sae - t_taps) * 1e12
+let wl_to_rwl_ps = (t_rwl - t_wl) * 1e12
 let t_close = t_lsel
 if t_lselb gt t_lsel
   let t_close = t_lselb
@@ -132,5 +138,8 @@ echo "read_access_ns = $&access_ns"
 echo "bl_kick_mv = $&bl_kick_mv"
 echo "sae_to_q_ns = $&sae_to_q_ns"
 echo "leg_to_tail_ps = $&leg_to_tail_ps"
+echo "rwl_to_tap_ps = $&rwl_to_tap_ps"
+echo "tap_to_sae_ps = $&tap_to_sae_ps"
+echo "wl_to_rwl_ps = $&wl_to_rwl_ps"
 .endc
 .end

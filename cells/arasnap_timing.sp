@@ -10,11 +10,11 @@ XND1 D1 CLK VSS VSS sg13_lv_nmos w=0.15u l=2u
 XPD2 TAPW D1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XND2 TAPW D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* sense tap, a replica row
+* sense tap, a replica row and bitline
 * SAE has to track the cell, not the gates: a plain long-channel stage gave 23 mV at ss and
-* 290 mV at ff. So the tap drives a replica wordline, sized and loaded like a row, and a
-* replica of the cell's read stack discharges D3. The replica is gated by RD, not by WLEN,
-* so it stays up while SAE shuts the real wordline off.
+* 290 mV at ff. So the tap drives a replica wordline, sized and loaded like a row, which
+* turns on two copies of the cell's read stack on a replica bitline D3. The replica is gated
+* by RD, not by WLEN, so it stays up while SAE shuts the real wordline off.
 XPQ1 WLR_N RD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPQ2 WLR_N CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPQ3 WLR_N TAPW VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -22,26 +22,77 @@ XNQ3 WLR_N TAPW NQ3 VSS sg13_lv_nmos w=0.8u l=0.13u
 XNQ2 NQ3 CLK NQ2 VSS sg13_lv_nmos w=0.8u l=0.13u
 XNQ1 NQ2 RD VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
-* replica wordline driver and row load, as in the row decoder
+* replica wordline driver, as in the row decoder
 XPRWL RWL WLR_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNRWL RWL WLR_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XRWLOAD RWL VDD VSS arasnap_wl_load
-* estimated wire of a row, 16 cells of 1.15 fF as drawn
+
+* replica row, the access gates of 16 cells
+* Cells 0 and 1 are the read stacks on D3, whose other side holds a high node. In cells 2 to
+* 15 one side conducts, with both ends tied low so that it draws no current, and the other
+* holds a high node under a precharged bitline, as in the row loads of the core.
+XRHI0 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI1 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO2 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI2 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO3 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI3 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO4 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI4 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO5 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI5 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO6 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI6 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO7 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI7 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO8 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI8 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO9 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI9 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO10 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI10 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO11 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI11 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO12 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI12 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO13 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI13 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO14 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI14 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRLO15 VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XRHI15 VDD RWL VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+* estimated wire of the replica row, a drawn row's 16 cells of 1.15 fF
 CRWL RWL VSS 18f
 
-* replica read stacks, access and pull-down devices of the cell's sizes
-* Two stacks average the mismatch of one. The MOS load on D3 trims SAE against the wordline.
-* With every unit's extracted wire on SAE, the old 1.5 x 0.5 um load gave 241 mV at DL at sf,
-* 1.08 V, -40 C and 369 mV at ff, 1.32 V, -40 C, so it is now minimum size: 175 and 274 mV
-* there (read bench on the extracted slice and units).
+* replica bitline, a column of 16 cells
+* Two cells read (access and pull-down devices of the cell's sizes) and average each other's
+* mismatch. The other 14 hold a high node behind an access device that stays off, so D3
+* carries a bitline's junctions and wire and SAE follows the cell's current over corners.
 XPD3 D3 RWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XND3A0 D3 RWL N30 VSS sg13_lv_nmos w=0.2u l=0.13u
 XND3B0 N30 VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XND3A1 D3 RWL N31 VSS sg13_lv_nmos w=0.2u l=0.13u
 XND3B1 N31 VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XCD3 VSS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XRPG2 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG3 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG4 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG5 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG6 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG7 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG8 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG9 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG10 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG11 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG12 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG13 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG14 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+XRPG15 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
+* estimated wire of a bitline, as for columns 0 to 14 of the core
+CRBL D3 VSS 10.4f
+* The MOS load sets the differential at SAE: 194 to 260 mV over the twelve read points.
+XCD3 VSS D3 VSS VSS sg13_lv_nmos w=1u l=0.5u
+* into the NAND3's 4 um of TAPS gate
+XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * access decode
 * ACC_N and CA_N drive the wide select gates below (10 and 5 um of gate), so they are wider
@@ -102,16 +153,19 @@ XPWD WLEN WLEN_N VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNWD WLEN WLEN_N VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * sense enable, SAE = RD & CLK & TAPS
-* 1u NAND3 stack into a 4.5 um driver input
-XPE1 SAE_N RD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPE2 SAE_N CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPE3 SAE_N TAPS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNE3 SAE_N TAPS NE3 VSS sg13_lv_nmos w=1u l=0.13u
-XNE2 NE3 CLK NE2 VSS sg13_lv_nmos w=1u l=0.13u
-XNE1 NE2 RD VSS VSS sg13_lv_nmos w=1u l=0.13u
-* driver: eight tails and their reset devices, about 45 fF
-XPED SAE SAE_N VDD VDD sg13_lv_pmos w=3u l=0.13u
-XNED SAE SAE_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* TAPS arrives last and sits next to the output. The gate and its driver must stay fast: a
+* slip that feeds them from RWL skips only the replica bitline, so their delay sets how early
+* such an SAE fires.
+XPE1 SAE_N RD VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPE2 SAE_N CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPE3 SAE_N TAPS VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNE3 SAE_N TAPS NE3 VSS sg13_lv_nmos w=3u l=0.13u
+XNE2 NE3 CLK NE2 VSS sg13_lv_nmos w=3u l=0.13u
+XNE1 NE2 RD VSS VSS sg13_lv_nmos w=3u l=0.13u
+* driver: eight units' tails, reset devices and local selects with their wire, about 220 fF
+* (267 fC a read at tt, 1.2 V, on the extracted units)
+XPED SAE SAE_N VDD VDD sg13_lv_pmos w=12u l=0.13u
+XNED SAE SAE_N VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * write enable, WEN = WR & CLK & TAPW
 * 1u NAND3 stack into a 3 um driver input
