@@ -90,7 +90,7 @@ XRPG15 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
 CRBL D3 VSS 10.4f
 * The MOS load sets the differential at SAE: 194 to 260 mV over the twelve read points.
 XCD3 VSS D3 VSS VSS sg13_lv_nmos w=1u l=0.5u
-* into the NAND3's 4 um of TAPS gate
+* into the NAND3's 3 um of TAPS gate
 XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XND4 TAPS D3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
@@ -159,13 +159,15 @@ XNWD WLEN WLEN_N VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPE1 SAE_N RD VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPE2 SAE_N CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPE3 SAE_N TAPS VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNE3 SAE_N TAPS NE3 VSS sg13_lv_nmos w=3u l=0.13u
-XNE2 NE3 CLK NE2 VSS sg13_lv_nmos w=3u l=0.13u
-XNE1 NE2 RD VSS VSS sg13_lv_nmos w=3u l=0.13u
+XNE3 SAE_N TAPS NE3 VSS sg13_lv_nmos w=2u l=0.13u
+XNE2 NE3 CLK NE2 VSS sg13_lv_nmos w=2u l=0.13u
+XNE1 NE2 RD VSS VSS sg13_lv_nmos w=2u l=0.13u
 * driver: eight units' tails, reset devices and local selects with their wire, about 220 fF
 * (267 fC a read at tt, 1.2 V, on the extracted units)
-XPED SAE SAE_N VDD VDD sg13_lv_pmos w=12u l=0.13u
-XNED SAE SAE_N VSS VSS sg13_lv_nmos w=6u l=0.13u
+* A 12 and 6 um driver over a 3 um stack was 30 ps faster at ff, 1.32 V, but added 6.9 uW of
+* read power at tt, over half of it in the units, which draw more on sharper SAE edges.
+XPED SAE SAE_N VDD VDD sg13_lv_pmos w=6u l=0.13u
+XNED SAE SAE_N VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * write enable, WEN = WR & CLK & TAPW
 * 1u NAND3 stack into a 3 um driver input

@@ -85,9 +85,10 @@ address has passed the predecoders. Only the selected wordline rises, so it carr
 glitch.
 
 On a read, each cell of the selected row pulls one bitline of its column down. The selected mux
-leg passes the pair to the sense amplifier's data lines DL and DLB. A replica row (a wordline
-driver, a row's gate load and two copies of the cell's read stack) fires SAE once the data lines
-have split far enough at the weakest corner. SAE closes the selected mux leg in each unit and
+leg passes the pair to the sense amplifier's data lines DL and DLB. SAE comes from a replica: a
+wordline driven and loaded like a row turns on two copies of the cell's read stack on a replica
+bitline with a column's junctions and wire, so SAE follows the cell's current and fires once the
+data lines have split far enough at the weakest corner. SAE closes the selected mux leg in each unit and
 drops the wordline at once, and the first tail of the latch fires only once the leg is off, so
 the latch's kickback stays off the bitlines and the bitline swing stays small. The latch
 resolves, and the output latch updates Q (the README gives the differential at SAE and the time
