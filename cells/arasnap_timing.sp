@@ -88,7 +88,7 @@ XRPG14 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
 XRPG15 D3 VSS VDD VSS sg13_lv_nmos w=0.2u l=0.13u
 * estimated wire of a bitline, as for columns 0 to 14 of the core
 CRBL D3 VSS 10.4f
-* The MOS load sets the differential at SAE: 194 to 260 mV over the twelve read points.
+* The MOS load sets the differential at SAE: 220 to 304 mV over the twelve read points.
 XCD3 VSS D3 VSS VSS sg13_lv_nmos w=1u l=0.5u
 * into the NAND3's 3 um of TAPS gate
 XPD4 TAPS D3 VDD VDD sg13_lv_pmos w=1.6u l=0.13u

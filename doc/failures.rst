@@ -803,3 +803,37 @@ against 296.1 and 294.1 mV without it, so sense_differential_high_supply (120 to
 passed. With the replica's load on D3 at minimum size the discharged tap comes only about 40 ps
 after the replica wordline there (wl_to_sae_ns 0.167 against 0.204). The fault stays in as a
 listed miss in signoff/pending.
+
+Sense enable set by its gates, not by the replica
+-------------------------------------------------
+
+The read bench now prints the replica's own delays: the replica wordline RWL against WL15
+(wl_to_rwl_ps), RWL to the discharged tap TAPS (rwl_to_tap_ps) and TAPS to SAE (tap_to_sae_ps).
+On cd0a850 with these measures added, at ff, 1.32 V, -40 C, RWL crossed VDD/2 99 ps before WL15 and TAPS followed it by
+52 ps, but the SAE gate and its 3 um driver took 251 ps from TAPS to SAE (560 ps at ss, 1.08 V,
+-40 C), with about 220 fF on SAE against the 45 fF that the driver was sized for (``signoff sim
+signoff/arasnap.toml read`` at each corner). The gates, not the replica, set SAE, so early_sae,
+which skips only the replica, moved it by little.
+
+The attempts below ran on scratch copies of the read deck with the trial timing block, at ff,
+1.32 V, -40 C with and without the fault, unless another point is named.
+
+1. D3 became a replica bitline: the two read stacks with 14 access devices that stay off and a
+   bitline's 10.4 fF wire estimate. With the SAE stack at 2 um and its driver at 8 and 4 um the
+   differential was 245.1 mV and 58.8 mV with the fault.
+2. The replica row as 32 access gates, the stack at 3 um and the driver at 12 and 6 um gave
+   208.2 mV and 24.8 mV with the fault, but only 157.6 mV at sf, 1.08 V, 85 C.
+3. A 1 x 0.5 um MOS load on D3 gave 194.1 to 260.1 mV over the twelve read points (``signoff
+   sim signoff/arasnap.toml read`` at b0066b8), and the patched copy gave 24.8 and 28.3 mV at
+   ff, 1.32 V. Read power went from 0.3034 to 0.3192 mW (``signoff sim signoff/arasnap.toml
+   power`` at tt). A copy of the power deck with the timing block, the units and the row
+   decoder on their own supply sources put 6.3 uW of the increase in the timing block and 8.4 uW
+   in the units. The old replica with only the 12 um driver drew 7.0 uW more in the units as
+   well, so the sharper SAE edges cost power in the units.
+4. The driver at 12 and 2 um gave 0.3156 mW, and at 6 and 2 um over a 2 um stack 0.3123 mW,
+   with 64.0 mV under the fault and 304.3 mV without.
+
+The timing block keeps attempt 4. At fd761ef the twelve read points give 220.1 to 304.3 mV
+against 187.9 to 295.5 mV before, read access at ss, 1.08 V, 85 C is 3.33 ns against 3.45 ns,
+and read_power is 0.3123 mW. The patched copy gives 64.0 and 68.7 mV at ff, 1.32 V, -40 and
+85 C, so early_sae is caught on sense_differential_high_supply again.
