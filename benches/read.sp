@@ -83,6 +83,7 @@ CQ7 q7 0 11.6f
 + v(xcore.dl7) v(xcore.dlb7) v(xcore.xslice.xcell0_q) v(xcore.xslice.xcell15_q)
 + v(xcore.xslice.xunit_lsel0) v(xcore.xslice.xunit_lselb0)
 + v(xcore.xslice.xunit_lsel1) v(xcore.xslice.xunit_lselb1) v(xcore.xslice.xunit_xsa_saed)
++ v(xcore.xtiming.rwl) v(xcore.xtiming.taps)
 .tran 10p 60n 0 100p
 
 .control
@@ -103,6 +104,8 @@ meas tran t_clk when v(clk)=$&half rise=1 td=44n
 meas tran t_wl when v(xcore.wl15)=$&half rise=1 td=44n
 meas tran t_sae when v(xcore.sae)=$&half rise=1 td=44n
 meas tran t_q when v(q7)=$&half rise=1 td=44n
+meas tran t_rwl when v(xcore.xtiming.rwl)=$&half rise=1 td=44n
+meas tran t_taps when v(xcore.xtiming.taps)=$&half rise=1 td=44n
 meas tran dl_sae find v(xcore.dl7) when v(xcore.sae)=$&half rise=1 td=44n
 meas tran dlb_sae find v(xcore.dlb7) when v(xcore.sae)=$&half rise=1 td=44n
 meas tran bl_sae find v(xcore.bl15) when v(xcore.sae)=$&half rise=1 td=44n
@@ -134,6 +137,9 @@ let wl_to_sae_ns = (t_sae - t_wl) * 1e9
 let access_ns = (t_q - t_clk) * 1e9
 let bl_kick_mv = (bl_sae - bl_low) * 1e3
 let sae_to_q_ns = (t_q - t_sae) * 1e9
+let rwl_to_tap_ps = (t_taps - t_rwl) * 1e12
+let tap_to_sae_ps = (t_sae - t_taps) * 1e12
+let wl_to_rwl_ps = (t_rwl - t_wl) * 1e12
 let t_close = t_lsel
 if t_lselb gt t_lsel
   let t_close = t_lselb
@@ -164,5 +170,8 @@ echo "leg_to_tail_ps = $&leg_to_tail_ps"
 echo "leg0_open_ps = $&leg0_open_ps"
 echo "leg1_open_ps = $&leg1_open_ps"
 echo "leg_open_ps = $&leg_open_ps"
+echo "rwl_to_tap_ps = $&rwl_to_tap_ps"
+echo "tap_to_sae_ps = $&tap_to_sae_ps"
+echo "wl_to_rwl_ps = $&wl_to_rwl_ps"
 .endc
 .end
