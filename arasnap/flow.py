@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from arasnap import cpu_time
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow/config.mk"
 SDC = ROOT / "flow/constraint.sdc"
@@ -128,4 +130,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu_time.report(cpu_time.process_seconds())
+    sys.exit(status)

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from arasnap import cpu_time
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
@@ -117,4 +119,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu_time.report(cpu_time.process_seconds())
+    sys.exit(status)

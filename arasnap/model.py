@@ -12,7 +12,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.stats import norm
 
-from arasnap import margins, wm
+from arasnap import cpu_time, margins, wm
 from arasnap.loopcut import (CELL, OPEN_SUFFIX, SLICE, LoopCutError, find_subckt, open_cell,
                              open_loop, parse_device, tokens)
 from arasnap.rnm import environment, rotated, run_sweeps, sweeps_deck
@@ -1073,4 +1073,6 @@ def children_cpu():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu_time.report(cpu_time.process_seconds())
+    sys.exit(status)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arasnap import margins
+from arasnap import cpu_time, margins
 from arasnap.loopcut import CELL, OPEN_SUFFIX, open_loop
 from arasnap.spice import BenchError, read_wrdata, run_ngspice
 
@@ -150,4 +150,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu_time.report(cpu_time.process_seconds())
+    sys.exit(status)

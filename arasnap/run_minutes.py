@@ -1,35 +1,61 @@
-"""Minutes of each bench in a sign-off run, from the times of the files its runs leave."""
+"""CPU minutes of each bench in a sign-off run, from the figure that every run writes to its log."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
+from arasnap.cpu_time import MARKER
 
-def run_folders(root):
-    """Folders of single runs: each holds a deck's run.log or a command's command.log.
+LOGS = ("run.log", "command.log")
+FIGURE = re.compile(rf"^{re.escape(MARKER)}\s+(\S+)\s+s\s*$")
+
+
+class RunMinutesError(ValueError):
+    pass
+
+
+def run_logs(root):
+    """Logs of single runs: a deck's run.log or a command's command.log under a spec folder.
 
     A planted fault's own log (faults/NAME/run.log) covers its patch and build, not a bench run.
     """
     found = set()
-    for log in list(root.rglob("run.log")) + list(root.rglob("command.log")):
-        if "spec" in log.parent.relative_to(root).parts:
-            found.add(log.parent)
+    for name in LOGS:
+        for log in root.rglob(name):
+            if "spec" in log.parent.relative_to(root).parts:
+                found.add(log)
     return sorted(found)
 
 
-def span(folder):
-    """Seconds from the first file written in FOLDER to the last, subfolders included."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    if not times:
-        raise ValueError(f"{folder} holds no files")
-    return max(times) - min(times)
+def cpu_seconds(log):
+    """The one CPU figure in LOG, in seconds."""
+    values = []
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        if not line.startswith(MARKER):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise RunMinutesError(f"{log}:{number}: unreadable CPU figure: {line!r}")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise RunMinutesError(f"{log}:{number}: unreadable CPU figure: {line!r}") from None
+        if not 0 <= value < float("inf"):
+            raise RunMinutesError(f"{log}:{number}: CPU figure out of range: {line!r}")
+        values.append(value)
+    if not values:
+        raise RunMinutesError(f"{log}: no CPU figure")
+    if len(values) > 1:
+        raise RunMinutesError(f"{log}: {len(values)} CPU figures, expected one")
+    return values[0]
 
 
 def bench_of(folder, root):
     """Bench name: the folder under spec/, or the fault's name for a run inside a fault copy."""
     parts = folder.relative_to(root).parts
     if "spec" not in parts:
-        raise ValueError(f"{folder} is not under a spec folder")
+        raise RunMinutesError(f"{folder} is not under a spec folder")
     index = len(parts) - 1 - parts[::-1].index("spec")
     bench = parts[index + 1]
     if "faults" in parts[:index]:
@@ -38,14 +64,26 @@ def bench_of(folder, root):
 
 
 def minutes(root):
-    """Run count and minutes a bench, summed over its runs."""
+    """Run count and CPU minutes a bench, summed over its runs.
+
+    Every run must hold its figure, so one missing figure fails the whole table; the error
+    lists every run without one.
+    """
     totals = {}
-    for folder in run_folders(root):
-        name = bench_of(folder, root)
-        count, seconds = totals.get(name, (0, 0.0))
-        totals[name] = (count + 1, seconds + span(folder))
+    problems = []
+    for log in run_logs(root):
+        try:
+            seconds = cpu_seconds(log)
+        except (OSError, RunMinutesError) as error:
+            problems.append(str(error))
+            continue
+        name = bench_of(log.parent, root)
+        count, total = totals.get(name, (0, 0.0))
+        totals[name] = (count + 1, total + seconds)
+    if problems:
+        raise RunMinutesError("\n".join(problems))
     if not totals:
-        raise ValueError(f"no runs under {root}")
+        raise RunMinutesError(f"no runs under {root}")
     return {name: (count, seconds / 60) for name, (count, seconds) in totals.items()}
 
 
@@ -56,14 +94,14 @@ def main(argv=None):
     for root in args.folders:
         try:
             table = minutes(root)
-        except (OSError, ValueError) as error:
+        except (OSError, RunMinutesError) as error:
             print(f"{root}: {error}", file=sys.stderr)
             return 1
         print(f"{root}")
         for name, (count, total) in sorted(table.items(), key=lambda item: -item[1][1]):
-            print(f"  {name:40s} {count:4d} runs {total:8.1f} min")
+            print(f"  {name:40s} {count:4d} runs {total:8.1f} CPU min")
         print(f"  {'total':40s} {sum(c for c, _ in table.values()):4d} runs "
-              f"{sum(t for _, t in table.values()):8.1f} min")
+              f"{sum(t for _, t in table.values()):8.1f} CPU min")
     return 0
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arasnap import margins
+from arasnap import cpu_time, margins
 from arasnap.loopcut import OPEN_SUFFIX, SLICE, LoopCutError, find_subckt, open_cell
 from arasnap.rnm import BenchError, environment, rotated, run_sweeps, sweeps_deck
 
@@ -167,4 +167,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu_time.report(cpu_time.process_seconds())
+    sys.exit(status)

@@ -87,5 +87,6 @@ let states_ok = bad eq 0
 let leak_na_per_bit = -ivdd / 16 * 1e9
 print states_ok
 print leak_na_per_bit
+shell python3 $ROOT/arasnap/cpu_time.py
 .endc
 .end

@@ -15,6 +15,43 @@ CQ5 q5 0 11.6f
 CQ6 q6 0 11.6f
 CQ7 q7 0 11.6f
 
+* Every real cell starts at full rail, opposite to its first write, so each write must flip
+* it. Left to the operating point the schematic cells of row 15 came up at VDD/2 and tipped
+* after the reset release, which stalled the run at the default charge tolerance.
+* column 15, the slice's flat extraction
+.ic v(xmacro.xcore.xslice.xcell0_q)=0 v(xmacro.xcore.xslice.xcell0_qb)={vdd}
+.ic v(xmacro.xcore.xslice.xcell1_q)={vdd} v(xmacro.xcore.xslice.xcell1_qb)=0
+.ic v(xmacro.xcore.xslice.xcell2_q)=0 v(xmacro.xcore.xslice.xcell2_qb)={vdd}
+.ic v(xmacro.xcore.xslice.xcell3_q)={vdd} v(xmacro.xcore.xslice.xcell3_qb)=0
+.ic v(xmacro.xcore.xslice.xcell4_q)=0 v(xmacro.xcore.xslice.xcell4_qb)={vdd}
+.ic v(xmacro.xcore.xslice.xcell5_q)={vdd} v(xmacro.xcore.xslice.xcell5_qb)=0
+.ic v(xmacro.xcore.xslice.xcell6_q)=0 v(xmacro.xcore.xslice.xcell6_qb)={vdd}
+.ic v(xmacro.xcore.xslice.xcell7_q)={vdd} v(xmacro.xcore.xslice.xcell7_qb)=0
+.ic v(xmacro.xcore.xslice.xcell8_q)=0 v(xmacro.xcore.xslice.xcell8_qb)={vdd}
+.ic v(xmacro.xcore.xslice.xcell9_q)={vdd} v(xmacro.xcore.xslice.xcell9_qb)=0
+.ic v(xmacro.xcore.xslice.xcell10_q)=0 v(xmacro.xcore.xslice.xcell10_qb)={vdd}
+.ic v(xmacro.xcore.xslice.xcell11_q)={vdd} v(xmacro.xcore.xslice.xcell11_qb)=0
+.ic v(xmacro.xcore.xslice.xcell12_q)=0 v(xmacro.xcore.xslice.xcell12_qb)={vdd}
+.ic v(xmacro.xcore.xslice.xcell13_q)={vdd} v(xmacro.xcore.xslice.xcell13_qb)=0
+.ic v(xmacro.xcore.xslice.xcell14_q)=0 v(xmacro.xcore.xslice.xcell14_qb)={vdd}
+.ic v(xmacro.xcore.xslice.xcell15_q)={vdd} v(xmacro.xcore.xslice.xcell15_qb)=0
+* row 15 of columns 0 to 14
+.ic v(xmacro.xcore.xcolumn0.xcell15.q)=0 v(xmacro.xcore.xcolumn0.xcell15.qb)={vdd}
+.ic v(xmacro.xcore.xcolumn1.xcell15.q)={vdd} v(xmacro.xcore.xcolumn1.xcell15.qb)=0
+.ic v(xmacro.xcore.xcolumn2.xcell15.q)=0 v(xmacro.xcore.xcolumn2.xcell15.qb)={vdd}
+.ic v(xmacro.xcore.xcolumn3.xcell15.q)={vdd} v(xmacro.xcore.xcolumn3.xcell15.qb)=0
+.ic v(xmacro.xcore.xcolumn4.xcell15.q)=0 v(xmacro.xcore.xcolumn4.xcell15.qb)={vdd}
+.ic v(xmacro.xcore.xcolumn5.xcell15.q)={vdd} v(xmacro.xcore.xcolumn5.xcell15.qb)=0
+.ic v(xmacro.xcore.xcolumn6.xcell15.q)=0 v(xmacro.xcore.xcolumn6.xcell15.qb)={vdd}
+.ic v(xmacro.xcore.xcolumn7.xcell15.q)={vdd} v(xmacro.xcore.xcolumn7.xcell15.qb)=0
+.ic v(xmacro.xcore.xcolumn8.xcell15.q)=0 v(xmacro.xcore.xcolumn8.xcell15.qb)={vdd}
+.ic v(xmacro.xcore.xcolumn9.xcell15.q)={vdd} v(xmacro.xcore.xcolumn9.xcell15.qb)=0
+.ic v(xmacro.xcore.xcolumn10.xcell15.q)=0 v(xmacro.xcore.xcolumn10.xcell15.qb)={vdd}
+.ic v(xmacro.xcore.xcolumn11.xcell15.q)={vdd} v(xmacro.xcore.xcolumn11.xcell15.qb)=0
+.ic v(xmacro.xcore.xcolumn12.xcell15.q)=0 v(xmacro.xcore.xcolumn12.xcell15.qb)={vdd}
+.ic v(xmacro.xcore.xcolumn13.xcell15.q)={vdd} v(xmacro.xcore.xcolumn13.xcell15.qb)=0
+.ic v(xmacro.xcore.xcolumn14.xcell15.q)=0 v(xmacro.xcore.xcolumn14.xcell15.qb)={vdd}
+
 .option method=gear
 * A 1 TOhm shunt on every node (about 1 pA) keeps the solver off the tiny pivots of the cold
 * slow corner, which made each iteration three times slower, and got fs at 85 C past a
@@ -23,10 +60,6 @@ CQ7 q7 0 11.6f
 * ngspice's default reltol here: the sign-off default of 1e-4 more than doubles the CPU time
 * of the long runs (17 against 7.9 minutes at typical) and moved the access time by 2 %.
 .option reltol=1e-3
-* A charge tolerance of 1e-15 C, not 1e-14: at the default, runs stopped with "timestep too
-* small" at points that move with any small change of the netlist (the design failures, "Charge
-* tolerance of the pattern run"). It costs about 1.7 times the CPU time.
-.option chgtol=1e-15
 * A 1 ns step ceiling, not 0.5 ns: the solver's own error control sets the step at the edges,
 * and at typical this moved the access time by 0.06 % and cut the CPU time by 13 %.
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
@@ -35,6 +68,7 @@ CQ7 q7 0 11.6f
 .control
 set num_threads=1
 run
+shell python3 $ROOT/arasnap/cpu_time.py
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.out v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)

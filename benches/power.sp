@@ -38,5 +38,6 @@ let read_mw = power_avg * 1e3
 echo "read_mw = $&read_mw"
 echo "q7_read30 = $&q7_30"
 echo "q7_read31 = $&q7_31"
+shell python3 $ROOT/arasnap/cpu_time.py
 .endc
 .end

@@ -98,5 +98,6 @@ if ok > 0
 else
   echo "search did not bracket the offset within 100 mV"
 end
+shell python3 $ROOT/arasnap/cpu_time.py
 .endc
 .end

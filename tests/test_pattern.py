@@ -195,29 +195,47 @@ def test_power_bench_window_follows_the_stimulus():
     deck = (BENCHES / "power.sp").read_text()
     window = re.search(r"avg supply_power from=([\d.]+)n to=([\d.]+)n", deck)
     assert window, "no power window in benches/power.sp"
-    assert float(window.group(1)) == pytest.approx(pattern.edge_time(4) * 1e9)
-    assert float(window.group(2)) == pytest.approx(pattern.edge_time(8) * 1e9)
+    start = pattern.POWER_START
+    assert float(window.group(1)) == pytest.approx(pattern.edge_time(4, start) * 1e9)
+    assert float(window.group(2)) == pytest.approx(pattern.edge_time(8, start) * 1e9)
     samples = [float(t) for t in re.findall(r"find v\(q7\) at=([\d.]+)n", deck)]
-    assert samples == pytest.approx([pattern.edge_time(5) * 1e9 - 1, pattern.edge_time(6) * 1e9 - 1])
-    stop = float(re.search(r"tstop=(\S+)", pattern.stimulus(pattern.power_cycles())).group(1))
-    assert stop >= pattern.edge_time(8)
+    assert samples == pytest.approx([pattern.edge_time(5, start) * 1e9 - 1, pattern.edge_time(6, start) * 1e9 - 1])
+    stop = float(re.search(r"tstop=(\S+)", pattern.stimulus(pattern.power_cycles(), start=start)).group(1))
+    assert stop >= pattern.edge_time(8, start)
 
 
 # stimulus
 
-def test_inputs_change_while_the_clock_is_low():
-    cycles = pattern.pattern_cycles()
-    found = sources(pattern.stimulus(cycles))
+@pytest.mark.parametrize("kind", ["pattern", "power"])
+def test_inputs_change_at_their_lead_while_the_clock_is_low(kind):
+    if kind == "pattern":
+        cycles, start = pattern.pattern_cycles(), pattern.PATTERN_START
+    else:
+        cycles, start = pattern.power_cycles(), pattern.POWER_START
+    found = sources(pattern.stimulus(cycles, start=start))
     rises = [t0 for t0, _, v in transitions(found["clk"]) if v == 1]
-    assert rises[0] == pytest.approx(pattern.FIRST_EDGE)
+    falls = [t0 for t0, _, v in transitions(found["clk"]) if v == 0]
+    assert rises[0] == pytest.approx(start.first_edge)
+    assert start.input_lead <= pattern.PERIOD / 2
     for name in pattern.INPUTS:
         steps = transitions(found[name.lower()])
         assert steps, name
-        for start, stop, _ in steps:
-            gaps = [rise - stop for rise in rises if rise >= start] + [start - rise for rise in rises if rise < start]
-            assert min(gaps) >= pattern.INPUT_LEAD - pattern.EDGE - 1e-12, name
-            after = min(rise for rise in rises if rise > start)
-            assert after - start == pytest.approx(pattern.INPUT_LEAD), name
+        for begin, stop, _ in steps:
+            after = min(rise for rise in rises if rise > begin)
+            assert after - begin == pytest.approx(start.input_lead), name
+            # never inside the high half of the cycle
+            before = [rise for rise in rises if rise < begin]
+            if before:
+                fall = min(f for f in falls if f > before[-1])
+                assert begin >= fall - 1e-12, name
+
+
+def test_pattern_inputs_change_with_the_falling_edge():
+    found = sources(pattern.stimulus(pattern.pattern_cycles()))
+    falls = {round(t0, 12) for t0, _, v in transitions(found["clk"]) if v == 0}
+    for name in pattern.INPUTS:
+        for begin, _, _ in transitions(found[name.lower()])[1:]:
+            assert round(begin, 12) in falls, name
 
 
 def test_inputs_hold_each_cycle_at_its_edge():
@@ -231,18 +249,62 @@ def test_inputs_hold_each_cycle_at_its_edge():
             assert value == level, (index, name)
 
 
-def test_reset_is_released_after_the_ramp_and_before_the_first_edge():
-    found = sources(pattern.stimulus(pattern.pattern_cycles()))
+def test_power_reset_is_released_after_the_ramp_and_before_the_first_edge():
+    start = pattern.POWER_START
+    found = sources(pattern.stimulus(pattern.power_cycles(), start=start))
     supply = found["supply"]
     assert supply[0] == (0.0, 0.0) and supply[-1][1] == 1.0
     ramp_end = supply[-1][0]
     reset = transitions(found["rst_n"])
     assert len(reset) == 1
-    start, stop, level = reset[0]
+    begin, stop, level = reset[0]
     assert level == 1.0
-    assert ramp_end < start and stop < pattern.FIRST_EDGE
+    assert ramp_end < begin and stop < start.first_edge
     first_input = min(t0 for name in pattern.INPUTS for t0, _, _ in transitions(found[name.lower()]))
     assert stop < first_input
+
+
+def test_pattern_starts_at_full_supply_in_reset():
+    text = pattern.stimulus(pattern.pattern_cycles())
+    assert re.search(r"^Vsupply vdd 0 \{vdd\}$", text, re.M)
+    found = sources(text)
+    assert "supply" not in found
+    assert found["rst_n"][0] == (0.0, 0.0)
+    reset = transitions(found["rst_n"])
+    assert len(reset) == 1
+    start, stop, level = reset[0]
+    assert level == 1.0 and stop < pattern.FIRST_EDGE
+    first_input = min(t0 for name in pattern.INPUTS for t0, _, _ in transitions(found[name.lower()]))
+    assert stop < first_input
+
+
+def initial_states():
+    """Q of each cell that benches/pattern.sp sets, by (row, column), checked for full rails."""
+    deck = (BENCHES / "pattern.sp").read_text()
+    levels = dict(re.findall(r"v\((\S+)\)=(\S+)", "\n".join(re.findall(r"^\.ic (.*)$", deck, re.M))))
+    cells = {}
+    for node, value in levels.items():
+        flat = re.fullmatch(r"xmacro\.xcore\.xslice\.xcell(\d+)_q", node)
+        column = re.fullmatch(r"xmacro\.xcore\.xcolumn(\d+)\.xcell15\.q", node)
+        if flat:
+            cell, complement = (int(flat.group(1)), 15), node + "b"
+        elif column:
+            cell, complement = (15, int(column.group(1))), node + "b"
+        else:
+            continue
+        assert {value, levels[complement]} == {"0", "{vdd}"}, node
+        cells[cell] = int(value == "{vdd}")
+    return cells
+
+
+def test_every_real_cell_starts_opposite_its_first_write():
+    cells = initial_states()
+    real = {(a >> 1, 2 * bit + (a & 1)) for a in pattern.real_addresses() for bit in pattern.real_bits(a)}
+    assert set(cells) == real
+    first = pattern.pattern_cycles()[0]
+    assert first.write
+    for (row, column), value in cells.items():
+        assert value == 1 - pattern.cell_value(row, column, False), (row, column)
 
 
 def test_every_edge_is_finite():
@@ -261,8 +323,8 @@ def test_stimulus_runs_past_the_last_sample():
     text = pattern.stimulus(cycles)
     stop = float(re.search(r"\.param tstop=(\S+)", text).group(1))
     assert stop >= pattern.edge_time(len(cycles))
-    # ramp, reset and 75 cycles in 1.60 us
-    assert stop == pytest.approx(1.60e-6)
+    # reset and 76 cycles in 1.54 us
+    assert stop == pytest.approx(1.54e-6)
 
 
 # checker on synthetic waveforms
