@@ -49,10 +49,12 @@ class Start:
 
 
 # The pattern deck sets every real cell from the bench and solves its operating point at full
-# supply with RST_N low, so it needs no ramp. Its inputs change with the falling clock edge,
-# since a change of its own cost about 13 time points a cycle. The power deck keeps its ramp
-# and the 5 ns set-up.
-PATTERN_START = Start(None, 2e-9, 20e-9, PERIOD / 2)
+# supply with RST_N low, so it needs no ramp. Its inputs change just after the falling clock
+# edge, since a change of their own 5 ns later cost about 13 time points a cycle. Changing
+# them on the falling edge itself stopped the run at ss, 1.08 V, 85 C with "timestep too
+# small". The power deck keeps its ramp and the 5 ns set-up.
+INPUT_DELAY_AFTER_FALL = 0.5e-9
+PATTERN_START = Start(None, 2e-9, 20e-9, PERIOD / 2 - INPUT_DELAY_AFTER_FALL)
 POWER_START = Start((5e-9, 45e-9), 60e-9, 80e-9, 5e-9)
 FIRST_EDGE = PATTERN_START.first_edge
 

@@ -15,10 +15,11 @@ CQ5 q5 0 11.6f
 CQ6 q6 0 11.6f
 CQ7 q7 0 11.6f
 
-* Every real cell starts at full rail, opposite to its first write, so each write must flip
-* it. Left to the operating point the schematic cells of row 15 came up at VDD/2 and tipped
-* after the reset release, which stalled the run at the default charge tolerance.
-* column 15, the slice's flat extraction
+* The stimulus holds the supply at full level from the first point with RST_N low, so the
+* operating point keeps every real cell where these lines set it, at full rail and opposite
+* its first write. A symmetric cell left to the solver comes up at VDD/2 and tips later,
+* which stalled the run at ngspice's default charge tolerance.
+* column 15, in the slice's flat extraction
 .ic v(xmacro.xcore.xslice.xcell0_q)=0 v(xmacro.xcore.xslice.xcell0_qb)={vdd}
 .ic v(xmacro.xcore.xslice.xcell1_q)={vdd} v(xmacro.xcore.xslice.xcell1_qb)=0
 .ic v(xmacro.xcore.xslice.xcell2_q)=0 v(xmacro.xcore.xslice.xcell2_qb)={vdd}
@@ -68,6 +69,7 @@ CQ7 q7 0 11.6f
 .control
 set num_threads=1
 run
+* CPU time of this run, for run_minutes
 shell python3 $ROOT/arasnap/cpu_time.py
 set wr_singlescale
 set wr_vecnames

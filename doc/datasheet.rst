@@ -65,16 +65,17 @@ Operating conditions
    * - Clock
      - 50 MHz (20 ns period), high for half the period
    * - Inputs, as the pattern and power benches drive them
-     - 200 ohm source, 100 ps edges, settled 5 ns before the rising edge of CLK and held for the
-       whole cycle
+     - 200 ohm source, 100 ps edges. The power bench settles them 5 ns before the rising edge of
+       CLK and holds them for the whole cycle. The pattern bench changes them 0.5 ns after CLK
+       falls, which gives 9.5 ns of set-up and 10.5 ns of hold.
    * - Load on each Q, in the pattern, power and read benches
      - 11.6 fF (a kit flip-flop's D input and 10 fF of wire)
    * - Trim
      - none; every offset is untrimmed
 
 The set-up and hold times of the input registers are those of the kit's ``sg13g2_dfrbpq_1``
-flip-flop, which we have not characterised inside the macro. The pattern and power benches keep
-5 ns of set-up, so a tighter set-up has not been simulated.
+flip-flop, which we have not characterised inside the macro. The power bench keeps 5 ns of
+set-up and the pattern bench 9.5 ns, so a set-up shorter than 5 ns has not been simulated.
 
 Operation
 ---------
@@ -104,9 +105,8 @@ RST_N low forces Q to 0 and keeps the wordlines low, so the macro powers up quie
 the supply ramp leaves in the cells.
 
 The diagram shows a write of word D0 to address A0 followed by a read of the same address, at
-about 0.5 ns a character. The inputs change 5 ns before each rising edge, as in the pattern
-bench. The
-timing table gives the delays.
+about 0.5 ns a character. The inputs change 5 ns before each rising edge, as in the power
+bench. The timing table gives the delays.
 
 ::
 

@@ -230,9 +230,10 @@ def test_inputs_change_at_their_lead_while_the_clock_is_low(kind):
                 assert begin >= fall - 1e-12, name
 
 
-def test_pattern_inputs_change_with_the_falling_edge():
+def test_pattern_inputs_change_just_after_the_falling_edge():
     found = sources(pattern.stimulus(pattern.pattern_cycles()))
-    falls = {round(t0, 12) for t0, _, v in transitions(found["clk"]) if v == 0}
+    falls = {round(t0 + pattern.INPUT_DELAY_AFTER_FALL, 12) for t0, _, v in transitions(found["clk"]) if v == 0}
+    assert pattern.EDGE < pattern.INPUT_DELAY_AFTER_FALL < 1e-9
     for name in pattern.INPUTS:
         for begin, _, _ in transitions(found[name.lower()])[1:]:
             assert round(begin, 12) in falls, name
