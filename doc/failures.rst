@@ -803,3 +803,94 @@ against 296.1 and 294.1 mV without it, so sense_differential_high_supply (120 to
 passed. With the replica's load on D3 at minimum size the discharged tap comes only about 40 ps
 after the replica wordline there (wl_to_sae_ns 0.167 against 0.204). The fault stays in as a
 listed miss in signoff/pending.
+
+Run times from ngspice that were wall-clock times
+-------------------------------------------------
+
+To give every bench run its CPU time, we first took ngspice's own accounting in the .control
+block. The ngspice 45 on this machine is built with OpenMP, and there ``rusage cputime`` prints
+nothing, while ``rusage totalcputime`` and the "Total analysis time" of ``rusage time`` are
+wall-clock times. Two copies of a small RC deck, run together on one core, each reported 8.2 s
+of analysis time against 4.1 s of user and system time from the shell's ``time``. Every deck
+that CI runs now ends its .control block with ``shell python3 $ROOT/arasnap/cpu_time.py``, which
+prints the user and system time that the kernel counts for the ngspice process above it, and the
+command benches (rnm, wm, model, logic, flow) print their own and their children's time.
+
+The line carries no equals sign, because the sign-off reads every ``name = value`` line of a run
+as a figure. In a copy of the leakage deck (``signoff sim signoff/arasnap.toml leakage --corner
+ff_1p32V_85C``), an echoed ``ngspice_cpu_s = 2.5`` came out as a figure, and ngspice's own
+``Total analysis time (seconds) = ...`` and a ``name: value`` line did not.
+
+Pattern run at the default charge tolerance from a defined start
+----------------------------------------------------------------
+
+The pattern deck now starts at full supply with RST_N low, and ``.ic`` lines in the deck set all
+31 real cells (column 15 in the slice's flat extraction, and row 15 of columns 0 to 14) to full
+rail, each opposite to its first write. The operating point then holds them there, so no cell
+comes up at VDD/2. The other storage nodes are set by the circuit itself while RST_N is low: the
+release devices hold each latch's OA and OB low while SAE is low, and RST_N clears the output
+latches and the control registers. The checker still requires Q at 0 before the first edge and
+before the first read. The start-up went from an 80 ns supply ramp and reset to 20 ns, and the
+bench is back at ngspice's default charge tolerance.
+
+The first run of all five corners (``signoff sim signoff/arasnap.toml pattern --corner`` with all
+five, ``-j 3``, commit 89439c4, inputs changing on the falling edge of CLK) gave 0 errors at tt,
+1.2 V, 27 C, at tt, 1.08 V, -40 C, at ss, 1.08 V, -40 C, at sf, 1.08 V, -40 C, at fs, 1.08 V,
+85 C and at ff, 1.32 V, 85 C. At ss, 1.08 V, 85 C it stopped with "timestep too small" at
+350.40 ns (ngspice names the node clk), 0.3 ns after CLK fell at the end of the last
+checkerboard write, on the same edge as every input. The step had been 73 ps and collapsed at
+once. The same deck with a 2 ns step ceiling stopped at the same time point. Copies at that
+point with the inputs changing 5 ns before the rising edge, or 0.5 ns after CLK falls, both ran
+through, the second with 0 errors and an access of 3.5101 ns. The bench now changes its inputs
+0.5 ns after CLK falls (ab62ba1), which gives 9.5 ns of set-up and 10.5 ns of hold, and the
+power bench keeps its 5 ns of set-up.
+
+All 14 points then ran with the deck of ab62ba1, each as ``signoff sim signoff/arasnap.toml
+pattern --corner NAME --at vdd=V --at temp=T -j 1``, three at a time with other work on the
+machine. The typical and ss, 1.08 V, 85 C points are the copies above, whose deck differs only
+in the name of its stimulus file. Every point gave 0 errors, and the 14 runs took 157.3 CPU
+minutes together, 11.2 a run.
+
+=================  ======  ===========  ========
+Point              Errors  Access       CPU
+=================  ======  ===========  ========
+tt, 1.20 V, 27 C   0       2.1639 ns    606.90 s
+tt, 1.08 V, -40 C  0       2.6087 ns    679.33 s
+tt, 1.08 V, 85 C   0       2.7923 ns    705.88 s
+tt, 0.90 V, 27 C   0       4.2653 ns    704.17 s
+ss, 1.08 V, -40 C  0       3.2872 ns    703.51 s
+ss, 1.08 V, 85 C   0       3.5101 ns    645.55 s
+ff, 1.32 V, -40 C  0       1.4062 ns    708.39 s
+ff, 1.32 V, 85 C   0       1.6602 ns    709.76 s
+ff, 1.08 V, -40 C  0       2.0586 ns    639.71 s
+ff, 1.08 V, 85 C   0       2.2524 ns    700.78 s
+sf, 1.08 V, -40 C  0       2.5871 ns    664.09 s
+sf, 1.08 V, 85 C   0       2.7834 ns    691.26 s
+fs, 1.08 V, -40 C  0       2.6347 ns    651.18 s
+fs, 1.08 V, 85 C   0       2.8135 ns    629.82 s
+=================  ======  ===========  ========
+
+Pattern run's CPU time at the default charge tolerance
+------------------------------------------------------
+
+With the defined start, we tried the cuts that the CPU bar asks for on the typical deck
+(``signoff sim signoff/arasnap.toml pattern --corner tt_1p20V_27C --at vdd=1.2 --at temp=27`` on
+copies of the deck). Every run gave 0 errors and an access of 2.163 to 2.164 ns. CPU times are
+the kernel's count for ngspice. The first three ran side by side with other work on the
+machine, and the last ran later under a lighter load, so its time point count is the fairer
+comparison.
+
+=====================================================  ===========  ========
+Deck                                                   Time points  CPU
+=====================================================  ===========  ========
+inputs 5 ns before the rising edge, 1 ns ceiling       8,191        829 s
+the same with a 2 ns ceiling                           7,890        832 s
+inputs on the falling edge of CLK, 2 ns ceiling        6,820        740 s
+inputs 0.5 ns after CLK falls, 1 ns ceiling (ab62ba1)  7,751        607 s
+=====================================================  ===========  ========
+
+An input change of its own, 5 ns before the edge, cost about 13 time points a cycle (1,023 in
+the nanosecond after it over the 76 cycles). On the falling edge of CLK it cost almost nothing,
+but that stopped the run at ss, 1.08 V, 85 C (previous entry), and 0.5 ns after the edge it
+costs about 7 a cycle. The 2 ns ceiling removed 4 % of the time points but no CPU time, so the
+deck keeps 1 ns. The start-up at full supply takes about 57 time points before the first edge.

@@ -93,3 +93,10 @@ def test_no_runs_fail(tmp_path):
     with pytest.raises(RunMinutesError, match="no runs"):
         run_minutes.minutes(tmp_path)
     assert run_minutes.main([str(tmp_path / "missing")]) == 1
+
+
+def test_cpu_time_without_ngspice_above_fails(capsys):
+    with pytest.raises(LookupError):
+        cpu_time.simulator_seconds()
+    assert cpu_time.main() == 1
+    assert "no ngspice" in capsys.readouterr().err
