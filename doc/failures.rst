@@ -894,3 +894,14 @@ the nanosecond after it over the 76 cycles). On the falling edge of CLK it cost 
 but that stopped the run at ss, 1.08 V, 85 C (previous entry), and 0.5 ns after the edge it
 costs about 7 a cycle. The 2 ns ceiling removed 4 % of the time points but no CPU time, so the
 deck keeps 1 ns. The start-up at full supply takes about 57 time points before the first edge.
+
+Offset bench with a coarser time step
+-------------------------------------
+
+Every step of the offset bench's bisection is a 6 ns transient with a 5 ps print step and no
+step ceiling of its own, so ngspice holds its step at 5 ps throughout. A copy of the bench with
+a 100 ps ceiling on each transient (``signoff sim`` of the offset bench at tt_1p20V_27C with
+``--samples 3``, both ways, uncommitted copy of b859784) took 13 to 24 CPU seconds a sample
+against 59 to 74 s, but moved the three offsets from -5.20, 14.82 and -8.28 mV to -5.30, 15.16
+and -9.06 mV. The latch's decision near its balance point depends on the step, so the bench
+keeps its 5 ps step. A ceiling between the two was not tried.
