@@ -834,6 +834,8 @@ AMPLIFIER_NETS = {AMPLIFIER + net for net in ("dn", "dp", "sa", "sb", "oa", "ob"
 OFFSET_STEP_V = 1e-3
 OFFSET_SEARCH_V = 0.05
 OFFSET_SEARCH_STEPS = 10
+# The search reads only which way the latch fell, so its runs need no 5 ps ceiling.
+OFFSET_SEARCH_MAX_STEP_PS = 100
 OFFSET_STOP_NS = 6.0
 # OA minus OB is read where the input step has moved it this far, inside the latch's linear growth;
 # the latch is slowest at fs, 85 C, where it has moved only 37 mV at 4.4 ns
@@ -898,7 +900,7 @@ def offset_sigma(env, coefficients):
              f"let lo = {-OFFSET_SEARCH_V}", f"let hi = {OFFSET_SEARCH_V}", "let step = 0",
              f"while step < {OFFSET_SEARCH_STEPS}",
              "let mid = 0.5*(lo + hi)", "alterparam diff=$&mid", "reset",
-             f"tran 5p {OFFSET_STOP_NS}n", "let npt = length(time)",
+             f"tran 5p {OFFSET_STOP_NS}n 0 {OFFSET_SEARCH_MAX_STEP_PS}p", "let npt = length(time)",
              f"if v(xslice.{AMPLIFIER}oa)[npt-1] > v(xslice.{AMPLIFIER}ob)[npt-1]", "let hi = mid", "else", "let lo = mid", "end",
              "destroy all", "let step = step + 1", "end",
              "let balance = 0.5*(lo + hi)", f"let stepped = balance + {OFFSET_STEP_V}",

@@ -905,3 +905,13 @@ a 100 ps ceiling on each transient (``signoff sim`` of the offset bench at tt_1p
 against 59 to 74 s, but moved the three offsets from -5.20, 14.82 and -8.28 mV to -5.30, 15.16
 and -9.06 mV. The latch's decision near its balance point depends on the step, so the bench
 keeps its 5 ps step. A ceiling between the two was not tried.
+
+Model's offset search with a coarser step
+-----------------------------------------
+
+The model finds the latch's balance point with a ten-step search before it reads each device's
+sensitivity, and every step ran with a 5 ps ceiling. The search only reads which way the latch
+fell, so its steps now run with a 100 ps ceiling, while the runs that read OA minus OB keep 5 ps.
+At tt_1p20V_27C (``signoff sim signoff/arasnap.toml model``, 6d38da0 against an uncommitted copy
+with the change, run one after the other) the model took 279.07 against 343.35 CPU seconds, the
+agreement stayed at 4.16535 %, and the offset sigma went from 7.89708 to 7.89483 mV.
