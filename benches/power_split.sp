@@ -69,5 +69,6 @@ echo "rowdec_pc = $&rowdec_pc"
 echo "array_pc = $&array_pc"
 echo "slice_pc = $&slice_pc"
 echo "unit_pc = $&unit_pc"
+shell python3 $ROOT/arasnap/cpu_time.py
 .endc
 .end

@@ -173,5 +173,6 @@ echo "leg_open_ps = $&leg_open_ps"
 echo "rwl_to_tap_ps = $&rwl_to_tap_ps"
 echo "tap_to_sae_ps = $&tap_to_sae_ps"
 echo "wl_to_rwl_ps = $&wl_to_rwl_ps"
+shell python3 $ROOT/arasnap/cpu_time.py
 .endc
 .end
