@@ -728,6 +728,8 @@ def transistor_read(env):
         raise BenchError(f"{READ_DECK} does not include the macro exactly once")
     (folder / "macro_levels.sp").write_text(macro_levels())
     deck = READ_INCLUDE.sub(lambda _: "\n".join(includes(env, "macro_levels.sp")), deck)
+    # the sign-off fills in $ROOT for its own runs of the deck, so this run must as well
+    deck = deck.replace("$ROOT", str(ROOT))
     output = simulate(folder, "read", deck)
     figures = {name: float(value) for name, value in FIGURE.findall(output)}
     for name in ("read_ok", "dv_sae_mv", "dv_bl_mv", "wl_to_sae_ns"):

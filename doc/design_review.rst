@@ -305,3 +305,122 @@ Seen and sound in that review: no static current in the amplifier; a held, glitc
 replica row tracks the cell; no overlap of write driver and precharge; balanced bitlines and data
 lines; a self-checking logic bench. That review did not run the pattern, offset and power benches,
 nor the sf and fs corners.
+
+Review of the column-pair unit in the macro
+-------------------------------------------
+
+The macro with every bit's unit drawn was read in three ways: its power bench with each block's
+supply split, a pattern run taken apart by devices, time points and start-up, and the drawn unit
+measured band by band against the macro's area (findings 35 to 47). The plan revised after them
+was then worked by arithmetic against the netlists, the flow's constraints and the design
+failures (findings 48 to 52).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Read power was 0.3034 mW against the 0.3 mW limit. The unit's local select reopened the
+       selected leg when SAE fell and the next edge closed it again, so a read that changed
+       column swung the selects three times (about 0.53 pC a read over the units).
+     - high
+     - The timing block holds both selects low from SAE to the next clock edge, so each select
+       switches once a read.
+     - read_power; the planted fault select_hold_removed, caught by read_power; the pattern rows
+       at -40 C, where a late leg shows first.
+   * - The power budget did not add up: the amplifiers' 0.3 pC had no line for the local selects.
+     - medium
+     - 0.22 mW as eight units at 0.30 pC with their selects and 1.3 pC for the rest.
+     - The charge a read of each block in the README, from the power bench with one supply a
+       block (``make power-split``).
+   * - The timing block's drivers were sized for loads about five times too small (PCH_N about
+       410 fF against a comment of 80 fF, SAE 267 fC a read against 45 fF).
+     - medium
+     - The PCH_N, WLEN, WEN, select and SAE drivers carry their measured loads in their comments
+       and are sized for them. Keeping PCH_N off the data-line tracks comes with the unit's
+       redraw.
+     - read_access, and the read bench's leg_open and sense_interlock rows. The unit's redraw is
+       not done yet (pending: unit_height).
+   * - The unselected column's high bitline floats 100 to 190 mV above VDD during a read,
+       coupled up through LSELB.
+     - low
+     - LSELB's strap kept off the bitlines in the unit's redraw.
+     - Not done yet (pending: unit_height).
+   * - The 15 schematic row-15 cells of columns 0 to 14 came up balanced through the supply ramp
+       and tipped step by step after the reset release, which stalled the pattern run at the
+       default charge tolerance.
+     - high
+     - The pattern bench starts at full supply with RST_N low and every real cell set opposite
+       to its first write, and runs at ngspice's default charge tolerance.
+     - Every pattern row at all 14 points in CI.
+   * - The README's minutes a bench were spans of the files a run leaves, waits for a core
+       included.
+     - medium
+     - Every bench run writes the CPU time of its own process and children to its log, and
+       ``python3 -m arasnap.run_minutes`` sums those.
+     - tests/test_run_minutes.py on known logs; the README's CPU table.
+   * - The CI run took 285 CPU minutes, about 142 minutes on a 2-core machine.
+     - high
+     - Findings 39 and 40 first, then cuts where the CPU goes, with no row, corner, temperature
+       or checked read dropped and no tolerance loosened.
+     - ci_time: the README's CPU minutes of the CI run.
+   * - SAE no longer tracked the cell: the discharged tap followed the replica wordline by 40 ps
+       at ff, 1.32 V, so the planted early_sae fault passed.
+     - medium
+     - A replica bitline of a column's off access devices and its wire, discharged by two read
+       stacks, and faster gates from the replica wordline to SAE, whose driver is sized for
+       about 220 fF.
+     - sense_differential rows at twelve points; the early_sae fault; the read bench prints the
+       replica's delay.
+   * - The macro cannot meet its area budget with a unit 92.45 um tall, 57 % of it in Metal3
+       levels of one net each.
+     - high
+     - The unit at most 76 um tall, its logic bands wired inside their rows.
+     - Not done yet (pending: unit_height, macro_area).
+   * - Mirroring today's cell saves only about 0.1 um of height.
+     - medium
+     - A new cell with turned devices, at most 8.4 um2.
+     - Not done yet (pending: cell_shrink).
+   * - The replica row's load was an ideal 18 fF capacitor.
+     - medium
+     - A row of access-device gates, with its wire as a named estimate until the timing block is
+       drawn.
+     - The timing block's LVS once it is drawn (pending: timing_layout).
+   * - The assembly edge was not planned: the D pins, WD's run to bit 7 (about 26 fF against the
+       flow's 10 fF) and a timing block as tall as the units.
+     - medium
+     - D pins at the control block, WD along the units, each control output's load in the flow
+       from the floorplan, a timing budget of 950 um2.
+     - Not done yet (pending: macro_layout, ctrl_layout).
+   * - ``make sim`` was described as the pattern run at typical but started six runs.
+     - low
+     - ``make sim`` runs one pattern point, tt, 1.2 V, 27 C unless set.
+     - The README's Use section.
+   * - The hold adds a series device to a select pull-up that must open the new leg before the
+       wordline, and the read bench never changed column.
+     - high
+     - The selects are a NAND into a wide inverter, the wordline tap's restoring PMOS is
+       lengthened so that the wordline waits on a PMOS as the leg does, and the read bench reads
+       address 30 and then 31 after a write of 31, so each leg opens after the other.
+     - leg_open and leg_open_high_supply (the new leg open before WL15) at all twelve read points;
+       the pattern rows at -40 C.
+   * - Clock-gating the write-data registers would break the flow's setup and store stale D.
+     - high
+     - Not done.
+     - flow_setup_slack.
+   * - More discharge on the replica tap alone cannot catch early_sae, which bypasses the tap.
+     - medium
+     - The gates from the replica wordline to SAE made faster, the discharge filling the rest.
+     - The early_sae fault on sense_differential_high_supply.
+   * - A single capacitive trim cannot bring the systematic offset within 0.5 mV at every corner.
+     - medium
+     - The latch and release band may be redrawn, still interleaved between dummies.
+     - systematic_offset on the extracted unit, pending until the unit's redraw.
+   * - The named cuts do not reach 150 CPU minutes: 14 pattern runs at 11 minutes alone are 154.
+     - medium
+     - A shorter start and input changes after the falling clock edge (about 25 % a pattern run)
+       and a coarser balance search in the model. The bar is not reached yet.
+     - ci_time, pending with the CI run's CPU minutes.
