@@ -61,6 +61,10 @@ CQ7 q7 0 11.6f
 * ngspice's default reltol here: the sign-off default of 1e-4 more than doubles the CPU time
 * of the long runs (17 against 7.9 minutes at typical) and moved the access time by 2 %.
 .option reltol=1e-3
+* A charge tolerance of 1e-15 C, not ngspice's 1e-14: even with every cell set from the bench,
+* the default stopped the CI run at tt, 1.08 V, -40 C with "timestep too small" (the design
+* failures, "Default charge tolerance lost a third time"). It costs about 1.7 times the CPU time.
+.option chgtol=1e-15
 * A 1 ns step ceiling, not 0.5 ns: the solver's own error control sets the step at the edges,
 * and at typical this moved the access time by 0.06 % and cut the CPU time by 13 %.
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
