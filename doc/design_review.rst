@@ -354,8 +354,9 @@ failures (findings 48 to 52).
        default charge tolerance.
      - high
      - The pattern bench starts at full supply with RST_N low and every real cell set opposite
-       to its first write, and runs at ngspice's default charge tolerance.
-     - Every pattern row at all 14 points in CI.
+       to its first write. At ngspice's default charge tolerance 13 of the 14 points then ran,
+       and tt, 1.08 V, -40 C stopped on a timestep, so the bench stays at 1e-15 C for now.
+     - Every pattern row at all 14 points in CI; pattern_default_tolerance in signoff/pending.
    * - The README's minutes a bench were spans of the files a run leaves, waits for a core
        included.
      - medium
@@ -421,6 +422,6 @@ failures (findings 48 to 52).
      - systematic_offset on the extracted unit, pending until the unit's redraw.
    * - The named cuts do not reach 150 CPU minutes: 14 pattern runs at 11 minutes alone are 154.
      - medium
-     - A shorter start and input changes after the falling clock edge (about 25 % a pattern run)
-       and a coarser balance search in the model. The bar is not reached yet.
+     - A shorter start, input changes just after the falling clock edge and a coarser balance
+       search in the model. The bar is not reached yet.
      - ci_time, pending with the CI run's CPU minutes.

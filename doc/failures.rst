@@ -984,3 +984,27 @@ fell, so its steps now run with a 100 ps ceiling, while the runs that read OA mi
 At tt_1p20V_27C (``signoff sim signoff/arasnap.toml model``, 6d38da0 against an uncommitted copy
 with the change, run one after the other) the model took 279.07 against 343.35 CPU seconds, the
 agreement stayed at 4.16535 %, and the offset sigma went from 7.89708 to 7.89483 mV.
+
+Model's read deck without the project root
+------------------------------------------
+
+Once every deck printed its CPU time through ``shell python3 $ROOT/arasnap/cpu_time.py``, the
+model bench stopped at tt, 1.2 V, 27 C with "ROOT: no such variable" (``signoff sim
+signoff/arasnap.toml model --corner tt_1p20V_27C`` on the merged select hold and replica). The
+sign-off fills in $ROOT for its own runs of a deck, but the model runs benches/read.sp itself.
+The model now fills in the project's root in its copy of the deck, and gave 2.25 % at tt.
+
+Default charge tolerance lost a third time
+------------------------------------------
+
+With the select hold, the replica bitline and the pattern bench's defined start together, the CI
+run of 0bed284 (``.ci/run`` on a clean clone) gave 0 errors at 13 of the 14 pattern points at
+ngspice's default charge tolerance, but stopped the run at tt, 1.08 V, -40 C with "timestep too
+small" at 1251.56 ns (ngspice names the node clk). That is cycle 61, a read of column 15 in the
+inverse phase, 1.56 ns after CLK fell and about 1 ns after the inputs changed, when the precharge
+returns. Every cell of the run starts set from the bench, so this is not the balanced start of
+the earlier stalls. Copies of the run's deck with the inputs moved and with a tighter charge
+tolerance were started outside the run folder, where their netlist includes did not resolve, so
+none of them ran. There was no time left for a second set, so the bench went back to a charge
+tolerance of 1e-15 C, which had carried every point of the earlier CI runs, and keeps its defined
+start and its input timing. The CI run of fb52015 is the check at all 14 points.

@@ -53,47 +53,110 @@ which is column 15's 16 cells over the unit. Column 14's cells are not drawn. It
 the other columns' cells are schematics, so the slice's extraction holds no coupling from the
 neighbouring column. Rows marked extracted reach the drawn unit and slice through the macro
 netlist; those marked schematic use the hand-written netlists, and those marked model come from
-the error budget. The table is from the CI run of `.ci/run` on a clean clone of 95108d2 with an
+the error budget. The table is from the CI run of `.ci/run` on a clean clone of @CI@ with an
 empty HOME (`signoff run` on signoff/arasnap.toml, signoff/arasnap_slice.toml and
-signoff/arasnap_unit.toml), which ended SIGNOFF PASS for signoff/arasnap_slice.toml and SIGNOFF OPEN for the other two, whose failing items are all on the pending list (read_power and the planted fault early_sae in signoff/arasnap.toml, the systematic offset in signoff/arasnap_unit.toml). `signoff sim` prints "met on the schematic"
+signoff/arasnap_unit.toml), which ended @VERDICTS@. `signoff sim` prints "met on the schematic"
 for rows whose decks reach the extracted cells through the macro netlist, so the column below
 says which netlist each figure came from.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| pattern errors, typical | 0 bits | 0 | tt, 1.2 V, 27 C | extracted |
-| pattern errors, 1.08 V | 0 bits | 0 | all five corners at -40 and 85 C | extracted |
-| pattern errors, 1.32 V | 0 bits | 0 | ff at -40 and 85 C | extracted |
-| read access, clock to Q | at most 5 ns | 3.49 ns | ss, 1.08 V, 85 C | extracted |
+| pattern errors, typical | 0 bits | @PT@ | tt, 1.2 V, 27 C | extracted |
+| pattern errors, 1.08 V | 0 bits | @P108@ | all five corners at -40 and 85 C | extracted |
+| pattern errors, 1.32 V | 0 bits | @P132@ | ff at -40 and 85 C | extracted |
+| read access, clock to Q | at most 5 ns | @ACC@ | ss, 1.08 V, 85 C | extracted |
 | read noise margin, mean minus 3 sigma (30 samples) | at least 50 mV | 142.3 mV | ff, 1.08 V, 85 C | schematic cell |
 | write margin through the write path, smaller lobe | at least 200 mV | 325.7 mV | sf, 1.08 V, -40 C | extracted |
 | sense offset sigma (30 samples) | at most 12 mV | 7.91 mV | tt, 1.2 V, 27 C | extracted |
 | standby leakage a bit | at most 5 nA | 1.72 nA | ff, 1.32 V, 85 C | schematic cell |
-| read power at 50 MHz | at most 0.3 mW | 0.3034 mW, not met | tt, 1.2 V, 27 C | extracted |
-| model against transistors, bitline differential at SAE | at most 15 % | 4.61 % | fs, 1.08 V, 85 C | model and extracted |
+| read power at 50 MHz | at most 0.3 mW | 0.2860 mW | tt, 1.2 V, 27 C | extracted |
+| model against transistors, bitline differential at SAE | at most 15 % | 2.25 % | tt, 1.2 V, 27 C | model and extracted |
 | logic bench failures | 0 | 0 | RTL and gate netlist, Icarus | |
 | unknown outputs after reset | 0 | 0 | RTL and gate netlist, Icarus | |
 | flow: route violations, setup and hold slack | 0, at least 0 ns | 0, 0.0244 ns, 0.0915 ns | slow and fast Liberty, 5 % derate | routed |
-| pattern errors at 0.9 V (stretch) | 0 bits | 0 (access 4.22 ns) | tt, 0.9 V, 27 C | extracted |
-| data-line differential at SAE (our row) | 120 to 400 mV | 187.9 mV (highest 279.0 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
-| the same at 1.32 V (our row) | 120 to 400 mV | 293.5 to 295.5 mV | ff at -40 and 85 C | extracted |
+| pattern errors at 0.9 V (stretch) | 0 bits | @P09@ | tt, 0.9 V, 27 C | extracted |
+| data-line differential at SAE (our row) | 120 to 400 mV | 233.5 mV (highest 295.2 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
+| the same at 1.32 V (our row) | 120 to 400 mV | 306.2 to 311.2 mV | ff at -40 and 85 C | extracted |
 | selected leg closed to the first tail (our row) | above 0 ps | 103 ps | ff, 1.08 V, 85 C | extracted |
-| the same at 1.32 V (our row) | above 0 ps | 66 ps | ff at -40 and 85 C | extracted |
+| the same at 1.32 V (our row) | above 0 ps | 65 ps | ff at -40 and 85 C | extracted |
+| new leg open before the wordline after a change of column (our row) | above 0 ps | 93 ps | fs, 1.08 V, -40 C | extracted |
+| the same at 1.32 V (our row) | above 0 ps | 86 ps | ff, 1.32 V, -40 C | extracted |
 | write margin at 1.32 V (our row) | at least 200 mV | 454.6 mV | ff, 1.32 V, 85 C | extracted |
 | unit offset with no mismatch (our row) | within 0.5 mV | -1.76 mV, not met | ff, 1.32 V, 85 C | extracted unit |
 | unit, tile of eight and slice: DRC, LVS, extraction | clean | 0 DRC errors, LVS match, every planted fault of the slice and unit caught | build/layout | drawn |
 
-Read power is 1 % over its limit and stands in signoff/pending with the design failures' account
-of five attempts. The power bench reads addresses 30 and 31 in turn, so every read changes
-column. A copy of its deck with each block on its own supply source (design failures, "Read
-power over the limit with working column changes") put most of the current in the seven units'
-sense amplifiers and their local selects, which must open the new leg before the wordline rises.
-On the deck of 391324a, whose amplifier has the sizes above, each unit drew 11.5 uA in its
-amplifier, 8.7 uA in its local selects and 2.0 uA in its output latch at tt, 1.2 V, 27 C, about
-0.44 pC a read in all against the plan's 0.3 pC (sa_charge in signoff/pending).
+Every planted fault of signoff/arasnap.toml was caught in that run: early_sae gave 72.3 and
+81.6 mV at ff, 1.32 V, -40 and 85 C, below the 120 mV of sense_differential_high_supply, and
+select_hold_removed gave 0.3172 mW against the 0.3 mW of read_power.
 
-The sense offset row runs at the typical corner in CI. Run by hand on the extracted slice at
-391324a, whose amplifier differs from the one above only in the strap order of the local
+### Read power
+
+Each unit closes its selected leg locally when SAE rises, and the timing block holds both global
+selects low from SAE until the next clock edge, so the leg does not reopen when SAE falls and a
+read switches each select once. Without the hold a read that changed column switched the selects
+three times, and read power was 0.3034 mW. The power bench reads addresses 30 and 31 in turn, so
+every read changes column. The hold lets go about 0.2 ns after CLK rises, before the registered
+CA has changed, which leaves the old column's select a glitch of about 0.1 V in the macro.
+
+The charge a read of each block comes from the power bench with one supply source a block
+(`make power-split`, tt, 1.2 V, 27 C, on 0bed284, whose circuits are those of the CI run). The
+blocks add up to the 4.766 pC a read (0.2860 mW) of the power bench itself.
+
+| Block | Charge a read |
+|---|---|
+| timing (delay line, replica, selects, PCH_N, WLEN, SAE and WEN drivers) | 1.142 pC |
+| control logic | 0.273 pC |
+| row decoder | 0.048 pC |
+| slice (column 15 and bit 7's unit) | 0.411 pC |
+| each of units 0 to 6 | 0.413 pC |
+| total | 4.766 pC |
+
+The eight units take 3.30 pC, 0.41 pC each against the plan's 0.30 pC (sa_charge in
+signoff/pending). Their wire is shortened when the unit is redrawn at most 76 um tall. The
+timing block's PCH_N driver is sized for the 390 fF of precharge gates and wire that it drives
+across the units, and its SAE driver for about 220 fF.
+
+### Sense timing
+
+SAE fires from a replica. A wordline driven and loaded like a row (32 access gates) turns on two
+copies of the cell's read stack on a replica bitline that carries a column's off access devices
+and a bitline's wire, and the discharged bitline trips the tap that gates SAE. The replica's
+discharge now sets a real share of the wordline-to-SAE delay, so SAE follows the cell's current.
+The read bench (benches/read.sp) writes 1 into bit 7 of address 31, reads address 30 and then
+address 31, so both reads change column, and takes its figures on the read of cell (15, 15)
+against 15 cells holding the opposing data, with column 14's row-15 cell set so that BL14 falls
+beside DL. The differential is taken at DL, the node that the sense amplifier sees, when SAE
+crosses VDD/2. "Leg open" is the time by which the new leg is open (its NMOS gate above 90 % of
+VDD and its PMOS gate below 10 %) before WL15 crosses VDD/2, the smaller of the two reads, and
+"leg closed to tail" the time from the selected leg's close to the first tail's gate at VDD/2.
+From the CI run:
+
+| Corner | Supply | Temperature | dv at DL | dv at the bitlines | RWL to tap | WL to SAE | SAE to Q | leg closed to tail | leg open | read access |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff | 1.08 V | -40 C | 269.5 mV | 330.2 mV | 238 ps | 0.319 ns | 0.82 ns | 110 ps | 147 ps | 2.09 ns |
+| ff | 1.08 V | 85 C | 258.5 mV | 320.7 mV | 237 ps | 0.329 ns | 0.83 ns | 103 ps | 400 ps | 2.35 ns |
+| fs | 1.08 V | -40 C | 295.2 mV | 375.2 mV | 304 ps | 0.413 ns | 1.08 ns | 138 ps | 93 ps | 2.59 ns |
+| fs | 1.08 V | 85 C | 291.8 mV | 374.0 mV | 301 ps | 0.428 ns | 1.08 ns | 129 ps | 353 ps | 2.88 ns |
+| sf | 1.08 V | -40 C | 244.2 mV | 287.2 mV | 327 ps | 0.417 ns | 1.03 ns | 144 ps | 223 ps | 2.61 ns |
+| sf | 1.08 V | 85 C | 233.5 mV | 279.7 mV | 315 ps | 0.418 ns | 1.03 ns | 134 ps | 510 ps | 2.89 ns |
+| ss | 1.08 V | -40 C | 267.2 mV | 320.7 mV | 418 ps | 0.538 ns | 1.35 ns | 181 ps | 162 ps | 3.23 ns |
+| ss | 1.08 V | 85 C | 263.5 mV | 321.1 mV | 407 ps | 0.547 ns | 1.35 ns | 171 ps | 462 ps | 3.56 ns |
+| tt | 1.08 V | -40 C | 268.2 mV | 326.7 mV | 314 ps | 0.413 ns | 1.06 ns | 141 ps | 165 ps | 2.59 ns |
+| tt | 1.08 V | 85 C | 261.2 mV | 323.2 mV | 306 ps | 0.419 ns | 1.06 ns | 132 ps | 431 ps | 2.87 ns |
+| ff | 1.32 V | -40 C | 311.2 mV | 399.3 mV | 154 ps | 0.214 ns | 0.53 ns | 65 ps | 86 ps | 1.46 ns |
+| ff | 1.32 V | 85 C | 306.2 mV | 391.0 mV | 167 ps | 0.237 ns | 0.58 ns | 66 ps | 293 ps | 1.76 ns |
+
+The differential spreads from 233.5 to 311.2 mV over the twelve points (187.9 to 295.5 mV before
+the replica bitline). SAE to Q is 1.35 ns at ss, 1.08 V, above the plan's 1.2 ns (sae_to_q in
+signoff/pending). The read bench's access at ss, 1.08 V, 85 C is 3.56 ns after a change of
+column, within the 5 ns limit but above the plan's 3.5 ns (access_budget in signoff/pending),
+because the wordline tap's restoring PMOS was lengthened so that the wordline waits for the new
+leg. The pattern run's access there is @ACC@.
+
+### Sense offset
+
+The sense offset row runs at the typical corner in CI (7.91 mV). Run by hand on the extracted
+slice at 391324a, whose amplifier differs from today's only in the strap order of the local
 selects (`signoff sim signoff/arasnap.toml offset --corner NAME --samples 30`), it gave:
 
 | Corner | Offset sigma | Plan's budget |
@@ -106,35 +169,12 @@ selects (`signoff sim signoff/arasnap.toml offset --corner NAME --samples 30`), 
 
 All are within the 12 mV limit. The figure at fs is above the plan's 8 mV (offset_budget_fs in
 signoff/pending). The systematic part, the unit's offset with no mismatch, is the unit's own row
-(benches/unit_offset.sp). It is -0.65 mV at tt, -1.76 mV at ff, 1.32 V, 85 C, -0.46 mV at fs, -0.12 mV at sf and -0.01 mV at ss in the CI run, against the 0.5 mV that the row allows, since the
+(benches/unit_offset.sp). It is -0.65 mV at tt, -1.76 mV at ff, 1.32 V, 85 C, -0.46 mV at fs,
+-0.12 mV at sf and -0.01 mV at ss in the CI run, against the 0.5 mV that the row allows, since the
 release devices went from 1.2 to 2.4 um to bring the offset sigma within the limit (13.75 mV
-before). It stands in signoff/pending.
+before). It stands in signoff/pending until the latch and release band is redrawn.
 
-The differential at SAE is taken at DL, the node that the sense amplifier sees, when SAE crosses
-VDD/2 in the read bench (benches/read.sp: a write and a read of cell (15, 15) against 15 cells
-holding the opposing data, with column 14's row-15 cell set so that BL14 falls beside DL). The
-read bench also prints SAE to Q, and the time from the selected leg's close (its NMOS gate below
-10 % of VDD and its PMOS gate above 90 %) to the first tail's gate at VDD/2, which the rows
-sense_interlock hold above zero. From the CI run:
-
-| Corner | Supply | Temperature | dv at DL | dv at the bitlines | SAE to Q | leg closed to first tail | read access |
-|---|---|---|---|---|---|---|---|
-| ff | 1.08 V | -40 C | 233.8 mV | 294.5 mV | 0.91 ns | 110 ps | 2.00 ns |
-| ff | 1.08 V | 85 C | 234.3 mV | 295.8 mV | 0.90 ns | 103 ps | 2.20 ns |
-| fs | 1.08 V | -40 C | 270.7 mV | 353.2 mV | 1.21 ns | 140 ps | 2.55 ns |
-| fs | 1.08 V | 85 C | 279.0 mV | 358.1 mV | 1.18 ns | 131 ps | 2.77 ns |
-| sf | 1.08 V | -40 C | 187.9 mV | 228.7 mV | 1.17 ns | 146 ps | 2.51 ns |
-| sf | 1.08 V | 85 C | 192.9 mV | 238.4 mV | 1.15 ns | 136 ps | 2.72 ns |
-| ss | 1.08 V | -40 C | 217.5 mV | 268.9 mV | 1.54 ns | 184 ps | 3.19 ns |
-| ss | 1.08 V | 85 C | 228.3 mV | 285.4 mV | 1.52 ns | 174 ps | 3.45 ns |
-| tt | 1.08 V | -40 C | 226.6 mV | 284.4 mV | 1.19 ns | 143 ps | 2.53 ns |
-| tt | 1.08 V | 85 C | 234.6 mV | 296.8 mV | 1.17 ns | 133 ps | 2.74 ns |
-| ff | 1.32 V | -40 C | 295.5 mV | 377.8 mV | 0.58 ns | 66 ps | 1.38 ns |
-| ff | 1.32 V | 85 C | 293.5 mV | 371.6 mV | 0.61 ns | 66 ps | 1.63 ns |
-
-SAE to Q is 1.52 ns at ss, 1.08 V, 85 C, above the plan's 1.2 ns (sae_to_q in signoff/pending).
-Read access in the pattern run is 3.49 ns at ss, 1.08 V, 85 C, within the 5 ns limit and the
-plan's 3.5 ns (the read bench's own access there is 3.45 ns).
+### Layout
 
 The column-pair unit is drawn by layout/arasnap_unit.py from the kit's PCells: 10.48 x 92.45 um
 (968.88 um2). Eight of them abut with no DRC error (layout/arasnap_unit_x8.py, 83.84 x 92.45 um).
@@ -145,35 +185,34 @@ The slice (layout/arasnap_slice.py, doc/slice_layout.png) is 10.48 x 131.96 um, 
 bitcells on a pitch of 5.24 x 2.16 um. Our own script measures LU.b and the wide-metal spacing
 rules on the unit and the slice in `make check` (layout/rules.py; no violations).
 
-The CI run of 95108d2 took 48.0 minutes of wall time and 285 CPU minutes (user and system time
-of .ci/run and everything it started, on 8 cores), against the 150 CPU minutes that a 2-core
-machine allows in 120 minutes; ci_time stays in signoff/pending. The minutes of each bench in
-that run, summed over its runs (`python3 -m arasnap.run_minutes build/signoff/NAME`, which
-takes each run's span from the files it leaves, so a run waiting for a core counts as well):
+### CPU time
 
-| Configuration | Bench | Runs | Minutes |
+Every bench run writes the CPU time of its own simulation to its log: decks call
+arasnap/cpu_time.py at the end of their control block, which reads the kernel's count of user
+and system time for the ngspice process, since this machine's ngspice reports wall-clock time in
+its own rusage figures (the design failures, "Run times from ngspice that were wall-clock
+times"), and the command benches print their own process's and children's time.
+`python3 -m arasnap.run_minutes build/signoff/NAME` sums them a bench. The CI run of @CI@ took
+@WALL@ minutes of wall time and @CPUTOTAL@ CPU minutes (user and system time of .ci/run and
+everything it started, on 8 cores), against the 150 CPU minutes that a 2-core machine allows in
+120 minutes, so ci_time stays in signoff/pending. Its benches:
+
+| Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| arasnap | pattern | 14 | 213.6 |
-| arasnap | offset | 30 | 23.1 |
-| arasnap | model | 5 | 21.2 |
-| arasnap | read | 12 | 9.3 |
-| arasnap | rnm | 300 | 4.2 |
-| arasnap | faults interlock_removed and early_sae (read) | 4 | 3.0 |
-| arasnap | power | 1 | 1.4 |
-| arasnap | wm | 12 | 1.2 |
-| arasnap | flow, logic, leakage and the logic fault | 4 | 0.8 |
-| arasnap_slice | wm and its fault | 20 | 2.5 |
-| arasnap_unit | unit_offset | 5 | 3.8 |
+@CPU@
 
-The pattern runs set the total. With the stand-in cells of rows 0 to 14 they ran at ngspice's
-default charge tolerance at every point tried by hand, but a CI run then stopped one during the
-supply ramp, so the bench is back at a charge tolerance of 1e-15 C, which costs about 1.7 times
-(the design failures, "Default charge tolerance given up again"). pattern_cpu_time in
-signoff/pending holds the plan's 6 CPU minutes a run.
+The pattern runs set the total. The bench now starts at full supply with RST_N low and every
+real cell set from the bench, opposite to its first write, so no cell comes up at VDD/2, and its
+start takes 20 ns instead of 80. Its inputs change 0.5 ns after CLK falls, which costs fewer time
+points than a change of their own 5 ns before the edge. At ngspice's default charge tolerance
+the 14 points took 149.2 CPU minutes in the CI run of 0bed284, but one of them, tt, 1.08 V,
+-40 C, stopped with "timestep too small" (the design failures, "Default charge tolerance lost a
+third time"), so the bench is back at 1e-15 C (pattern_default_tolerance and pattern_cpu_time in
+signoff/pending).
 
-signoff/pending also lists the parts of the whole macro that are not drawn yet (the shrunk cell,
-the array, the row decoder, the timing and control blocks, their assembly, the LEF and the
-macro's area), and the plan's budgets that are not met.
+signoff/pending also lists the parts of the whole macro that are not drawn yet (the shorter unit,
+the shrunk cell, the array, the row decoder, the timing and control blocks, their assembly, the
+LEF and the macro's area), and the plan's budgets that are not met.
 
 ## Model
 
@@ -189,7 +228,7 @@ is its extraction:
 | DC sweeps of the bitcell over wordline and line voltage | the cell's current from its low and high sides; with the wordline low, the leakage of the 15 cells holding the opposing data |
 | DC sweep of the selected mux leg over bitline and data-line voltage | the leg's current, and its resistance near VDD, where only its PMOS conducts |
 | transient of the extracted slice with column 14 on its ports, each line falling 200 mV in turn | the capacitance matrix of BL, BLB, DL, DLB, BL14 and BLB14, devices and wire, and the leg's channel |
-| transient of the same as PCH_N rises | the levels the lines start from, about 30 mV above VDD |
+| transient of the same as PCH_N rises | the levels the lines start from, lifted above VDD by PCH_N's edge (191 mV at ss, 1.08 V, -40 C with the 10 um PCH_N driver) |
 | transient of timing, row decoder, row 15's 16 cells and wire, and eight sense amplifiers on SAE | the far-end wordline of row 15, and t_dev from its VDD/2 crossing to SAE's |
 | the read bench's deck (benches/read.sp) on the same blocks | the transistor differential at DL and DLB |
 
@@ -198,8 +237,8 @@ column 14's bitlines, whose read couples onto DL through the drawn wire and the 
 integrates C dV/dt = I(V_WL(t), V) from the moment the wordline leaves ground until SAE, with C
 the capacitance matrix and the cells' currents following the simulated wordline. For example, at
 ss the cell draws 32.8 uA at VDD, each bitline carries 21.0 fF and each data line 29.7 fF, and the
-leg is 2.02 kOhm near VDD. The model puts BLB 279.4 mV below BL and DLB 203.4 mV below DL when SAE
-crosses VDD/2, 462.9 ps after the wordline.
+leg is 2.02 kOhm near VDD. The model puts BLB 326.5 mV below BL and DLB 241.6 mV below DL when SAE
+crosses VDD/2, 536.7 ps after the wordline.
 
 The failure rate combines five Gaussian margins, taken as independent: the differential at SAE
 against the sense amplifier's offset, both lobes of the read butterfly and both write directions.
@@ -215,7 +254,7 @@ in turn (1 mV in the sense amplifier). The linearised quantities are:
 | write margins | cell 15's six devices in the slice | the wm bench's sweeps through the write path (arasnap.wm) |
 
 Mobility, width and length mismatch, which the kit also draws, are left out, and so are the
-timing block's and the leg's devices. At tt, ss and ff the linearised offset sigma is 7.90, 7.68
+timing block's and the leg's devices. At tt, ss and ff the linearised offset sigma is 7.89, 7.68
 and 8.38 mV, against 7.91 mV from 30 mismatch samples of the offset bench at tt in the CI run and
 7.03 and 9.28 mV by hand at ss and ff. The failure rates below lie far beyond anything that a
 Gaussian tail can be trusted for or a sample run could check. They rank the corners, no more.
@@ -227,22 +266,20 @@ specification's figure; the data-line figure is printed beside it.
 
 | Corner | dv at the bitlines, model | transistor | error | dv at DL, model | transistor | t_dev (transistor) | I_read at VDD | sigma dv | sigma offset | fail_per_bit | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 357.6 mV | 343.3 mV | 4.17 % | 251.6 mV | 268.6 mV | 310.2 ps (314.4) | 60.0 uA | 11.7 mV | 7.90 mV | 3.5e-67 | 248 s |
-| ss, 1.08 V, -40 C | 279.4 mV | 268.9 mV | 3.92 % | 203.4 mV | 217.5 mV | 462.9 ps (469.0) | 32.8 uA | 14.2 mV | 7.68 mV | 1.1e-36 | 257 s |
-| ff, 1.32 V, 85 C | 384.3 mV | 371.6 mV | 3.41 % | 279.2 mV | 293.5 mV | 228.2 ps (230.5) | 87.3 uA | 10.6 mV | 8.38 mV | 1.1e-47 | 236 s |
-| sf, 1.08 V, -40 C | 238.9 mV | 228.7 mV | 4.48 % | 175.6 mV | 187.9 mV | 344.3 ps (347.3) | 37.6 uA | 11.7 mV | 7.03 mV | 2.3e-32 | 263 s |
-| fs, 1.08 V, 85 C | 374.6 mV | 358.1 mV | 4.61 % | 263.4 mV | 279.0 mV | 421.2 ps (427.5) | 46.6 uA | 12.8 mV | 9.35 mV | 9.9e-41 | 256 s |
+| tt, 1.20 V, 27 C | 378.5 mV | 370.2 mV | 2.25 % | 269.0 mV | 296.1 mV | 329.8 ps (330.0) | 60.0 uA | 12.4 mV | 7.89 mV | 3.5e-67 | 289 s |
+| ss, 1.08 V, -40 C | 326.5 mV | 320.7 mV | 1.80 % | 241.6 mV | 267.2 mV | 536.7 ps (538.0) | 32.8 uA | 16.3 mV | 7.68 mV | 3.1e-37 | 301 s |
+| ff, 1.32 V, 85 C | 397.6 mV | 391.0 mV | 1.70 % | 293.2 mV | 306.2 mV | 237.7 ps (237.2) | 87.3 uA | 11.2 mV | 8.38 mV | 1.1e-47 | 273 s |
+| sf, 1.08 V, -40 C | 292.9 mV | 287.2 mV | 1.96 % | 220.0 mV | 244.2 mV | 416.6 ps (417.1) | 37.6 uA | 14.2 mV | 7.03 mV | 2.3e-32 | 289 s |
+| fs, 1.08 V, 85 C | 382.2 mV | 374.0 mV | 2.20 % | 267.1 mV | 291.8 mV | 427.7 ps (428.4) | 46.6 uA | 13.0 mV | 9.34 mV | 9.9e-41 | 284 s |
 
 The planted fault early_sae (tests/faults/model_early_sae.patch) gates SAE with the replica
-wordline in place of the replica's discharged tap. On the earlier slice it moved the differential
-at ff, 1.32 V to about 70 mV, below the row sense_differential_high_supply. Since the replica's
-load on D3 went to minimum size for the heavier SAE, the discharged tap follows the replica
-wordline by only about 40 ps there, and the CI run of 391324a gave 233.6 and 236.8 mV with the
-fault (296.1 and 294.1 mV without), inside the row's window. The fault stays in as a listed miss
-in signoff/pending.
+wordline in place of the replica's discharged tap. With the replica bitline and the faster gates
+from the tap to SAE, the fault's wordline-to-SAE is 0.07 to 0.08 ns at ff, 1.32 V against 0.21 to
+0.24 ns without it, and the CI run gave 72.3 and 81.6 mV with the fault (311.2 and 306.2 mV
+without) at -40 and 85 C, below the 120 mV of sense_differential_high_supply, so it is caught.
 
 The CPU time is the model's own figure (model_cpu_s, its process and every ngspice run it
-started), with two or three runs sharing the machine. Each run writes its block runs under its
+started), with the CI run's other benches sharing the machine. Each run writes its block runs under its
 sign-off folder (cell, leg, capacitance, precharge, timing, read, rnm, wm, offset). `make records`
 runs the model over supply and temperature at every corner, and a few mismatch samples of the
 transistor read beside the model's sigma, outside CI; doc/model_records.rst holds the result of
@@ -274,12 +311,18 @@ final NAND gates 0.132 ns after the last predecoder output at worst (fs, 1.08 V,
 
 ## Use
 
-    make sim      # the pattern run at typical: bit errors and access time
+    make sim      # one pattern run at tt, 1.2 V, 27 C: bit errors and access time
+    make power-split  # the power bench with one supply a block: charge a read a block, outside CI
     make logic    # logic testbench and reset test in Icarus, RTL and gate netlist
     make flow     # the control logic through the stock OpenROAD flow
     make check    # build from source, unit tests, signoff run on both configurations
     make plots    # the datasheet's plots and typical figures, outside CI (about half an hour with 2 jobs)
     make records  # the model over supply and temperature at every corner, outside CI
+
+`make sim` runs the pattern bench at one point, which takes about 17 CPU minutes at a charge
+tolerance of 1e-15 C (CORNER, SIM_VDD and SIM_TEMP choose another point). A plain `signoff sim
+signoff/arasnap.toml pattern --corner NAME` runs every pattern row's points at that corner, six
+runs at tt.
 
 `make check` is what CI runs (`.ci/run`). It installs the Python packages of requirements.txt
 (once, stamped in build/), builds the control logic from its SystemVerilog with Yosys, draws the
