@@ -1003,8 +1003,13 @@ ngspice's default charge tolerance, but stopped the run at tt, 1.08 V, -40 C wit
 small" at 1251.56 ns (ngspice names the node clk). That is cycle 61, a read of column 15 in the
 inverse phase, 1.56 ns after CLK fell and about 1 ns after the inputs changed, when the precharge
 returns. Every cell of the run starts set from the bench, so this is not the balanced start of
-the earlier stalls. Copies of the run's deck with the inputs moved and with a tighter charge
-tolerance were started outside the run folder, where their netlist includes did not resolve, so
-none of them ran. There was no time left for a second set, so the bench went back to a charge
-tolerance of 1e-15 C, which had carried every point of the earlier CI runs, and keeps its defined
-start and its input timing. The CI run of fb52015 is the check at all 14 points.
+the earlier stalls. The bench went back to a charge tolerance of 1e-15 C, which had carried every point of the
+earlier CI runs, and keeps its defined start and its input timing. The CI run of fb52015 is the
+check at all 14 points.
+
+Two copies of fb52015 were then run at the failing point alone (``signoff sim
+signoff/arasnap.toml pattern --corner tt_1p20V_27C --at vdd=1.08 --at temp=-40``, beside that CI
+run). At the default tolerance with the inputs changing 2 ns after CLK falls in place of 0.5 ns
+the run went through with 0 errors and an access of 2.686 ns in 830 CPU s, and at 3e-15 C with
+the inputs as they are with 0 errors and 2.672 ns in 1,112 CPU s. Neither has been run at the
+other 13 points, and the failure has moved with small changes before, so neither is taken yet.
