@@ -53,18 +53,23 @@ which is column 15's 16 cells over the unit. Column 14's cells are not drawn. It
 the other columns' cells are schematics, so the slice's extraction holds no coupling from the
 neighbouring column. Rows marked extracted reach the drawn unit and slice through the macro
 netlist; those marked schematic use the hand-written netlists, and those marked model come from
-the error budget. The table is from the CI run of `.ci/run` on a clean clone of @CI@ with an
-empty HOME (`signoff run` on signoff/arasnap.toml, signoff/arasnap_slice.toml and
-signoff/arasnap_unit.toml), which ended @VERDICTS@. `signoff sim` prints "met on the schematic"
-for rows whose decks reach the extracted cells through the macro netlist, so the column below
-says which netlist each figure came from.
+the error budget. The table is from two CI runs of `.ci/run` on clean clones with an empty HOME
+(`signoff run` on signoff/arasnap.toml, signoff/arasnap_slice.toml and signoff/arasnap_unit.toml).
+The pattern rows come from the run of fb52015, whose pattern bench is at a charge tolerance of
+1e-15 C, and every other row from the run of 0bed284, which differs from it only in that
+tolerance. The run of 0bed284 ended SIGNOFF PASS for signoff/arasnap_slice.toml, SIGNOFF OPEN for
+signoff/arasnap_unit.toml (its systematic offset, on the pending list) and SIGNOFF FAIL for
+signoff/arasnap.toml, because one of its pattern runs stopped on a timestep at the default
+tolerance (CPU time, below). The run of fb52015 had not ended when this was written, and its verdicts are not given here; its 13 gating pattern points had all given 0 errors. `signoff sim` prints "met on the schematic" for rows whose
+decks reach the extracted cells through the macro netlist, so the column below says which
+netlist each figure came from.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| pattern errors, typical | 0 bits | @PT@ | tt, 1.2 V, 27 C | extracted |
-| pattern errors, 1.08 V | 0 bits | @P108@ | all five corners at -40 and 85 C | extracted |
-| pattern errors, 1.32 V | 0 bits | @P132@ | ff at -40 and 85 C | extracted |
-| read access, clock to Q | at most 5 ns | @ACC@ | ss, 1.08 V, 85 C | extracted |
+| pattern errors, typical | 0 bits | 0 | tt, 1.2 V, 27 C | extracted |
+| pattern errors, 1.08 V | 0 bits | 0 | all five corners at -40 and 85 C | extracted |
+| pattern errors, 1.32 V | 0 bits | 0 | ff at -40 and 85 C | extracted |
+| read access, clock to Q | at most 5 ns | 3.64 ns | ss, 1.08 V, 85 C | extracted |
 | read noise margin, mean minus 3 sigma (30 samples) | at least 50 mV | 142.3 mV | ff, 1.08 V, 85 C | schematic cell |
 | write margin through the write path, smaller lobe | at least 200 mV | 325.7 mV | sf, 1.08 V, -40 C | extracted |
 | sense offset sigma (30 samples) | at most 12 mV | 7.91 mV | tt, 1.2 V, 27 C | extracted |
@@ -74,7 +79,7 @@ says which netlist each figure came from.
 | logic bench failures | 0 | 0 | RTL and gate netlist, Icarus | |
 | unknown outputs after reset | 0 | 0 | RTL and gate netlist, Icarus | |
 | flow: route violations, setup and hold slack | 0, at least 0 ns | 0, 0.0244 ns, 0.0915 ns | slow and fast Liberty, 5 % derate | routed |
-| pattern errors at 0.9 V (stretch) | 0 bits | @P09@ | tt, 0.9 V, 27 C | extracted |
+| pattern errors at 0.9 V (stretch) | 0 bits | run not finished when this was written | tt, 0.9 V, 27 C | extracted |
 | data-line differential at SAE (our row) | 120 to 400 mV | 233.5 mV (highest 295.2 mV) | five corners at 1.08 V, -40 and 85 C | extracted |
 | the same at 1.32 V (our row) | 120 to 400 mV | 306.2 to 311.2 mV | ff at -40 and 85 C | extracted |
 | selected leg closed to the first tail (our row) | above 0 ps | 103 ps | ff, 1.08 V, 85 C | extracted |
@@ -151,7 +156,7 @@ the replica bitline). SAE to Q is 1.35 ns at ss, 1.08 V, above the plan's 1.2 ns
 signoff/pending). The read bench's access at ss, 1.08 V, 85 C is 3.56 ns after a change of
 column, within the 5 ns limit but above the plan's 3.5 ns (access_budget in signoff/pending),
 because the wordline tap's restoring PMOS was lengthened so that the wordline waits for the new
-leg. The pattern run's access there is @ACC@.
+leg. The pattern run's access there is 3.64 ns.
 
 ### Sense offset
 
@@ -192,14 +197,32 @@ arasnap/cpu_time.py at the end of their control block, which reads the kernel's 
 and system time for the ngspice process, since this machine's ngspice reports wall-clock time in
 its own rusage figures (the design failures, "Run times from ngspice that were wall-clock
 times"), and the command benches print their own process's and children's time.
-`python3 -m arasnap.run_minutes build/signoff/NAME` sums them a bench. The CI run of @CI@ took
-@WALL@ minutes of wall time and @CPUTOTAL@ CPU minutes (user and system time of .ci/run and
-everything it started, on 8 cores), against the 150 CPU minutes that a 2-core machine allows in
-120 minutes, so ci_time stays in signoff/pending. Its benches:
+`python3 -m arasnap.run_minutes build/signoff/NAME` sums them a bench. The CI run of 0bed284 took
+39.9 minutes of wall time and 251.3 CPU minutes (user and system time of .ci/run and everything
+it started, on 8 cores), with its pattern bench at the default charge tolerance and one pattern
+run stopped at 1.25 of its 1.53 us. Its benches:
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-@CPU@
+| arasnap | pattern | 14 | 149.2 |
+| arasnap | offset | 30 | 28.6 |
+| arasnap | model | 5 | 24.0 |
+| arasnap | read | 12 | 20.2 |
+| arasnap | rnm | 300 | 5.6 |
+| arasnap | fault early_sae: read | 2 | 3.3 |
+| arasnap | fault interlock_removed: read | 2 | 3.1 |
+| arasnap | fault select_hold_removed: power | 1 | 1.9 |
+| arasnap | power | 1 | 1.8 |
+| arasnap | wm | 12 | 1.6 |
+| arasnap | flow | 1 | 1.0 |
+| arasnap | fault write_without_ce: logic | 1 | 0.0 |
+| arasnap | logic | 1 | 0.0 |
+| arasnap | leakage | 1 | 0.0 |
+| arasnap_slice | fault narrow_write_stack: wm | 10 | 1.4 |
+| arasnap_slice | wm | 10 | 1.3 |
+| arasnap_unit | unit_offset | 5 | 4.8 |
+
+At a charge tolerance of 1e-15 C the pattern runs of the CI run of fb52015 took 22.3 to 25.2 CPU minutes each (13 of its 14 runs had finished when this was written, every one with 0 errors, and the 0.9 V stretch point had not), about 2.2 times the runs at the default tolerance, so by arithmetic that run comes to about 430 CPU minutes in all.
 
 The pattern runs set the total. The bench now starts at full supply with RST_N low and every
 real cell set from the bench, opposite to its first write, so no cell comes up at VDD/2, and its
@@ -319,7 +342,7 @@ final NAND gates 0.132 ns after the last predecoder output at worst (fs, 1.08 V,
     make plots    # the datasheet's plots and typical figures, outside CI (about half an hour with 2 jobs)
     make records  # the model over supply and temperature at every corner, outside CI
 
-`make sim` runs the pattern bench at one point, which takes about 17 CPU minutes at a charge
+`make sim` runs the pattern bench at one point, which takes about 24 CPU minutes at a charge
 tolerance of 1e-15 C (CORNER, SIM_VDD and SIM_TEMP choose another point). A plain `signoff sim
 signoff/arasnap.toml pattern --corner NAME` runs every pattern row's points at that corner, six
 runs at tt.
