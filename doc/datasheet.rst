@@ -122,205 +122,187 @@ bench. The timing table gives the delays.
     SAE       __________________________________________________________/''''''''''''''''\______________________
     Q         ========== last word read ====================================X=== D0 ============================
 
-.. list-table:: Read timing, cell (15, 15) after a write of the opposite data
+.. list-table:: Read timing of cell (15, 15) after a change of column, read bench
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Delay from CLK rising (50 %)
-     - tt, 1.2 V, 27 C
+   * - Delay
      - ss, 1.08 V, 85 C
+     - ff, 1.32 V, -40 C
      - limit
-   * - to the far end of wordline 15 rising
-     - 0.90 ns
-     - 1.43 ns
+   * - far end of wordline 15 rising to SAE rising
+     - 0.547 ns
+     - 0.214 ns
      -
-   * - to SAE rising
-     - 1.13 ns
-     - 1.79 ns
+   * - SAE rising to Q
+     - 1.35 ns
+     - 0.53 ns
      -
-   * - to Q (read bench)
-     - 2.47 ns
-     - 3.91 ns
+   * - CLK rising to Q
+     - 3.56 ns
+     - 1.46 ns
      - 5 ns
 
-Both columns come from the read bench (``benches/read.sp``) on the extracted slice, in the runs
-named "typical" and "corners" below. The pattern run gives 3.90 ns at ss, 1.08 V, 85 C for its
-slowest read (CI run).
+The two columns are the slowest and the fastest of the read bench's twelve corner points
+(``benches/read.sp``, CI run of 0bed284), and each delay runs between crossings of VDD/2. The
+pattern run's slowest read takes 3.64 ns at ss, 1.08 V, 85 C (CI run of fb52015).
 
 .. figure:: read_differential.png
    :alt: CLK, wordline 15 and SAE above, and the bitline and data-line differentials below
 
-   The read at the weakest corner (sf, 1.08 V, 85 C, read bench, extracted slice, corners run).
-   The grey band is the window of 120 to 400 mV that SAE must fire in. The bench prints figures
-   only, so ``doc/plots.py`` reruns that run's deck with its saved nodes written out, and checks
-   that the rerun gives the same differential at SAE (171.4 mV).
+   A read on the earlier slice, before every bit had the column-pair unit and before the replica
+   bitline, at sf, 1.08 V, 85 C (read bench, plots run). The grey band is the window of
+   120 to 400 mV that SAE must fire in. The bench prints figures only, so ``doc/plots.py`` reruns
+   that run's deck with its saved nodes written out, and checks that the rerun gives the same
+   differential at SAE (171.4 mV).
 
 Results
 -------
 
-The tables, plots and timing figures of this datasheet were made on the earlier drawn slice, whose
-sense amplifier was 16.30 um wide, and have not been rerun since every bit was given the drawn
-column-pair unit and its redesigned amplifier (``make plots`` was not run). The README's Results
-hold the figures of the macro as it now stands, each with its run.
-
-Every figure comes from transistor simulation in ngspice with the PDK's corner models. "Extracted"
-means that the drawn slice (column 15 with its 16 cells, precharge, both mux legs, write driver
-and sense amplifier) is simulated from its extraction, inside the whole macro where the bench
-runs the macro. "Schematic" means the hand-written netlists of the blocks that the bench reaches.
-Rows marked model come from the error-budget model, whose transistor read is the read bench's deck. The report of ``signoff sim`` and ``signoff run`` says
-"met on the schematic" for several rows whose benches reach the extracted slice. The netlist
-column gives what the bench's deck held. For the read, write-margin, offset and leakage runs made
-here it was read from each run folder's ``cells.spice`` (the slice's flat extraction, or only the
-schematic cell and precharge for leakage), and for the pattern and power rows it is as the README
-records it. The limits are the specification's, except the rows
-marked as our own, which hold the sense timing and the crossings of the corners. The typical
-column is at tt, 1.2 V, 27 C. The runs are named in the next section.
+Every figure comes from transistor simulation in ngspice with the PDK's corner models. Each bit's
+column periphery is one drawn column-pair unit (precharge and mux leg of both columns, write
+driver, sense amplifier, output latch and Q driver). "Extracted" means that the bench's macro runs
+every bit from the unit's extraction, bits 0 to 6 as the unit itself and bit 7 inside the drawn
+slice, which is column 15's 16 cells over the unit. The other columns' cells are schematics, so no
+coupling from the neighbouring column is extracted. "Schematic" means the hand-written netlists of
+the blocks that the bench reaches, and rows marked model come from the error-budget model, whose
+transistor read is the read bench's deck. ``signoff sim`` and ``signoff run`` report "met on the
+schematic" for several rows whose benches reach the extracted unit and slice, so the netlist column
+gives what the bench's deck held, as the README records it. The limits are the specification's,
+except the rows marked as our own. The runs are named in the next section.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 11 11 11 17 11 15
+   :widths: 26 13 16 20 12 13
 
    * - Figure
      - Limit
-     - Typical
      - Worst
-     - Where (worst)
+     - Where
      - Netlist
      - Run
    * - bit errors, checkerboard and inverse at 50 MHz
      - 0 bits
      - 0
-     - 0
-     - every corner at 1.08 V, -40 and 85 C; ff, 1.32 V, -40 and 85 C
+     - tt, 1.2 V, 27 C; every corner at 1.08 V, -40 and 85 C; ff, 1.32 V, -40 and 85 C
      - extracted
-     - CI
+     - CI of fb52015
    * - read access, clock to Q, slowest read of the pattern
      - at most 5 ns
-     - 2.47 ns (read bench)
-     - 3.90 ns
+     - 3.64 ns
      - ss, 1.08 V, 85 C
      - extracted
-     - CI; typical from typical
+     - CI of fb52015
    * - read noise margin, mean minus 3 sigma of 30 samples
      - at least 50 mV
-     - 199.4 mV
      - 142.3 mV
      - ff, 1.08 V, 85 C
      - schematic cell
-     - CI, typical
+     - CI of 0bed284
    * - write margin through the write path, smaller lobe
      - at least 200 mV
-     - 446.6 mV
      - 325.7 mV
      - sf, 1.08 V, -40 C
      - extracted
-     - CI, typical
+     - CI of 0bed284
    * - sense amplifier offset sigma, 30 samples
      - at most 12 mV
-     - 6.24 mV
-     - 8.95 mV
-     - ff, 1.32 V, 85 C
+     - 7.91 mV
+     - tt, 1.2 V, 27 C, the only corner that CI runs
      - extracted
-     - CI; worst from offset-ff
+     - CI of 0bed284
    * - standby leakage a bit
      - at most 5 nA at ff, 1.32 V, 85 C
-     - 0.028 nA
      - 1.72 nA
      - ff, 1.32 V, 85 C
      - schematic cell and precharge
-     - CI, typical
+     - CI of 0bed284
    * - read power at 50 MHz
      - at most 0.3 mW at tt, 1.2 V, 27 C
-     - 0.216 mW
-     - (typical only)
+     - 0.2860 mW
      - tt, 1.2 V, 27 C
      - extracted
-     - CI
+     - CI of 0bed284
    * - data-line differential at SAE (our own row)
      - 120 to 400 mV
-     - 212.9 mV
-     - 171.4 mV lowest, 251.4 mV highest
+     - 233.5 mV lowest, 311.2 mV highest
      - sf, 1.08 V, 85 C; ff, 1.32 V, -40 C
      - extracted
-     - CI, corners, typical
+     - CI of 0bed284
    * - write margin at 1.32 V (our own row)
      - at least 200 mV
-     -
      - 454.6 mV
-     - ff, 1.32 V, -40 and 85 C
+     - ff, 1.32 V, 85 C
      - extracted
-     - CI
-   * - bit errors at 0.9 V (stretch, gates nothing)
-     - 0 bits
-     - 0, access 4.63 ns
-     -
-     - tt, 0.9 V, 27 C
-     - extracted
-     - CI
-   * - slice DRC and LVS
+     - CI of 0bed284
+   * - sense amplifier offset with no mismatch (our own row)
+     - within 0.5 mV
+     - -1.76 mV, not met
+     - ff, 1.32 V, 85 C
+     - extracted unit
+     - CI of 0bed284
+   * - unit, tile of eight and slice, DRC and LVS
      - clean
      - 0 DRC errors, LVS match
-     -
-     - the drawn slice
+     - the drawn unit, tile and slice
      - drawn
-     - CI
-   * - differential at SAE predicted by the model
+     - CI of 0bed284
+   * - bitline differential at SAE predicted by the model
      -
-     - 214.5 mV
-     - 172.0 mV
+     - 292.9 mV
      - sf, 1.08 V, -40 C
      - model
-     - model
-   * - model against transistors, differential at SAE
+     - CI of 0bed284
+   * - model against transistors, bitline differential at SAE
      - at most 15 %
-     - 0.75 %
-     - 0.80 %
-     - ff, 1.32 V, 85 C
+     - 2.25 %
+     - tt, 1.2 V, 27 C
      - model and extracted
-     - model
+     - CI of 0bed284
    * - failure rate a bit, at each corner's own supply and temperature
      -
-     - 3.5e-67
      - 2.3e-32
      - sf, 1.08 V, -40 C
      - model
-     - model
+     - CI of 0bed284
    * - logic bench, failures
      - 0
      - 0
-     -
      - zero-delay Icarus simulation
      - RTL and gate netlist
-     - logic
+     - CI of 0bed284
    * - reset test, unknown outputs
      - 0
      - 0
-     -
      - zero-delay Icarus simulation
      - RTL and gate netlist
-     - logic
+     - CI of 0bed284
    * - OpenROAD flow, route violations
      - 0
      - 0
      -
-     -
      - routed logic
-     - flow
+     - CI of 0bed284
    * - OpenROAD flow, setup and hold slack with 5 % derate
      - no negative slack
-     -
-     - setup 0.033 ns, hold 0.091 ns
+     - setup 0.0244 ns, hold 0.0915 ns
      - slow and fast Liberty corners
      - routed logic
-     - flow
+     - CI of 0bed284
 
-The read bench sets the row-15 cell of column 14, which shares the data lines through its off
-leg, to the state whose falling bitline couples against the read. The differentials below are
-with it, and they are lower than those of the earlier read bench, most at ff (200 against
-237 mV at 1.08 V). The hold margin, which has no limit, is at least 365.4 mV over the 30 samples
-at ff, 1.08 V, 85 C. At each
-corner point the read bench gives these differentials at SAE and read access times (corners
-run):
+The power bench reads addresses 30 and 31 in turn, so every read changes column. The offset
+sigma was also run by hand at the other corners with 30 samples, on 391324a, whose amplifier
+differs from today's only in the strap order of the local selects. It gave 7.03 mV at ss,
+1.08 V, -40 C, 6.66 mV at sf, 1.08 V, -40 C, 9.12 mV at fs, 1.08 V, 85 C and 9.28 mV at ff,
+1.32 V, 85 C. With no trim, the offset with no mismatch (our own row above) shifts the mean of
+these samples, and it stays on the pending list until the amplifier's latch and release band is
+redrawn.
+
+At each corner point the read bench gives these data-line differentials at SAE and read access
+times (CI run of 0bed284). It writes 1 into bit 7 of address 31 and reads address 30 and then
+address 31, so both reads change column. Its figures are those of the read of cell (15, 15)
+against 15 cells holding the opposing data, with column 14's row-15 cell set so that BL14 falls
+beside DL, and the differential is taken at DL when SAE crosses VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -332,79 +314,66 @@ run):
      - access, -40 C
      - access, 85 C
    * - ss, 1.08 V
-     - 172.6 mV
-     - 176.4 mV
-     - 3.50 ns
-     - 3.91 ns
-   * - sf, 1.08 V
-     - 171.6 mV
-     - 171.4 mV
-     - 2.89 ns
+     - 267.2 mV
+     - 263.5 mV
      - 3.23 ns
+     - 3.56 ns
+   * - sf, 1.08 V
+     - 244.2 mV
+     - 233.5 mV
+     - 2.61 ns
+     - 2.89 ns
    * - tt, 1.08 V
-     - 186.0 mV
-     - 188.4 mV
-     - 2.85 ns
-     - 3.19 ns
+     - 268.2 mV
+     - 261.2 mV
+     - 2.59 ns
+     - 2.87 ns
    * - fs, 1.08 V
-     - 201.7 mV
-     - 207.3 mV
-     - 2.83 ns
-     - 3.18 ns
+     - 295.2 mV
+     - 291.8 mV
+     - 2.59 ns
+     - 2.88 ns
    * - ff, 1.08 V
-     - 200.2 mV
-     - 199.0 mV
-     - 2.33 ns
-     - 2.65 ns
+     - 269.5 mV
+     - 258.5 mV
+     - 2.09 ns
+     - 2.35 ns
    * - ff, 1.32 V
-     - 251.4 mV
-     - 247.8 mV
-     - 1.64 ns
-     - 2.00 ns
-
-At tt, 1.2 V, 27 C the typical run also drew 30 mismatch samples of the read, write-margin and
-leakage benches. Over them the differential at SAE spans 184.9 to 254.5 mV, the read access 2.43
-to 2.54 ns and the write margin 406.6 to 459.7 mV, and every read returned the right data. The
-offset's 30 samples at tt have a mean of 5.24 mV besides their 6.24 mV sigma (corners run).
+     - 311.2 mV
+     - 306.2 mV
+     - 1.46 ns
+     - 1.76 ns
 
 Runs
 ----
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 86
+   :widths: 16 84
 
    * - Run
      - What was run
-   * - CI
-     - ``.ci/run`` (``make check``) on a clean clone of 63e9850, which runs ``signoff run`` whole
-       on signoff/arasnap.toml and on signoff/arasnap_slice.toml (SIGNOFF PASS for both), as
-       recorded in the README. The model, logic and flow figures of the results table are
-       the same in this run as in the model, logic and flow runs below.
-   * - corners
-     - the simulations of ``make plots``, run on c594a1b:
+   * - CI of 0bed284
+     - ``.ci/run`` (``make check``) on a clean clone of 0bed284 with an empty HOME, which runs
+       ``signoff run`` whole on signoff/arasnap.toml, signoff/arasnap_slice.toml and
+       signoff/arasnap_unit.toml, as recorded in the README. Its pattern bench was at ngspice's
+       default charge tolerance, and its pattern run at tt, 1.08 V, -40 C stopped on a timestep,
+       so it ended SIGNOFF FAIL for signoff/arasnap.toml. It ended SIGNOFF PASS for the slice and
+       SIGNOFF OPEN for the unit, whose offset with no mismatch is on the pending list.
+   * - CI of fb52015
+     - the same on a clean clone of fb52015, which differs from 0bed284 only in the pattern
+       bench's charge tolerance of 1e-15 C. Its 13 gating pattern points all gave 0 errors. The
+       README gives no verdict of this run, since it had not ended when the README was written.
+   * - plots
+     - the simulations of ``make plots``, run on c594a1b, the earlier slice:
        ``signoff sim signoff/arasnap.toml read`` at every corner point of its rows, ``rnm`` at
        ff models, 1.08 V, 85 C with 30 samples, ``wm`` at sf, 1.08 V, -40 C, and ``offset`` at
-       tt with 30 samples, each with ``--out build/plots/BENCH``.
-   * - typical
-     - also part of ``make plots``: ``signoff sim signoff/arasnap.toml read rnm wm leakage --corner
-       tt_1p20V_27C --at vdd=1.2 --at temp=27 --samples 30``.
-   * - offset-ff
-     - ``signoff sim signoff/arasnap.toml offset --corner ff_1p32V_85C --samples 30`` on 95c391a.
-   * - model
-     - ``signoff sim signoff/arasnap.toml model --corner NAME`` at each corner's own supply and
-       temperature, on a tree whose circuits and benches are those of c594a1b. The failure-rate
-       plot is from ``make records`` (the model over 0.9 to 1.32 V and -40 to 85 C at every
-       corner, doc/model_records.rst).
-   * - logic
-     - ``signoff sim signoff/arasnap.toml logic --corner tt_1p20V_27C`` on 79e91f4: the
-       self-checking testbench (directed sequences and three seeded random runs with resets in
-       between, 9,419 checks on each netlist) and the reset test, on the RTL and on the gate
-       netlist with the kit's cell models.
-   * - flow
-     - ``signoff sim signoff/arasnap.toml flow --corner tt_1p20V_27C`` on 79e91f4: the kit's stock
-       OpenROAD flow on the control logic, then its routed timing at the slow and fast Liberty
-       corners with the derate.
+       tt with 30 samples, each with ``--out build/plots/BENCH``, and ``read``, ``rnm``, ``wm``
+       and ``leakage`` at tt, 1.2 V, 27 C with 30 samples, whose figures ``doc/plots.py``
+       prints.
+   * - records
+     - ``make records`` on the earlier slice: the model over 0.9 to 1.32 V and -40 to 85 C at
+       every corner (the document "Model records").
 
 Plots
 -----
@@ -416,16 +385,17 @@ those runs' output. It is not part of CI.
    :alt: hold and read butterflies with their largest squares
 
    Hold and read butterflies of the cell at its worst corner for the read margin (ff models,
-   1.08 V, 85 C), for the sample of 30 with the smallest read margin, schematic cell, corners
+   1.08 V, 85 C), for the sample of 30 with the smallest read margin, schematic cell, plots
    run. The curves are the two inverters, swept in Seevinck's rotated coordinates and drawn back
    in the plane of V(QB) and V(Q). The squares are the largest that fit in each lobe, and the
-   smaller lobe is the margin.
+   smaller lobe is the margin. The cell is the same in today's macro, whose CI run of 0bed284
+   gives the same 142.3 mV.
 
 .. figure:: butterfly_write.png
    :alt: write curves of both directions with the narrowest gap drawn
 
-   Write curves of cell 15 of the extracted slice, written through its mux leg and write driver,
-   at the worst corner for the write margin (sf, 1.08 V, -40 C), corners run. The dotted curves
+   Write curves of cell 15 of the earlier slice, written through its mux leg and write driver,
+   at the worst corner for the write margin (sf, 1.08 V, -40 C), plots run. The dotted curves
    are the same cell's read butterfly. A write removes the old state's lobe, and the square is the
    narrowest gap left where it was. That gap lies partly beyond the rails, where the open-loop
    sweep drives an inverter's input.
@@ -433,24 +403,23 @@ those runs' output. It is not part of CI.
 .. figure:: read_access.png
    :alt: read access at each corner, 1.08 and 1.32 V, -40 and 85 C
 
-   Read access of the read bench (``benches/read.sp``, one write and one read of cell (15, 15)
-   against 15 cells holding the opposing data) at every corner point, extracted slice, corners
-   run. The pattern bench's slowest read is close to it (3.90 against 3.91 ns at ss, 1.08 V,
-   85 C), but costs about 8 CPU minutes a run.
+   Read access of the read bench on the earlier slice, before the column-pair unit, at every
+   corner point (plots run). The corner table under Results gives today's figures.
 
 .. figure:: offset.png
    :alt: histogram of the sense amplifier offset over 30 samples
 
    Sense amplifier input offset, referred to the bitlines, over the offset bench's 30 fixed-seed
-   mismatch samples at tt, 1.2 V, 27 C, extracted slice, corners run. The curve is the normal
-   distribution of the same mean and sigma.
+   mismatch samples at tt, 1.2 V, 27 C, on the earlier slice, whose sense amplifier was 16.30 um
+   wide (plots run). The curve is the normal distribution of the same mean and sigma.
 
 .. figure:: failure_rate.png
    :alt: failure rate a bit against supply at every corner and temperature
 
    Failure rate a bit from the error-budget model over supply, at every corner and -40, 27 and
-   85 C (model run). Every margin lies 6 sigma or more out at 0.9 V and far more at 1.08 V and
-   above, so these are Gaussian extrapolations of linearised sigmas. They rank the corners and
+   85 C, from the records run on the earlier slice. Every margin lies 6 sigma or more out at
+   0.9 V and far more at 1.08 V and above, so these are Gaussian extrapolations of linearised
+   sigmas. They rank the corners and
    supplies and are not checked by any sample run.
 
 .. figure:: slice_layout.png

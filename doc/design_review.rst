@@ -425,3 +425,8 @@ failures (findings 48 to 52).
      - A shorter start, input changes just after the falling clock edge and a coarser balance
        search in the model. The bar is not reached yet.
      - ci_time, pending with the CI run's CPU minutes.
+   * - The datasheet kept the earlier slice's figures once every bit had the unit, so it gave
+       0.216 mW of read power against the macro's 0.286 mW.
+     - medium
+     - Its tables take the README's CI figures and runs.
+     - Not checked in CI.

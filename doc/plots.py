@@ -410,7 +410,7 @@ def spread(runs, name):
 
 
 def typical(out):
-    """Figures of the benches run at tt, 1.2 V, 27 C, for the datasheet's typical column."""
+    """Figures of the benches run at tt, 1.2 V, 27 C, printed beside the plots."""
     reads = collect(out, "read", ["dv_sae_mv", "read_access_ns", "read_ok", "t_clk", "t_wl", "t_sae"])
     cells = collect(out, "rnm", ["rnm_mv", "hold_mv"])
     writes = collect(out, "wm", ["wm_mv"])
